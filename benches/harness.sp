@@ -1,0 +1,76 @@
+* Bench harness of lazywake-regfile: supplies, input drivers, the macro and its Q loads.
+* Every input comes from a unit-amplitude PWL (benches/stim/BENCH.sp) scaled to {vdd}, with
+* 100 ps edges, through a kit sg13g2_buf_2 fed from {vdd} by its own source VBUF. The macro's
+* VDD comes from VDD alone, so its current and power are read from that source only.
+* Each Q carries 20 fF.
+* Both supplies start at vdd_from * vdd and reach vdd at t_ramp (a power-up ramp where the
+* stimulus sets vdd_from = 0).
+VDD vdd 0 pwl(0 {vdd*vdd_from} {t_ramp} {vdd})
+VBUF vbuf 0 pwl(0 {vdd*vdd_from} {t_ramp} {vdd})
+ECLK p_clk 0 U_CLK 0 {vdd}
+EA0 p_a0 0 U_A0 0 {vdd}
+EA1 p_a1 0 U_A1 0 {vdd}
+EA2 p_a2 0 U_A2 0 {vdd}
+EA3 p_a3 0 U_A3 0 {vdd}
+EWE p_we 0 U_WE 0 {vdd}
+EEN p_en 0 U_EN 0 {vdd}
+ESLEEP p_sleep 0 U_SLEEP 0 {vdd}
+ED0 p_d0 0 U_D0 0 {vdd}
+ED1 p_d1 0 U_D1 0 {vdd}
+ED2 p_d2 0 U_D2 0 {vdd}
+ED3 p_d3 0 U_D3 0 {vdd}
+ED4 p_d4 0 U_D4 0 {vdd}
+ED5 p_d5 0 U_D5 0 {vdd}
+ED6 p_d6 0 U_D6 0 {vdd}
+ED7 p_d7 0 U_D7 0 {vdd}
+ED8 p_d8 0 U_D8 0 {vdd}
+ED9 p_d9 0 U_D9 0 {vdd}
+ED10 p_d10 0 U_D10 0 {vdd}
+ED11 p_d11 0 U_D11 0 {vdd}
+ED12 p_d12 0 U_D12 0 {vdd}
+ED13 p_d13 0 U_D13 0 {vdd}
+ED14 p_d14 0 U_D14 0 {vdd}
+ED15 p_d15 0 U_D15 0 {vdd}
+XBCLK clk p_clk vbuf 0 sg13g2_buf_2
+XBA0 a0 p_a0 vbuf 0 sg13g2_buf_2
+XBA1 a1 p_a1 vbuf 0 sg13g2_buf_2
+XBA2 a2 p_a2 vbuf 0 sg13g2_buf_2
+XBA3 a3 p_a3 vbuf 0 sg13g2_buf_2
+XBWE we p_we vbuf 0 sg13g2_buf_2
+XBEN en p_en vbuf 0 sg13g2_buf_2
+XBSLEEP sleep p_sleep vbuf 0 sg13g2_buf_2
+XBD0 d0 p_d0 vbuf 0 sg13g2_buf_2
+XBD1 d1 p_d1 vbuf 0 sg13g2_buf_2
+XBD2 d2 p_d2 vbuf 0 sg13g2_buf_2
+XBD3 d3 p_d3 vbuf 0 sg13g2_buf_2
+XBD4 d4 p_d4 vbuf 0 sg13g2_buf_2
+XBD5 d5 p_d5 vbuf 0 sg13g2_buf_2
+XBD6 d6 p_d6 vbuf 0 sg13g2_buf_2
+XBD7 d7 p_d7 vbuf 0 sg13g2_buf_2
+XBD8 d8 p_d8 vbuf 0 sg13g2_buf_2
+XBD9 d9 p_d9 vbuf 0 sg13g2_buf_2
+XBD10 d10 p_d10 vbuf 0 sg13g2_buf_2
+XBD11 d11 p_d11 vbuf 0 sg13g2_buf_2
+XBD12 d12 p_d12 vbuf 0 sg13g2_buf_2
+XBD13 d13 p_d13 vbuf 0 sg13g2_buf_2
+XBD14 d14 p_d14 vbuf 0 sg13g2_buf_2
+XBD15 d15 p_d15 vbuf 0 sg13g2_buf_2
+XDUT clk a0 a1 a2 a3 we en
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 sleep
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd 0 lw_rf16x16
+CQ0 q0 0 20f
+CQ1 q1 0 20f
+CQ2 q2 0 20f
+CQ3 q3 0 20f
+CQ4 q4 0 20f
+CQ5 q5 0 20f
+CQ6 q6 0 20f
+CQ7 q7 0 20f
+CQ8 q8 0 20f
+CQ9 q9 0 20f
+CQ10 q10 0 20f
+CQ11 q11 0 20f
+CQ12 q12 0 20f
+CQ13 q13 0 20f
+CQ14 q14 0 20f
+CQ15 q15 0 20f

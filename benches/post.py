@@ -1,0 +1,322 @@
+#!/usr/bin/env python3
+"""Post scripts of the lazywake-regfile benches: read what a deck wrote, print its figures.
+
+Usage: python3 benches/post.py BENCH [RUN_FOLDER]
+The run folder defaults to $SIGNOFF_DIR. The deck writes waves.txt there (ngspice wrdata with one
+time column and vector names); the expected data come from benches/stim/BENCH.json. Each figure is
+printed as 'name = number'. A figure that cannot be computed is not printed: the script says why
+on stderr and exits 1, so the run fails rather than passing on a missing figure.
+"""
+import json
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+BITS = 16
+WORDS = 16
+CHECK_BEFORE_EDGE = 0.25e-9   # Q is judged this long before the next CLK rising edge
+
+
+class Missing(Exception):
+    """A figure cannot be computed from what the run wrote."""
+
+
+# ---------------------------------------------------------------- waveform helpers
+
+def load_waves(path):
+    """Read ngspice wrdata output (wr_singlescale, wr_vecnames): a header of names, then rows."""
+    path = Path(path)
+    if not path.exists():
+        raise Missing(f"{path} was not written")
+    with path.open() as f:
+        header = f.readline().split()
+        data = np.loadtxt(f, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] != len(header):
+        raise Missing(f"{path}: {data.shape[1] if data.size else 0} columns for {len(header)} names")
+    waves = {name.lower(): data[:, i] for i, name in enumerate(header)}
+    waves["time"] = data[:, 0]
+    return waves
+
+
+def vec(waves, name):
+    key = name.lower()
+    if key not in waves:
+        raise Missing(f"vector {name} is not in the run's waves")
+    return waves[key]
+
+
+def value_at(t, y, tq):
+    return float(np.interp(tq, t, y))
+
+
+def crossings(t, y, level, t0=None, t1=None):
+    """Times where y crosses level (linear interpolation), with +1 rising, -1 falling."""
+    above = y > level
+    idx = np.nonzero(above[1:] != above[:-1])[0]
+    out = []
+    for i in idx:
+        y0, y1 = y[i], y[i + 1]
+        tc = t[i] + (level - y0) * (t[i + 1] - t[i]) / (y1 - y0)
+        if (t0 is None or tc >= t0) and (t1 is None or tc <= t1):
+            out.append((float(tc), 1 if y1 > y0 else -1))
+    return out
+
+
+def first_crossing(t, y, level, t0, t1=None, direction=0):
+    for tc, d in crossings(t, y, level, t0, t1):
+        if direction == 0 or d == direction:
+            return tc
+    return None
+
+
+def q_word(waves, tq, vdd):
+    t = waves["time"]
+    word = 0
+    for b in range(BITS):
+        if value_at(t, vec(waves, f"v(q{b})"), tq) > vdd / 2:
+            word |= 1 << b
+    return word
+
+
+def supply(waves):
+    return float(np.max(vec(waves, "v(vdd)")))
+
+
+def window_mean(t, y, t0, t1):
+    """Time average of y over [t0, t1] by the trapezoid rule on the simulator's own steps."""
+    if t0 < t[0] or t1 > t[-1] or t1 <= t0:
+        raise Missing(f"window {t0:.4g}..{t1:.4g} s lies outside the run")
+    grid = np.concatenate(([t0], t[(t > t0) & (t < t1)], [t1]))
+    vals = np.interp(grid, t, y)
+    return float(np.sum((vals[1:] + vals[:-1]) * np.diff(grid)) / 2 / (t1 - t0))
+
+
+def check_time(entry, period):
+    return entry["rise"] + period - CHECK_BEFORE_EDGE
+
+
+def load_meta(bench):
+    return json.loads((HERE / "stim" / f"{bench}.json").read_text())
+
+
+# ---------------------------------------------------------------- the figures
+
+def read_results(waves, meta, vdd):
+    """(entry, Q word at the end of its cycle) for every read of the bench."""
+    return [(r, q_word(waves, check_time(r, meta["period"]), vdd)) for r in meta["reads"]]
+
+
+def bits_ok(waves, meta, vdd):
+    """Bits read back right at the end of each read's cycle; a bit whose Q then moves during a
+    following write cycle (which must leave Q alone) is not counted (design review DR-6)."""
+    writes = {w["slot"]: w for w in meta["writes"]}
+    ok = 0
+    hold_errors = 0
+    for entry, got in read_results(waves, meta, vdd):
+        good = ~(got ^ entry["expect"]) & 0xFFFF
+        nxt = writes.get(entry["slot"] + 1)
+        if nxt is not None:
+            after = q_word(waves, check_time(nxt, meta["period"]), vdd)
+            moved = after ^ got
+            hold_errors += bin(moved).count("1")
+            good &= ~moved & 0xFFFF
+        ok += bin(good).count("1")
+    return ok, hold_errors
+
+
+def wl_overlap(waves, meta, vdd):
+    """Largest (WWL fall below 10 % VDD) - (next WBL edge), over writes (DR-1): negative is safe."""
+    t = waves["time"]
+    worst = None
+    for w in meta["writes"]:
+        wwl = vec(waves, f"v(xdut.wwl{w['addr']})")
+        fall = None
+        for tc, d in crossings(t, wwl, 0.1 * vdd, w["rise"]):
+            if d < 0:
+                fall = tc
+                break
+        if fall is None:
+            raise Missing(f"WWL{w['addr']} never fell after the write at {w['rise']:.4g} s")
+        nxt = []
+        for b in range(BITS):
+            tc = first_crossing(t, vec(waves, f"v(xdut.wbl{b})"), vdd / 2, w["rise"] + meta["period"])
+            if tc is not None:
+                nxt.append(tc)
+        if not nxt:
+            continue
+        gap = fall - min(nxt)
+        worst = gap if worst is None else max(worst, gap)
+    if worst is None:
+        raise Missing("no write was followed by a WBL edge")
+    return worst
+
+
+def pch_rwl_overlap(waves, vdd):
+    """Total time with PCHB below 90 % VDD (precharge on) while any RWL is above 10 % VDD."""
+    t = waves["time"]
+    pch_on = vec(waves, "v(xdut.pchb)") < 0.9 * vdd
+    rwl_up = np.zeros_like(pch_on)
+    for r in range(WORDS):
+        rwl_up |= vec(waves, f"v(xdut.rwl{r})") > 0.1 * vdd
+    both = (pch_on & rwl_up).astype(float)
+    return float(np.sum(np.maximum(both[1:], both[:-1]) * np.diff(t)))
+
+
+def rbl_high_min(waves, meta, vdd):
+    """Lowest RBL of a column that must stay high (stored 0), from the end of the precharge pulse
+    to the end of the cycle, over all reads (DR-7)."""
+    t = waves["time"]
+    pchb = vec(waves, "v(xdut.pchb)")
+    lowest = None
+    for entry in meta["reads"]:
+        start = first_crossing(t, pchb, 0.9 * vdd, entry["rise"], direction=1)
+        if start is None:
+            raise Missing(f"PCHB never rose after the read at {entry['rise']:.4g} s")
+        stop = entry["rise"] + meta["period"] - CHECK_BEFORE_EDGE
+        sel = (t >= start) & (t <= stop)
+        for b in range(BITS):
+            if (entry["expect"] >> b) & 1:
+                continue
+            low = float(np.min(vec(waves, f"v(xdut.rbl{b})")[sel]))
+            lowest = low if lowest is None else min(lowest, low)
+    if lowest is None:
+        raise Missing("no read left an RBL high")
+    return lowest
+
+
+def access_time(waves, entry, meta, vdd, start):
+    """Time from `start` to the last 50 % crossing of any Q bit before the next CLK edge; every
+    bit must cross and hold the expected value at the end of the cycle (DR-4)."""
+    t = waves["time"]
+    end = entry["rise"] + meta["period"]
+    got = q_word(waves, end - CHECK_BEFORE_EDGE, vdd)
+    if got != entry["expect"]:
+        raise Missing(f"read of word {entry['addr']} gave {got:#06x}, expected {entry['expect']:#06x}")
+    last = None
+    for b in range(BITS):
+        cs = crossings(t, vec(waves, f"v(q{b})"), vdd / 2, start, end)
+        if not cs:
+            raise Missing(f"Q{b} did not change in the read of word {entry['addr']}")
+        last = cs[-1][0] if last is None else max(last, cs[-1][0])
+    return last - start
+
+
+def pin_edge(waves, name, level, t0, direction):
+    tc = first_crossing(waves["time"], vec(waves, f"v({name})"), level, t0, direction=direction)
+    if tc is None:
+        raise Missing(f"{name} has no edge after {t0:.4g} s")
+    return tc
+
+
+# ---------------------------------------------------------------- one function per bench
+
+def post_checkerboard(waves, meta):
+    vdd = supply(waves)
+    ok, hold = bits_ok(waves, meta, vdd)
+    return {"bits_ok": ok, "q_hold_errors": hold,
+            "wl_overlap_ns": wl_overlap(waves, meta, vdd) * 1e9,
+            "pch_rwl_overlap_ns": pch_rwl_overlap(waves, vdd) * 1e9,
+            "rbl_high_min_v": rbl_high_min(waves, meta, vdd)}
+
+
+def post_read_access(waves, meta):
+    vdd = supply(waves)
+    entry = next(r for r in meta["reads"] if r["tag"] == "measure")
+    clk = pin_edge(waves, "clk", vdd / 2, entry["rise"] - 1e-9, 1)
+    return {"t_access_ns": access_time(waves, entry, meta, vdd, clk) * 1e9}
+
+
+def post_wake(waves, meta):
+    vdd = supply(waves)
+    entry = next(r for r in meta["reads"] if r["tag"] == "measure")
+    clk = pin_edge(waves, "clk", vdd / 2, entry["rise"] - 1e-9, 1)
+    slp = pin_edge(waves, "sleep", vdd / 2, entry["rise"] - 1e-9, -1)
+    start = max(clk, slp)
+    return {"t_wake_ns": access_time(waves, entry, meta, vdd, start) * 1e9}
+
+
+def post_wake_edges(waves, meta):
+    vdd = supply(waves)
+    errors = 0
+    for entry, got in read_results(waves, meta, vdd):
+        errors += bin(got ^ entry["expect"]).count("1")
+    return {"errors": errors, "reads": len(meta["reads"])}
+
+
+def supply_current(waves):
+    """Current drawn from the macro's VDD source (ngspice counts it negative)."""
+    for name in ("i(vdd)", "vdd#branch"):
+        if name in waves:
+            return -waves[name]
+    raise Missing("the VDD source current is not in the run's waves")
+
+
+def slot_named(meta, tag):
+    for slot in meta["slots"]:
+        if slot["tag"] == tag:
+            return slot
+    raise Missing(f"the stimulus has no slot {tag}")
+
+
+def lowest_rbl(waves, t0, t1):
+    t = waves["time"]
+    sel = (t >= t0) & (t <= t1)
+    if not np.any(sel):
+        raise Missing(f"no time point between {t0:.4g} and {t1:.4g} s")
+    return min(float(np.min(vec(waves, f"v(xdut.rbl{b})")[sel])) for b in range(BITS))
+
+
+def post_standby(waves, meta):
+    t = waves["time"]
+    cur = supply_current(waves)
+    pu = slot_named(meta, "powerup")
+    pu0, pu1 = pu["start"] + pu["length"] / 2, pu["start"] + pu["length"]
+    sb = slot_named(meta, "standby")
+    s0, span = sb["start"], sb["length"]
+    return {
+        "i_standby_na": window_mean(t, cur, s0 + 0.75 * span, s0 + span) * 1e9,
+        "i_standby_early_na": window_mean(t, cur, s0 + 0.5 * span, s0 + 0.75 * span) * 1e9,
+        "entry_rbl_min_v": lowest_rbl(waves, s0 + 50e-9, s0 + span),
+        "powerup_i_na": window_mean(t, cur, pu0, pu1) * 1e9,
+        "powerup_rbl_min_v": lowest_rbl(waves, pu0, pu1),
+    }
+
+
+def post_active_power(waves, meta):
+    t = waves["time"]
+    cycles = [r for r in meta["reads"] + meta["writes"] if r["tag"] == "measure"]
+    if not cycles:
+        raise Missing("the stimulus has no measured cycles")
+    t0 = min(c["rise"] for c in cycles)
+    t1 = max(c["rise"] for c in cycles) + meta["period"]
+    power = vec(waves, "v(vdd)") * supply_current(waves)
+    return {"p_active_uw": window_mean(t, power, t0, t1) * 1e6,
+            "e_cycle_pj": window_mean(t, power, t0, t1) * meta["period"] * 1e12}
+
+
+FIGURES = {"checkerboard": post_checkerboard, "read_access": post_read_access,
+           "wake": post_wake, "wake_edges": post_wake_edges, "standby": post_standby,
+           "active_power": post_active_power}
+
+
+def main(argv):
+    if len(argv) < 2 or argv[1] not in FIGURES:
+        print(f"usage: post.py {{{','.join(FIGURES)}}} [RUN_FOLDER]", file=sys.stderr)
+        return 2
+    bench = argv[1]
+    folder = Path(argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures = FIGURES[bench](load_waves(folder / "waves.txt"), load_meta(bench))
+    except Missing as err:
+        print(f"post {bench}: {err}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,278 @@
+#!/usr/bin/env python3
+"""Stimulus of the lazywake-regfile benches: cycle lists, PWL sources and the expected data.
+
+Each bench is a list of slots. A slot is one clock cycle (20 ns, CLK high in its first half) or
+a stretch with CLK held low (sleep phases). Inputs of a slot change at the CLK falling edge before
+its rising edge, as the architecture's cycle says. `make stimulus` writes, for each bench,
+benches/stim/BENCH.sp (unit-amplitude PWL sources, scaled to {vdd} in benches/harness.sp, and .ic
+lines) and benches/stim/BENCH.json (slot times and the data each read must return), which the
+post scripts read. The generated files say so in their first line; a test checks they are current.
+"""
+import json
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+PERIOD = 20e-9
+HALF = PERIOD / 2
+EDGE = 100e-12          # input edge at the kit buffers' inputs
+WORDS = 16
+BITS = 16
+MASK = (1 << BITS) - 1
+HERE = Path(__file__).resolve().parent
+
+
+def checker(word):
+    """Checkerboard: bit b of word w is (w + b) mod 2."""
+    return 0xAAAA if word % 2 == 0 else 0x5555
+
+
+@dataclass
+class Slot:
+    kind: str = "idle"          # idle, read, write, sleep
+    addr: int = 0
+    data: int = 0               # D for writes and reads (reads drive the opposite of the expected)
+    expect: int | None = None   # expected Q at the end of a read
+    clock: bool = True          # False: CLK held low for the whole slot
+    length: float = PERIOD
+    sleep: int = 0              # SLEEP level during the slot (from its start)
+    sleep_fall: float | None = None  # SLEEP falls at this offset from the slot's CLK rising edge
+    tag: str = ""
+
+
+@dataclass
+class Bench:
+    name: str
+    slots: list
+    ic_words: dict = field(default_factory=dict)   # word -> data, set by .ic at t = 0
+    ic_q: int | None = None                         # Q latch state at t = 0
+    ic_rails: bool = False                          # decoder rails at the worst sleep bound
+    ramp: float | None = None                       # supplies ramp from 0 over this time
+    tmax: float = 1e-9                              # largest time step (sleep phases: larger)
+
+
+def read(addr, expect, tag=""):
+    return Slot("read", addr, (~expect) & MASK, expect, tag=tag)
+
+
+def write(addr, data, tag=""):
+    return Slot("write", addr, data, tag=tag)
+
+
+def idle(tag=""):
+    return Slot("idle", tag=tag)
+
+
+# ---------------------------------------------------------------- the benches
+
+def checkerboard():
+    slots = [idle("settle"), idle("settle")]
+    for w in range(WORDS):
+        slots.append(write(w, checker(w)))
+    for w in range(WORDS):
+        slots.append(read(w, checker(w)))
+        slots.append(write(w, (~checker(w)) & MASK))
+        slots.append(read(w, (~checker(w)) & MASK))
+    slots.append(idle("end"))
+    return Bench("checkerboard", slots, ic_words={w: 0 for w in range(WORDS)})
+
+
+ACCESS_WORD = 0x5AA5
+
+
+def read_access():
+    far = WORDS - 1
+    inv = (~ACCESS_WORD) & MASK
+    slots = [idle("settle"), write(0, inv), write(far, ACCESS_WORD), read(0, inv, "preset"),
+             read(far, ACCESS_WORD, "measure"), idle("end")]
+    return Bench("read_access", slots, ic_words={w: 0 for w in range(WORDS)})
+
+
+def wake():
+    """Starts asleep (SLEEP = 1, CLK low), rails at the worst bound, Q preset to the inverse of
+    the farthest word; SLEEP falls at the CLK rising edge that issues the read of that word."""
+    far = WORDS - 1
+    inv = (~ACCESS_WORD) & MASK
+    words = {w: inv for w in range(WORDS)}
+    words[far] = ACCESS_WORD
+    first = read(far, ACCESS_WORD, "measure")
+    first.sleep = 1
+    first.sleep_fall = 0.0
+    slots = [Slot("sleep", clock=False, sleep=1, tag="asleep"), first, idle("end")]
+    return Bench("wake", slots, ic_words=words, ic_q=inv, ic_rails=True)
+
+
+def edge_words():
+    """Distinct data in every word, so that a wrong row shows."""
+    return {w: ((w * 0x1111) ^ 0xA5A5) & MASK for w in range(WORDS)}
+
+
+def wake_edges():
+    words = edge_words()
+    slots = []
+    for n, offset in enumerate((-5e-9, 0.0, 0.5e-9)):
+        if n:
+            slots.append(idle(f"before_sleep{n}"))
+            slots.append(Slot("sleep", clock=False, sleep=1, length=PERIOD, tag="enter"))
+            slots.append(Slot("sleep", sleep=1, tag="asleep_clocked"))
+        else:
+            slots.append(Slot("sleep", clock=False, sleep=1, tag="asleep"))
+        first = read(7, words[7], f"wake{offset * 1e9:+.1f}ns")
+        first.sleep = 1
+        first.sleep_fall = offset
+        slots.append(first)
+        for w in range(WORDS):
+            slots.append(read(w, words[w], f"readback{n}"))
+    slots.append(idle("end"))
+    return Bench("wake_edges", slots, ic_words=words)
+
+
+POWERUP_RAMP = 1e-6
+POWERUP_SLEEP = 100e-6
+STANDBY_SLEEP = 400e-6
+
+
+def standby():
+    """Power-up with SLEEP = 1 (supplies ramp from 0, DR-5), wake with CLK low, write a pattern
+    and an all-ones word, read that word (every RBL discharges) and enter sleep right after it
+    (DR-5); then CLK stays low for the standby window."""
+    words = edge_words()
+    slots = [Slot("sleep", clock=False, sleep=1, length=POWERUP_SLEEP, tag="powerup"),
+             idle("wake")]
+    for w in range(4):
+        slots.append(write(w, words[w]))
+    slots.append(write(WORDS - 1, MASK))
+    slots.append(read(WORDS - 1, MASK, "discharging"))
+    slots.append(Slot("sleep", clock=False, sleep=1, length=STANDBY_SLEEP, tag="standby"))
+    return Bench("standby", slots, ramp=POWERUP_RAMP, tmax=2e-6)
+
+
+def active_power():
+    slots = [idle("settle")]
+    ones, zeros = MASK, 0
+    # words 0 and 1 hold 0x0000 and 0xFFFF; writes go to words 2 and 3 with D toggling
+    for n in range(5):
+        slots.append(write(2 + (n % 2), ones if n % 2 == 0 else zeros, "measure"))
+        slots.append(read(n % 2, zeros if n % 2 == 0 else ones, "measure"))
+    slots.append(idle("end"))
+    return Bench("active_power", slots, ic_words={0: zeros, 1: ones, 2: zeros, 3: ones})
+
+
+BENCHES = [checkerboard, read_access, wake, wake_edges, standby, active_power]
+
+# ---------------------------------------------------------------- writing
+
+
+class Wave:
+    """A unit-amplitude PWL built from level changes at given times."""
+
+    def __init__(self, level):
+        self.points = [(0.0, level)]
+
+    def set(self, t, level):
+        last_t, last = self.points[-1]
+        if level == last:
+            return
+        if t < last_t + EDGE:
+            raise ValueError(f"edges too close at {t:.4g}")
+        self.points.append((t, last))
+        self.points.append((t + EDGE, level))
+
+    def pwl(self):
+        body = " ".join(f"{t * 1e9:.4f}n {v}" for t, v in self.points)
+        return f"pwl({body})"
+
+
+def timeline(bench):
+    """Slot start times and CLK rising times; the first slot starts at t = 0 with CLK low,
+    a clocked slot's CLK rises HALF after its start, so its inputs change at its start."""
+    t = 0.0
+    rows = []
+    for slot in bench.slots:
+        rise = t + HALF if slot.clock else None
+        rows.append((t, rise))
+        t += slot.length
+    return rows, t
+
+
+def build(bench):
+    rows, tend = timeline(bench)
+    names = ["CLK", "A0", "A1", "A2", "A3", "WE", "EN", "SLEEP"] + [f"D{b}" for b in range(BITS)]
+    first = bench.slots[0]
+    waves = {n: Wave(0) for n in names}
+    waves["SLEEP"] = Wave(first.sleep)
+    reads, writes = [], []
+    for i, (slot, (start, rise)) in enumerate(zip(bench.slots, rows)):
+        active = slot.kind in ("read", "write")
+        if slot.kind != "sleep" or slot.sleep_fall is not None:
+            for b in range(4):
+                waves[f"A{b}"].set(start, (slot.addr >> b) & 1)
+            waves["WE"].set(start, 1 if slot.kind == "write" else 0)
+            waves["EN"].set(start, 1 if active else 0)
+            for b in range(BITS):
+                waves[f"D{b}"].set(start, (slot.data >> b) & 1)
+        if slot.sleep_fall is None:
+            waves["SLEEP"].set(start + (0.0 if slot.clock else 1e-9), slot.sleep)
+        if rise is not None:
+            waves["CLK"].set(rise - EDGE / 2, 1)
+            waves["CLK"].set(rise + HALF - EDGE / 2, 0)
+        if slot.sleep_fall is not None:
+            waves["SLEEP"].set(rise + slot.sleep_fall - EDGE / 2, 0)
+        end = start + slot.length
+        entry = {"slot": i, "tag": slot.tag, "start": start, "rise": rise, "end": end,
+                 "addr": slot.addr, "data": slot.data}
+        if slot.kind == "read":
+            entry["expect"] = slot.expect
+            reads.append(entry)
+        elif slot.kind == "write":
+            writes.append(entry)
+    return waves, reads, writes, tend
+
+
+def deck_text(bench):
+    waves, reads, writes, tend = build(bench)
+    lines = [f"* Generated by benches/stimulus.py (make stimulus) for the bench {bench.name}; "
+             "do not edit by hand.",
+             "* Unit-amplitude input waveforms; benches/harness.sp scales them to {vdd}."]
+    for name, wave in waves.items():
+        lines.append(f"VU_{name} U_{name} 0 {wave.pwl()}")
+    ic = []
+    for w, data in sorted(bench.ic_words.items()):
+        for b in range(BITS):
+            bit = (data >> b) & 1
+            s, sb = ("{vdd}", "0") if bit else ("0", "{vdd}")
+            ic.append(f"v(xdut.xarr.xc{w}_{b}.s)={s} v(xdut.xarr.xc{w}_{b}.sb)={sb}")
+    if bench.ic_q is not None:
+        for b in range(BITS):
+            bit = (bench.ic_q >> b) & 1
+            q, qn = ("{vdd}", "0") if bit else ("0", "{vdd}")
+            ic.append(f"v(xdut.xcr{b}.q)={q} v(xdut.xcr{b}.qn)={qn}")
+    if bench.ic_rails:
+        ic.append("v(xdut.vvddd)=0 v(xdut.vgndd)={vdd}")
+    for chunk in ic:
+        lines.append(f".ic {chunk}")
+    vdd_from, t_ramp = (0, bench.ramp) if bench.ramp else (1, 1e-9)
+    lines.append(f".param tstop={tend * 1e9:.3f}n tmax={bench.tmax * 1e9:.3f}n")
+    lines.append(f".param vdd_from={vdd_from} t_ramp={t_ramp * 1e9:.3f}n")
+    rows, _ = timeline(bench)
+    slots = [{"tag": s.tag, "kind": s.kind, "start": start, "length": s.length}
+             for s, (start, _rise) in zip(bench.slots, rows)]
+    return "\n".join(lines) + "\n", {"bench": bench.name, "tstop": tend, "period": PERIOD,
+                                     "ramp": bench.ramp or 0.0,
+                                     "reads": reads, "writes": writes, "slots": slots}
+
+
+def write_all(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    for make in BENCHES:
+        bench = make()
+        text, meta = deck_text(bench)
+        (folder / f"{bench.name}.sp").write_text(text)
+        meta_text = json.dumps(meta, indent=1)
+        (folder / f"{bench.name}.json").write_text(
+            '{"generated": "by benches/stimulus.py (make stimulus); do not edit by hand",\n'
+            + meta_text[1:] + "\n")
+
+
+if __name__ == "__main__":
+    write_all(Path(sys.argv[1]) if len(sys.argv) > 1 else HERE / "stim")

@@ -1,0 +1,40 @@
+* lw_colread: read column circuit of lazywake-regfile, one per column (sg13_lv MOS only).
+* RBL precharge (PCHB active low), weak keeper gated by SO, skewed sense RBL -> SO with trip
+* >= 0.6 VDD, and a static Q latch on VDD: transparent while QLE = 1 (Q = SO = stored bit),
+* holding while QLE = 0. QLEB is made here from QLE.
+* Sense: a plain skewed inverter cannot reach 0.6 VDD at ss_cold (the lv PMOS at |Vgs| = 0.36 V
+* carries ~2 nA/um against ~0.7 uA of even a 0.15/2 um NMOS), so the sense NMOS has its source on
+* a diode-connected NMOS: it conducts only above about two NMOS Vgs, which puts the trip at 0.65 to
+* 0.8 VDD over the corners. SO's low level is then a soft 0 (0.05 to 0.22 V), which the keeper
+* and the latch input read as 0.
+* Ports: RBL PCHB QLE Q VDD VSS
+.subckt lw_colread RBL PCHB QLE Q VDD VSS
+* precharge: 1 um lifts RBL (about 20 fF) from 0 to VDD well within a 1 ns pulse at ss_cold
+XMPC RBL PCHB VDD VDD sg13_lv_pmos w=1.0u l=0.13u as=0.29p ad=0.29p ps=2.6u pd=2.6u
+* keeper: narrow and long, so it holds a high RBL against 16 cells' leakage and coupling at ff_hot
+* while one read stack still pulls RBL through the trip at sf_cold
+XMPK RBL SO VDD VDD sg13_lv_pmos w=0.15u l=0.50u as=0.05p ad=0.05p ps=0.9u pd=0.9u
+* sense PMOS: strong, so SO rises soon after RBL falls below the trip
+XMPS SO RBL VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=2 as=0.29p ad=0.20p ps=2.6u pd=2.2u
+* sense NMOS: narrow, L 0.3 um; with the diode below it sets the trip (fs_hot lowest, sf_cold highest)
+XMNS SO RBL SF VSS sg13_lv_nmos w=0.15u l=0.30u
+* source diode: raises the NMOS threshold of the sense by one Vgs
+XMND SF SF VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+* QLEB: one minimum inverter for the latch's clock phases
+XMNI QLEB QLE VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XMPI QLEB QLE VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+* latch input: clocked inverter SO -> XB, on while QLE = 1; its gates isolate SO from the latch's
+* charge, so opening the latch does not kick SO or the keeper; 2x minimum for the 1 ns budget
+XMPA1 PA SO VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+XMPA2 XB QLEB PA VDD sg13_lv_pmos w=0.30u l=0.13u
+XMNA2 XB QLE NA VSS sg13_lv_nmos w=0.15u l=0.13u
+XMNA1 NA SO VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+* latch feedback: clocked inverter Q -> XB, on while QLE = 0; minimum, it only holds the node
+XMPB1 PB Q VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+XMPB2 XB QLE PB VDD sg13_lv_pmos w=0.15u l=0.13u
+XMNB2 XB QLEB NB VSS sg13_lv_nmos w=0.15u l=0.13u
+XMNB1 NB Q VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+* output inverter XB -> Q: drives 20 fF plus the bench in about 0.2 ns at ss_cold; it also closes the loop
+XMPO Q XB VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.35p ad=0.35p ps=3.0u pd=3.0u
+XMNO Q XB VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.17p ad=0.17p ps=1.8u pd=1.8u
+.ends lw_colread

@@ -1,0 +1,56 @@
+* lw_rf16x16: the lazywake-regfile macro, 16 words x 16 bits (instantiation only).
+* Ports as the architecture gives them: CLK A[3:0] WE EN D[15:0] SLEEP Q[15:0] VDD VSS.
+* Blocks: lw_ctrl (clock gate, input registers, precharge pulse, WLEN, float window, Q latch
+* enable, sleep buffers), lw_decoder (zigzag super-cut-off 4-to-16 with RWL/WWL drivers and the
+* replica write row), lw_sleep (decoder header and footer), lw_array (16 x 16 lw_cell9t),
+* 16 x lw_colread (precharge, keeper, skewed-inverter sense, Q latch), 16 x lw_colwrite
+* (D register, WBL/WBLB driver, VVDD header for the floating-VDD write).
+.subckt lw_rf16x16 CLK A0 A1 A2 A3 WE EN
++ D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 SLEEP
++ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VSS
+XCTRL CLK A0 A1 A2 A3 WE EN SLEEP REPL AQ0 AQ1 AQ2 AQ3 CKI PCHB WLEN RDEN WREN FLT QLE SLP SLPB
++ VDD VSS lw_ctrl
+XSLP SLP SLPB VVDDD VGNDD VDD VSS lw_sleep
+XDEC AQ0 AQ1 AQ2 AQ3 WLEN RDEN WREN SLP VVDDD VGNDD
++ RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
++ WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 REPL VDD VSS lw_decoder
+XARR RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
++ WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
++ RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15
++ WBL0 WBL1 WBL2 WBL3 WBL4 WBL5 WBL6 WBL7 WBL8 WBL9 WBL10 WBL11 WBL12 WBL13 WBL14 WBL15
++ WBLB0 WBLB1 WBLB2 WBLB3 WBLB4 WBLB5 WBLB6 WBLB7 WBLB8 WBLB9 WBLB10 WBLB11 WBLB12 WBLB13 WBLB14 WBLB15
++ VVDD0 VVDD1 VVDD2 VVDD3 VVDD4 VVDD5 VVDD6 VVDD7 VVDD8 VVDD9 VVDD10 VVDD11 VVDD12 VVDD13 VVDD14 VVDD15
++ VDD VSS lw_array
+XCR0 RBL0 PCHB QLE Q0 VDD VSS lw_colread
+XCR1 RBL1 PCHB QLE Q1 VDD VSS lw_colread
+XCR2 RBL2 PCHB QLE Q2 VDD VSS lw_colread
+XCR3 RBL3 PCHB QLE Q3 VDD VSS lw_colread
+XCR4 RBL4 PCHB QLE Q4 VDD VSS lw_colread
+XCR5 RBL5 PCHB QLE Q5 VDD VSS lw_colread
+XCR6 RBL6 PCHB QLE Q6 VDD VSS lw_colread
+XCR7 RBL7 PCHB QLE Q7 VDD VSS lw_colread
+XCR8 RBL8 PCHB QLE Q8 VDD VSS lw_colread
+XCR9 RBL9 PCHB QLE Q9 VDD VSS lw_colread
+XCR10 RBL10 PCHB QLE Q10 VDD VSS lw_colread
+XCR11 RBL11 PCHB QLE Q11 VDD VSS lw_colread
+XCR12 RBL12 PCHB QLE Q12 VDD VSS lw_colread
+XCR13 RBL13 PCHB QLE Q13 VDD VSS lw_colread
+XCR14 RBL14 PCHB QLE Q14 VDD VSS lw_colread
+XCR15 RBL15 PCHB QLE Q15 VDD VSS lw_colread
+XCW0 D0 CKI WREN FLT WBL0 WBLB0 VVDD0 VDD VSS lw_colwrite
+XCW1 D1 CKI WREN FLT WBL1 WBLB1 VVDD1 VDD VSS lw_colwrite
+XCW2 D2 CKI WREN FLT WBL2 WBLB2 VVDD2 VDD VSS lw_colwrite
+XCW3 D3 CKI WREN FLT WBL3 WBLB3 VVDD3 VDD VSS lw_colwrite
+XCW4 D4 CKI WREN FLT WBL4 WBLB4 VVDD4 VDD VSS lw_colwrite
+XCW5 D5 CKI WREN FLT WBL5 WBLB5 VVDD5 VDD VSS lw_colwrite
+XCW6 D6 CKI WREN FLT WBL6 WBLB6 VVDD6 VDD VSS lw_colwrite
+XCW7 D7 CKI WREN FLT WBL7 WBLB7 VVDD7 VDD VSS lw_colwrite
+XCW8 D8 CKI WREN FLT WBL8 WBLB8 VVDD8 VDD VSS lw_colwrite
+XCW9 D9 CKI WREN FLT WBL9 WBLB9 VVDD9 VDD VSS lw_colwrite
+XCW10 D10 CKI WREN FLT WBL10 WBLB10 VVDD10 VDD VSS lw_colwrite
+XCW11 D11 CKI WREN FLT WBL11 WBLB11 VVDD11 VDD VSS lw_colwrite
+XCW12 D12 CKI WREN FLT WBL12 WBLB12 VVDD12 VDD VSS lw_colwrite
+XCW13 D13 CKI WREN FLT WBL13 WBLB13 VVDD13 VDD VSS lw_colwrite
+XCW14 D14 CKI WREN FLT WBL14 WBLB14 VVDD14 VDD VSS lw_colwrite
+XCW15 D15 CKI WREN FLT WBL15 WBLB15 VVDD15 VDD VSS lw_colwrite
+.ends lw_rf16x16
