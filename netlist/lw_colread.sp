@@ -13,9 +13,9 @@
 XMPC RBL PCHB VDD VDD sg13_lv_pmos w=1.0u l=0.13u as=0.29p ad=0.29p ps=2.6u pd=2.6u
 * keeper: narrow and long, so it holds a high RBL against 16 cells' leakage and coupling at ff_hot
 * while one read stack still pulls RBL through the trip at sf_cold
-XMPK RBL SO VDD VDD sg13_lv_pmos w=0.15u l=0.50u as=0.05p ad=0.05p ps=0.9u pd=0.9u
+XMPK RBL SO VDD VDD sg13_lv_pmos w=0.15u l=1.0u as=0.05p ad=0.05p ps=0.9u pd=0.9u
 * sense PMOS: strong, so SO rises soon after RBL falls below the trip
-XMPS SO RBL VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=2 as=0.29p ad=0.20p ps=2.6u pd=2.2u
+XMPS SO RBL VDD VDD sg13_lv_pmos w=1.0u l=0.13u as=0.29p ad=0.29p ps=2.6u pd=2.6u
 * sense NMOS: narrow, L 0.3 um; with the diode below it sets the trip (fs_hot lowest, sf_cold highest)
 XMNS SO RBL SF VSS sg13_lv_nmos w=0.15u l=0.30u
 * source diode: raises the NMOS threshold of the sense by one Vgs
