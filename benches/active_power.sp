@@ -2,18 +2,6 @@ lazywake-regfile active_power: alternating writes and reads at 50 MHz (benches/p
 * Words 0 and 1 hold 0x0000 and 0xFFFF; writes of 0xFFFF and 0x0000 alternate into words 2 and 3
 * with reads of words 0 and 1 between them, so every D, WBL, RBL and Q bit toggles. Average power
 * of the macro's own VDD source over the measured cycles.
-.include netlist/lw_array.sp
-.include netlist/lw_rf16x16.sp
-.include benches/harness.sp
-.include benches/probes.sp
 .include benches/stim/active_power.sp
-.option method=gear reltol=1e-4
-.tran 0.1n {tstop} 0 {tmax}
-.control
-set wr_singlescale
-set wr_vecnames
-run
-rusage time
-wrdata waves.txt all
-.endc
+.include benches/macro_tran.sp
 .end

@@ -3,18 +3,6 @@ lazywake-regfile standby: standby current of the whole macro, asleep, data held 
 * write a pattern and an all-ones word, read it (every RBL discharges) and sleep right after it
 * with CLK held low (DR-5). Explicit TMAX for the sleep phases (DR-8); the figure is the average
 * VDD current over the last quarter of the sleep, printed beside the quarter before it.
-.include netlist/lw_array.sp
-.include netlist/lw_rf16x16.sp
-.include benches/harness.sp
-.include benches/probes.sp
 .include benches/stim/standby.sp
-.option method=gear reltol=1e-4
-.tran 0.1n {tstop} 0 {tmax}
-.control
-set wr_singlescale
-set wr_vecnames
-run
-rusage time
-wrdata waves.txt all
-.endc
+.include benches/macro_tran.sp
 .end

@@ -246,7 +246,7 @@ def deck_text(bench):
         for b in range(BITS):
             bit = (bench.ic_q >> b) & 1
             q, qn = ("{vdd}", "0") if bit else ("0", "{vdd}")
-            ic.append(f"v(xdut.xcr{b}.q)={q} v(xdut.xcr{b}.qn)={qn}")
+            ic.append(f"v(xdut.xcr{b}.q)={q} v(xdut.xcr{b}.xb)={qn}")
     if bench.ic_rails:
         ic.append("v(xdut.vvddd)=0 v(xdut.vgndd)={vdd}")
     for chunk in ic:

@@ -44,10 +44,11 @@ XMNB1 WBLB SB VSS VSS sg13_lv_nmos w=1.0u l=0.13u as=0.29p ad=0.29p ps=2.6u pd=2
 XMNB2 WBLB WRWB VSS VSS sg13_lv_nmos w=1.0u l=0.13u as=0.29p ad=0.29p ps=2.6u pd=2.6u
 XMPB1 PWB WRWB VDD VDD sg13_lv_pmos w=1.5u l=0.13u
 XMPB2 WBLB SB PWB VDD sg13_lv_pmos w=1.5u l=0.13u as=0.44p ad=0.44p ps=3.6u pd=3.6u
-* header: 1 um recharges VVDDc (about 15 fF) and regenerates the written cell within a few
-* hundred ps after the float; off while FLT = 1
+* header: 1 um recharges VVDDc (about 30 fF with the half-selected cells' high nodes) to within
+* 10 mV of VDD about 0.5 ns after the float (sf_cold), and keeps it within 8 mV in reads; off while FLT = 1
 XMPH VVDDc FLT VDD VDD sg13_lv_pmos w=1.0u l=0.13u as=0.29p ad=0.29p ps=2.6u pd=2.6u
-* clamp: minimum NMOS diode from VDD; it feeds the floating VVDDc only below VDD - Vtn, so the
-* half-selected cells keep about half VDD while the written cell's pull-ups still give way
+* clamp: minimum NMOS diode from VDD; it feeds the floating VVDDc only below VDD - Vtn (about half
+* VDD), so the half-selected cells keep their data while the written cell's pull-ups still give way.
+* VVDDc droops only about 0.1 V/ns in a contested write, so it is a backstop for long floats
 XMNC VDD VDD VVDDc VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.9u pd=0.9u
 .ends lw_colwrite

@@ -124,22 +124,22 @@ XMGenp2 enb CKI sg1_en VDD sg13_lv_pmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0
 XMGenn2 enb CKN sg2_en VSS sg13_lv_nmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u
 XMGenn1 sg2_en enq VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u
 * ---- enables: RDEN = ENq and not WEq, WREN = ENq and WEq, both 0 while SLPB = 0
-XMRDpa rdn enq VDD VDD sg13_lv_pmos w=0.8u l=0.13u as=0.232p ad=0.232p ps=2.18u pd=2.18u  $ small: drives one inverter
-XMRDpb rdn web VDD VDD sg13_lv_pmos w=0.8u l=0.13u as=0.232p ad=0.232p ps=2.18u pd=2.18u
+XMRDpa rdn web VDD VDD sg13_lv_pmos w=0.8u l=0.13u as=0.232p ad=0.232p ps=2.18u pd=2.18u  $ small: drives one inverter
+XMRDpb rdn enq VDD VDD sg13_lv_pmos w=0.8u l=0.13u as=0.232p ad=0.232p ps=2.18u pd=2.18u
 XMRDpc rdn SLPB VDD VDD sg13_lv_pmos w=0.8u l=0.13u as=0.232p ad=0.232p ps=2.18u pd=2.18u
-XMRDna rdn enq mrd_x1 VSS sg13_lv_nmos w=1.2u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u
-XMRDnb mrd_x1 web mrd_x2 VSS sg13_lv_nmos w=1.2u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u
+XMRDna rdn web mrd_x1 VSS sg13_lv_nmos w=1.2u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u
+XMRDnb mrd_x1 enq mrd_x2 VSS sg13_lv_nmos w=1.2u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u
 XMRDnc mrd_x2 SLPB VSS VSS sg13_lv_nmos w=1.2u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u
 XMREp RDEN rdn VDD VDD sg13_lv_pmos w=1.6u l=0.13u as=0.464p ad=0.464p ps=3.78u pd=3.78u  $ RDEN: a few decoder gates (about 10 fF) and the QLE gate
 XMREn RDEN rdn VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.232p ad=0.232p ps=2.18u pd=2.18u
-XMWRpa wrn enq VDD VDD sg13_lv_pmos w=1.6u l=0.13u as=0.464p ad=0.464p ps=3.78u pd=3.78u  $ drives the WREN driver
-XMWRpb wrn weq VDD VDD sg13_lv_pmos w=1.6u l=0.13u as=0.464p ad=0.464p ps=3.78u pd=3.78u
+XMWRpa wrn weq VDD VDD sg13_lv_pmos w=1.6u l=0.13u as=0.464p ad=0.464p ps=3.78u pd=3.78u  $ drives the WREN driver; late input (WE) next to the output
+XMWRpb wrn enq VDD VDD sg13_lv_pmos w=1.6u l=0.13u as=0.464p ad=0.464p ps=3.78u pd=3.78u
 XMWRpc wrn SLPB VDD VDD sg13_lv_pmos w=1.6u l=0.13u as=0.464p ad=0.464p ps=3.78u pd=3.78u
-XMWRna wrn enq mwr_x1 VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMWRnb mwr_x1 weq mwr_x2 VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMWRnc mwr_x2 SLPB VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMWEp WREN wrn VDD VDD sg13_lv_pmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u  $ WREN: 16 column WRW inputs (32 fF) + 20 fF wire + internal
-XMWEn WREN wrn VSS VSS sg13_lv_nmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
+XMWRna wrn weq mwr_x1 VSS sg13_lv_nmos w=2.8u l=0.13u as=0.812p ad=0.812p ps=6.18u pd=6.18u
+XMWRnb mwr_x1 enq mwr_x2 VSS sg13_lv_nmos w=2.8u l=0.13u as=0.812p ad=0.812p ps=6.18u pd=6.18u
+XMWRnc mwr_x2 SLPB VSS VSS sg13_lv_nmos w=2.8u l=0.13u as=0.812p ad=0.812p ps=6.18u pd=6.18u
+XMWEp WREN wrn VDD VDD sg13_lv_pmos w=7u l=0.13u as=2.03p ad=2.03p ps=14.58u pd=14.58u  $ WREN: 16 column WRW inputs (32 fF) + 20 fF wire + internal
+XMWEn WREN wrn VSS VSS sg13_lv_nmos w=3.5u l=0.13u as=1.015p ad=1.015p ps=7.58u pd=7.58u
 * ---- precharge pulse: pulse_n = not (CKI and not CKI delayed); chain of 5 long-L inverters
 *      sets the width (about 1 ns at ss_cold). Change L (or the stage count, kept odd) to move it.
 XMPD1p ckc1 CKI VDD VDD sg13_lv_pmos w=0.3u l=0.42u as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ pulse delay stage: long L sets the delay with few devices
@@ -172,7 +172,7 @@ XMPCpa pch pulse_n VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.348p ad=0.348p ps=2.
 XMPCpb pch holdb VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u
 XMPCna pch pulse_n mpc_x VSS sg13_lv_nmos w=1.2u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u
 XMPCnb mpc_x holdb VSS VSS sg13_lv_nmos w=1.2u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u
-XMPBp PCHB pch VDD VDD sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u  $ PCHB: 16 precharge gates (24 fF) + 20 fF wire + WLEN gate
+XMPBp PCHB pch VDD VDD sg13_lv_pmos w=4.5u l=0.13u as=1.305p ad=1.305p ps=9.58u pd=9.58u  $ PCHB: 16 precharge gates (24 fF) + 20 fF wire; wide PMOS: a sharp end of precharge before WLEN
 XMPBn PCHB pch VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.58u pd=3.58u
 * ---- WLEN = CKI and ckd and PCHB: rises only once PCHB is back high after its driver; falls with CKI
 XMWLpa wlenn CKI VDD VDD sg13_lv_pmos w=0.8u l=0.13u as=0.232p ad=0.232p ps=2.18u pd=2.18u  $ small NAND3: one inverter load
@@ -201,10 +201,10 @@ XMQOp QLE qleb VDD VDD sg13_lv_pmos w=2.4u l=0.13u as=0.696p ad=0.696p ps=5.38u 
 XMQOn QLE qleb VSS VSS sg13_lv_nmos w=2.4u l=0.13u as=0.696p ad=0.696p ps=5.38u pd=5.38u
 * ---- float window: FLT = REPLb and not REPLb delayed and WREN; chain of 7 long-L inverters
 *      sets the float time (about 1.5 ns at sf_cold). Change L (or the count, kept odd) to move it.
-XMRIp repln REPL VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u  $ REPL input: P/N 2 for a trip near VDD/2 on the slow replica edge
-XMRIn repln REPL VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMRBp replb repln VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u  $ clean REPL for the window gate and chain
-XMRBn replb repln VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMRIp repln REPL VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u  $ REPL input: P/N 1 trips at 0.46 to 0.49 VDD over the corners (VDD/2)
+XMRIn repln REPL VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
+XMRBp replb repln VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u  $ clean REPL for the window gate and chain
+XMRBn replb repln VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
 XMFD1p rpd1 replb VDD VDD sg13_lv_pmos w=0.3u l=0.5u as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ float-time delay stage: long L
 XMFD1n rpd1 replb VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.043p ad=0.043p ps=0.88u pd=0.88u
 XMFD2p rpd2 rpd1 VDD VDD sg13_lv_pmos w=0.3u l=0.5u as=0.087p ad=0.087p ps=1.18u pd=1.18u
