@@ -36,7 +36,12 @@ def load_waves(path):
         data = np.loadtxt(f, ndmin=2)
     if data.shape[0] < 2 or data.shape[1] != len(header):
         raise Missing(f"{path}: {data.shape[1] if data.size else 0} columns for {len(header)} names")
-    waves = {name.lower(): data[:, i] for i, name in enumerate(header)}
+    waves = {}
+    for i, name in enumerate(header):
+        key = name.lower()
+        waves[key] = data[:, i]
+        if not key.startswith(("v(", "i(")) and "#" not in key:
+            waves[f"v({key})"] = data[:, i]      # ngspice writes node voltages by bare name
     waves["time"] = data[:, 0]
     return waves
 

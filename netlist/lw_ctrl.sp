@@ -158,16 +158,15 @@ XMPNpa pulse_n CKI VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.
 XMPNpb pulse_n ckdn VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
 XMPNna pulse_n CKI mpn_x VSS sg13_lv_nmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
 XMPNnb mpn_x ckdn VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
-* ---- sleep hold of the precharge: hold = SLP and SLP delayed (rises about 1 ns after SLP, so QLE
-*      closes first; falls with SLP at wake)
+* ---- sleep hold of the precharge: holdb = SLP delayed and inverted. It falls about 1 ns after SLP
+*      rises, so QLE closes first; at wake it rises about 1 ns after SLP falls, after the pulse has
+*      started, so PCHB has no glitch between the hold and the wake pulse. Static from power-up.
 XMSD1p sld1 SLP VDD VDD sg13_lv_pmos w=0.3u l=0.5u as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ sleep-hold delay stage: long L
 XMSD1n sld1 SLP VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.043p ad=0.043p ps=0.88u pd=0.88u
-XMSD2p slpd sld1 VDD VDD sg13_lv_pmos w=0.3u l=0.5u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMSD2n slpd sld1 VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.043p ad=0.043p ps=0.88u pd=0.88u
-XMHBpa holdb SLP VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u  $ holdb = 0 holds the precharge on; static from power-up with SLEEP = 1
-XMHBpb holdb slpd VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
-XMHBna holdb SLP mhb_x VSS sg13_lv_nmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
-XMHBnb mhb_x slpd VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
+XMSD2p sld2 sld1 VDD VDD sg13_lv_pmos w=0.3u l=0.5u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMSD2n sld2 sld1 VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.043p ad=0.043p ps=0.88u pd=0.88u
+XMHBp holdb sld2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u  $ last stage at minimum L: a clean edge into the precharge gate
+XMHBn holdb sld2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XMPCpa pch pulse_n VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u  $ pch = 1 precharges; drives the PCHB driver
 XMPCpb pch holdb VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u
 XMPCna pch pulse_n mpc_x VSS sg13_lv_nmos w=1.2u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u
@@ -185,8 +184,8 @@ XMWOp WLEN wlenn VDD VDD sg13_lv_pmos w=1.6u l=0.13u as=0.464p ad=0.464p ps=3.78
 XMWOn WLEN wlenn VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.232p ad=0.232p ps=2.18u pd=2.18u
 * ---- QLE: static set/hold gate. qleb = not(WLEN.RDEN + QLE.SLPB.(CKN + ckd)). CKN falls at CLK
 *      rising before CKI rises and ckd is still low: the hold breaks two stages before PCHB falls.
-XMQN1 qleb WLEN qln1 VSS sg13_lv_nmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u  $ set branch: WLEN and RDEN in a read
-XMQN2 qln1 RDEN VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
+XMQN1 qleb WLEN qln1 VSS sg13_lv_nmos w=1.2u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u  $ set branch: WLEN and RDEN in a read; opens QLE within about 0.5 ns at ss_cold
+XMQN2 qln1 RDEN VSS VSS sg13_lv_nmos w=1.2u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u
 XMQN3 qleb QLE qln2 VSS sg13_lv_nmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u  $ hold branch: keeps QLE after WLEN falls, until CKN falls
 XMQN4 qln2 SLPB qln3 VSS sg13_lv_nmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
 XMQN5 qln3 CKN VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
@@ -197,7 +196,7 @@ XMQP3 qleb QLE qlp1 VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u
 XMQP4 qleb SLPB qlp1 VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
 XMQP5 qlp2 CKN qlp1 VDD sg13_lv_pmos w=2.4u l=0.13u as=0.696p ad=0.696p ps=5.38u pd=5.38u  $ closing path at CLK rising
 XMQP6 qleb ckd qlp2 VDD sg13_lv_pmos w=2.4u l=0.13u as=0.696p ad=0.696p ps=5.38u pd=5.38u
-XMQOp QLE qleb VDD VDD sg13_lv_pmos w=2.4u l=0.13u as=0.696p ad=0.696p ps=5.38u pd=5.38u  $ QLE: 16 latch enables (32 fF) + 20 fF wire; wide NMOS for a fast close
+XMQOp QLE qleb VDD VDD sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u  $ QLE: 16 latch enables (32 fF) + 20 fF wire; wide NMOS for a fast close
 XMQOn QLE qleb VSS VSS sg13_lv_nmos w=2.4u l=0.13u as=0.696p ad=0.696p ps=5.38u pd=5.38u
 * ---- float window: FLT = REPLb and not REPLb delayed and WREN; chain of 7 long-L inverters
 *      sets the float time (about 1.5 ns at sf_cold). Change L (or the count, kept odd) to move it.
@@ -232,4 +231,11 @@ XMFOn FLT fltn VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4
 Cw_ckn CKN VSS 3f
 * wire load: CKI inside the block, to 6 registers and the pulse logic
 Cw_cki CKI VSS 3f
+* wire load: the nets that run across the 16 columns (about 48 um each, with coupling), to the
+* column read and write blocks
+Cw_cki_col CKI VSS 20f
+Cw_pchb_col PCHB VSS 20f
+Cw_qle_col QLE VSS 20f
+Cw_flt_col FLT VSS 20f
+Cw_wren_col WREN VSS 20f
 .ends lw_ctrl
