@@ -74,3 +74,9 @@ CQ12 q12 0 20f
 CQ13 q13 0 20f
 CQ14 q14 0 20f
 CQ15 q15 0 20f
+* Worst sleep bound for the wake bench: while U_RAILS is 1, switches hold the decoder's virtual
+* rails at VVDDd = VSS and VGNDd = VDD (a sleep long enough for leakage to take them there);
+* open (1e12 Ohm) otherwise.
+SRAILV xdut.vvddd 0 U_RAILS 0 lw_rail_force
+SRAILG xdut.vgndd vdd U_RAILS 0 lw_rail_force
+.model lw_rail_force sw(vt=0.5 vh=0.1 ron=100 roff=1e12)

@@ -1,11 +1,11 @@
 * The transient every macro bench runs: the macro in its harness, the probes, one .tran whose
 * stop time and largest step come from the bench's stimulus (benches/stim/BENCH.sp), and the
-* waves written for benches/post.py. Included by each macro bench after its stimulus.
+* waves written for benches/post.py. Included by each macro bench after its stimulus; each
+* bench sets its own tolerances.
 .include netlist/lw_array.sp
 .include netlist/lw_rf16x16.sp
 .include benches/harness.sp
 .include benches/probes.sp
-.option method=gear reltol=1e-4
 .tran 0.1n {tstop} 0 {tmax}
 .control
 set wr_singlescale

@@ -4,5 +4,8 @@ lazywake-regfile standby: standby current of the whole macro, asleep, data held 
 * with CLK held low (DR-5). Explicit TMAX for the sleep phases (DR-8); the figure is the average
 * VDD current over the last quarter of the sleep, printed beside the quarter before it.
 .include benches/stim/standby.sp
+* Function bench: gear with reltol 2e-3, abstol 1e-10, vntol 1e-5 keeps the 3,800-device
+* transient inside its run-time budget; the figures are logic levels and averages.
+.option method=gear reltol=2e-3 abstol=1e-10 vntol=1e-5
 .include benches/macro_tran.sp
 .end

@@ -1,8 +1,11 @@
 lazywake-regfile wake: sleep release with a read issued at that edge, to correct Q (benches/post.py)
-* Starts asleep (SLEEP = 1, CLK low) with the decoder rails at the worst sleep bound (VVDDd at
-* VSS, VGNDd at VDD), the words stored and Q preset to the inverse of the farthest word, all by
-* .ic (benches/stim/wake.sp). SLEEP falls at the CLK rising edge that issues the read of word 15:
+* Reads word 0 (the inverse of word 15: Q preset so that every bit of the wake read changes),
+* sleeps with CLK low while the harness holds the decoder rails at the worst sleep bound (VVDDd
+* at VSS, VGNDd at VDD) until 0.5 ns before the CLK rising edge at which SLEEP falls and which
+* issues the read of word 15 (benches/stim/wake.sp):
 * the last 50 % crossing of each Q bit, worst bit, from the later of the two edges (DR-4).
 .include benches/stim/wake.sp
+* Timing bench: tight tolerances (gear, reltol 1e-4): the figure is a crossing time.
+.option method=gear reltol=1e-4
 .include benches/macro_tran.sp
 .end

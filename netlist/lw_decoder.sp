@@ -149,39 +149,10 @@ XPP3 pb WWE VDD VDD sg13_lv_pmos w=0.40u l=0.13u as=0.12p ad=0.12p ps=1.4u pd=1.
 * replica driver: same as a WWL driver
 XPPD REPL pb VVDDd VDD sg13_lv_pmos w=3.60u l=0.13u ng=2 as=0.60p ad=0.60p ps=4.8u pd=4.8u
 XNPD REPL pb VSS   VSS sg13_lv_nmos w=1.20u l=0.13u as=0.36p ad=0.36p ps=3.0u pd=3.0u
-* replica load: the 32 write-access gates of a word (as in the bit cell), other terminals on VSS
-XL0 VSS REPL VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XL1 VSS REPL VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XL2 VSS REPL VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XL3 VSS REPL VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XL4 VSS REPL VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XL5 VSS REPL VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XL6 VSS REPL VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XL7 VSS REPL VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XL8 VSS REPL VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XL9 VSS REPL VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XL10 VSS REPL VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XL11 VSS REPL VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XL12 VSS REPL VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XL13 VSS REPL VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XL14 VSS REPL VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XL15 VSS REPL VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XL16 VSS REPL VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XL17 VSS REPL VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XL18 VSS REPL VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XL19 VSS REPL VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XL20 VSS REPL VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XL21 VSS REPL VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XL22 VSS REPL VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XL23 VSS REPL VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XL24 VSS REPL VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XL25 VSS REPL VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XL26 VSS REPL VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XL27 VSS REPL VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XL28 VSS REPL VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XL29 VSS REPL VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XL30 VSS REPL VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XL31 VSS REPL VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+* replica load: the 32 write-access gates of a word (W 0.30 um, L 0.13 um as in the bit cell), other
+* terminals on VSS; one instance with m = 32, since a load needs no mismatch and each PSP device
+* costs simulation time
+XL VSS REPL VSS VSS sg13_lv_nmos w=0.30u l=0.13u m=32
 * wire load: replica row across the 16 columns, as a WWL
 Cwr REPL VSS 8f
 .ends lw_decoder

@@ -140,4 +140,5 @@ def test_generated_array_is_current():
 
 def test_stimulus_json_reads_back():
     meta = json.loads((ROOT / "benches" / "stim" / "wake.json").read_text())
-    assert meta["reads"][0]["tag"] == "measure"
+    assert [r["tag"] for r in meta["reads"]] == ["preset", "measure"]
+    assert meta["reads"][0]["expect"] == (~meta["reads"][1]["expect"]) & 0xFFFF
