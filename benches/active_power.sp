@@ -3,8 +3,8 @@ lazywake-regfile active_power: alternating writes and reads at 50 MHz (benches/p
 * with reads of words 0 and 1 between them, so every D, WBL, RBL and Q bit toggles. Average power
 * of the macro's own VDD source over the measured cycles.
 .include benches/stim/active_power.sp
-* Function bench: gear with reltol 2e-3, abstol 1e-10, vntol 1e-5 keeps the 3,800-device
-* transient inside its run-time budget; the figures are logic levels and averages.
-.option method=gear reltol=2e-3 abstol=1e-10 vntol=1e-5
+* Function bench: gear with the default reltol of 1e-3 keeps the 3,800-device transient inside
+* its run-time budget; the figures are logic levels and averages.
+.option method=gear reltol=1e-3
 .include benches/macro_tran.sp
 .end

@@ -4,9 +4,9 @@ lazywake-regfile checkerboard: march order at 50 MHz, 64 cycles (figures by benc
 * checked unchanged through the writes (design review DR-6). Also prints the word-line and
 * precharge overlaps (DR-1), the lowest high RBL during reads (DR-7) and the sense trip.
 .include benches/stim/checkerboard.sp
-* Function bench: gear with reltol 2e-3, abstol 1e-10, vntol 1e-5 keeps the 3,800-device
-* transient inside its run-time budget; the figures are logic levels and averages.
-.option method=gear reltol=2e-3 abstol=1e-10 vntol=1e-5
+* Function bench: gear with the default reltol of 1e-3 keeps the 3,800-device transient inside
+* its run-time budget; the figures are logic levels and averages.
+.option method=gear reltol=1e-3
 .include benches/macro_tran.sp
 * Sense trip: one more column read block, alone, precharge off and latch transparent, with its
 * RBL swept down from VDD by a source after the transient: the RBL voltage where Q crosses VDD/2.

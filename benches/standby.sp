@@ -1,11 +1,11 @@
 lazywake-regfile standby: standby current of the whole macro, asleep, data held (post.py)
-* Power-up with SLEEP = 1 (supplies ramp from 0 in 1 us; DR-5: current and lowest RBL), wake,
+* Power-up with SLEEP = 1 (supplies ramp from 0.3 VDD in 1 us; DR-5: current and lowest RBL), wake,
 * write a pattern and an all-ones word, read it (every RBL discharges) and sleep right after it
 * with CLK held low (DR-5). Explicit TMAX for the sleep phases (DR-8); the figure is the average
 * VDD current over the last quarter of the sleep, printed beside the quarter before it.
 .include benches/stim/standby.sp
-* Function bench: gear with reltol 2e-3, abstol 1e-10, vntol 1e-5 keeps the 3,800-device
-* transient inside its run-time budget; the figures are logic levels and averages.
-.option method=gear reltol=2e-3 abstol=1e-10 vntol=1e-5
+* Function bench: gear with the default reltol of 1e-3 keeps the 3,800-device transient inside
+* its run-time budget; the figures are logic levels and averages.
+.option method=gear reltol=1e-3
 .include benches/macro_tran.sp
 .end

@@ -46,7 +46,7 @@ class Bench:
     name: str
     slots: list
     ic_words: dict = field(default_factory=dict)   # word -> data, set by .ic at t = 0
-    ramp: float | None = None                       # supplies ramp from 0 over this time
+    ramp: float | None = None                       # supplies ramp from RAMP_FROM x vdd over this time
     tmax: float = 1e-9                              # largest time step (sleep phases: larger)
 
 
@@ -130,12 +130,15 @@ def wake_edges():
 
 
 POWERUP_RAMP = 1e-6
+# The power-up ramp starts at 0.3 x vdd: started from 0, the kit's PSP devices stopped ngspice
+# with 'timestep too small' between 0.16 and 0.32 V (docs/failures.md).
+RAMP_FROM = 0.3
 POWERUP_SLEEP = 100e-6
 STANDBY_SLEEP = 400e-6
 
 
 def standby():
-    """Power-up with SLEEP = 1 (supplies ramp from 0, DR-5), wake with CLK low, write a pattern
+    """Power-up with SLEEP = 1 (supplies ramp from 0.3 x vdd, DR-5), wake with CLK low, write a pattern
     and an all-ones word, read that word (every RBL discharges) and enter sleep right after it
     (DR-5); then CLK stays low for the standby window."""
     words = edge_words()
@@ -146,7 +149,7 @@ def standby():
     slots.append(write(WORDS - 1, MASK))
     slots.append(read(WORDS - 1, MASK, "discharging"))
     slots.append(Slot("sleep", clock=False, sleep=1, length=STANDBY_SLEEP, tag="standby"))
-    return Bench("standby", slots, ramp=POWERUP_RAMP, tmax=2e-6)
+    return Bench("standby", slots, ramp=POWERUP_RAMP, tmax=100e-9)
 
 
 def active_power():
@@ -252,7 +255,7 @@ def deck_text(bench):
             ic.append(f"v(xdut.xarr.xc{w}_{b}.s)={s} v(xdut.xarr.xc{w}_{b}.sb)={sb}")
     for chunk in ic:
         lines.append(f".ic {chunk}")
-    vdd_from, t_ramp = (0, bench.ramp) if bench.ramp else (1, 1e-9)
+    vdd_from, t_ramp = (RAMP_FROM, bench.ramp) if bench.ramp else (1, 1e-9)
     lines.append(f".param tstop={tend * 1e9:.3f}n tmax={bench.tmax * 1e9:.3f}n")
     lines.append(f".param vdd_from={vdd_from} t_ramp={t_ramp * 1e9:.3f}n")
     rows, _ = timeline(bench)

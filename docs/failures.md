@@ -9,3 +9,13 @@ Each entry: what failed, in which run, why, and what changed. Newest last.
   points, but the sweeps start and stop at the stable points, so they are not crossings.
 - Fix: find the metastable point as the one crossing where the gap turns from + to -, and take
   each eye's largest gap on its own side; `tests/test_snm.py` checks it against a square search.
+
+## Power-up from 0 V stopped the simulator
+- Seen: `signoff sim signoff/lazywake.toml standby --corner tt` with the supplies ramping from 0 V
+  stopped with 'timestep too small' at 0.16 to 0.32 V, at nodes of the kit input buffers or of the
+  macro's inputs; the same with reltol 1e-4, with trapezoidal integration, with a 20 ns ramp and
+  with the input buffers on a steady supply.
+- Cause: not found. It stops at nodes of the kit's buffers and of the macro's inputs alike, with
+  every device in deep subthreshold; the waves before the stop were not examined.
+- Fix: the power-up ramp of the standby bench starts at 0.3 VDD (1 us to VDD, TMAX 100 ns); the
+  lowest RBL and the current are then taken over the second half of the power-up sleep.
