@@ -12,6 +12,7 @@ lazywake-regfile checkerboard: march order at 50 MHz, 64 cycles (figures by benc
 * RBL swept down from VDD by a source after the transient: the RBL voltage where Q crosses VDD/2.
 VTRIP rbl_trip 0 0
 XTRIP rbl_trip vdd vdd q_trip vdd 0 lw_colread
+.save v(rbl_trip) v(q_trip)
 .control
 let vtop = v(vdd)[length(v(vdd)) - 1]
 let vhalf = vtop / 2

@@ -19,3 +19,14 @@ Each entry: what failed, in which run, why, and what changed. Newest last.
   every device in deep subthreshold; the waves before the stop were not examined.
 - Fix: the power-up ramp of the standby bench starts at 0.3 VDD (1 us to VDD, TMAX 100 ns); the
   lowest RBL and the current are then taken over the second half of the power-up sleep.
+
+## Operating point of the whole macro hung at ss_cold
+- Seen: `signoff sim signoff/lazywake.toml wake --corner ss_cold` (and read_access) had not left
+  ngspice's dynamic gmin stepping after 20 minutes; at tt the same operating point took seconds
+  to minutes.
+- Cause: at ss, -40 C the off currents are near 1e-14 A, and the nodes between off devices (the
+  off-off stacks of the decoder, the read stacks of 256 cells) are all but floating, so Newton on
+  the full 13,000-equation system barely converges.
+- Fix: every macro bench starts its transient from initial conditions (`uic` in
+  benches/macro_tran.sp): cell states by .ic, other nodes at 0 V, and a first idle cycle that
+  loads the registers before any access is judged. read_access at ss_cold then ran in 103 s.
