@@ -15,5 +15,7 @@ set wr_singlescale
 set wr_vecnames
 run
 rusage time
+rusage traniter
+rusage tranpoints
 wrdata waves.txt all
 .endc
