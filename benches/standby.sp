@@ -7,5 +7,8 @@ lazywake-regfile standby: standby current of the whole macro, asleep, data held 
 * Function bench: gear with the default reltol of 1e-3 keeps the 3,800-device transient inside
 * its run-time budget; the figures are logic levels and averages.
 .option method=gear reltol=1e-3
+* The transient starts from an operating point at the start of the power-up ramp (0.3 VDD,
+* SLEEP = 1): started from 0 V (uic), the simulator stops near 0.4 V (docs/failures.md).
+.tran 0.1n {tstop} 0 {tmax}
 .include benches/macro_tran.sp
 .end

@@ -7,5 +7,10 @@ lazywake-regfile wake: sleep release with a read issued at that edge, to correct
 .include benches/stim/wake.sp
 * Timing bench: tight tolerances (gear, reltol 1e-4): the figure is a crossing time.
 .option method=gear reltol=1e-4
+* The transient starts from its initial conditions (uic): the cells as the stimulus sets them
+* by .ic, every other node at 0 V with the supplies on, and a first idle cycle that loads the
+* registers. An operating point of the whole macro did not converge in 20 minutes at ss_cold
+* (docs/failures.md).
+.tran 0.1n {tstop} 0 {tmax} uic
 .include benches/macro_tran.sp
 .end

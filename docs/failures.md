@@ -30,3 +30,12 @@ Each entry: what failed, in which run, why, and what changed. Newest last.
 - Fix: every macro bench starts its transient from initial conditions (`uic` in
   benches/macro_tran.sp): cell states by .ic, other nodes at 0 V, and a first idle cycle that
   loads the registers before any access is judged. read_access at ss_cold then ran in 103 s.
+
+## The standby power-up stopped again once it started from initial conditions
+- Seen: in the first whole `signoff run`, standby at tt stopped with 'timestep too small' at
+  50 ns (VDD about 0.4 V, node of the CLK input buffer); ff_hot passed.
+- Cause: starting from 0 V on every node (uic) brings back the low-voltage trouble of a ramp
+  from 0 V, whatever the ramp's start.
+- Fix: the standby bench alone starts from an operating point at 0.3 VDD with SLEEP = 1 (it
+  converged there at tt in `signoff sim signoff/lazywake.toml standby --corner tt`, 25.4 nA),
+  the others keep uic.
