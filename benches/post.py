@@ -159,15 +159,25 @@ def wl_overlap(waves, meta, vdd):
     return worst
 
 
-def pch_rwl_overlap(waves, vdd):
-    """Total time with PCHB below 90 % VDD (precharge on) while any RWL is above 10 % VDD."""
+def pch_rwl_overlap(waves, vdd, t_from=0.0):
+    """Total time from t_from with PCHB below 90 % VDD (precharge on) while any RWL is above
+    10 % VDD. The benches start from 0 V on most nodes, so the count starts at the first access
+    slot, after the settle cycles."""
     t = waves["time"]
-    pch_on = vec(waves, "v(xdut.pchb)") < 0.9 * vdd
+    pch_on = (vec(waves, "v(xdut.pchb)") < 0.9 * vdd) & (t >= t_from)
     rwl_up = np.zeros_like(pch_on)
     for r in range(WORDS):
         rwl_up |= vec(waves, f"v(xdut.rwl{r})") > 0.1 * vdd
     both = (pch_on & rwl_up).astype(float)
     return float(np.sum(np.maximum(both[1:], both[:-1]) * np.diff(t)))
+
+
+def first_access(meta):
+    """Start of the first read or write slot (its inputs change there, CLK low)."""
+    starts = [e["start"] for e in meta["reads"] + meta["writes"]]
+    if not starts:
+        raise Missing("the stimulus has no access")
+    return min(starts)
 
 
 def rbl_high_min(waves, meta, vdd):
@@ -223,7 +233,7 @@ def post_checkerboard(waves, meta):
     ok, hold = bits_ok(waves, meta, vdd)
     return {"bits_ok": ok, "q_hold_errors": hold,
             "wl_overlap_ns": wl_overlap(waves, meta, vdd) * 1e9,
-            "pch_rwl_overlap_ns": pch_rwl_overlap(waves, vdd) * 1e9,
+            "pch_rwl_overlap_ns": pch_rwl_overlap(waves, vdd, first_access(meta)) * 1e9,
             "rbl_high_min_v": rbl_high_min(waves, meta, vdd)}
 
 

@@ -102,6 +102,8 @@ def test_pch_rwl_overlap_measures_the_shared_time():
     assert post.pch_rwl_overlap(waves, VDD) == pytest.approx(0.0)
     waves["v(xdut.rwl3)"] = np.where((T > 28e-9) & (T < 40e-9), VDD, 0.0)
     assert post.pch_rwl_overlap(waves, VDD) == pytest.approx(2e-9, abs=0.05e-9)
+    # counted only from t_from on: the start-up from 0 V is not a cycle
+    assert post.pch_rwl_overlap(waves, VDD, t_from=29e-9) == pytest.approx(1e-9, abs=0.05e-9)
 
 
 def test_missing_waves_fail_the_run(tmp_path):
