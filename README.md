@@ -9,8 +9,10 @@ cycle that releases sleep.
 Everything here is hand-written SPICE on `sg13_lv_nmos` and `sg13_lv_pmos`, simulated with
 ngspice 45 on the kit under `$PDK_ROOT`: 9T bit cells, a zigzag super-cut-off 4-to-16 decoder,
 skewed-inverter sense, floating-VDD write assist and sleep switches, with the control logic the
-macro needs to run. This is the first cut of the whole macro: it works at typical; corners and
-mismatch are run and printed, not closed (see `signoff/pending`).
+macro needs to run. This is the first cut of the whole macro: every block on transistors, working at typical, with
+every transistor row of the specification simulated; corners and mismatch are run and printed,
+not closed. The model, the sequencer, the layouts and the datasheet are not built yet
+(`signoff/pending`).
 
 ## Block diagram
 
@@ -78,6 +80,26 @@ make test    # installs the Python packages, runs the Python tests and the whole
 this repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF
 OPEN` means every failing item stands in `signoff/pending`, which CI prints; the macro is not
 signed off while anything is open.
+
+## How the benches run
+
+Every bench is a plain ngspice deck under `benches/`. The macro benches include
+`benches/harness.sp`: each input (CLK, A, WE, EN, D, SLEEP) comes from a unit PWL scaled to
+`{vdd}` with 100 ps edges through a kit `sg13g2_buf_2` on its own supply, each Q carries 20 fF,
+and currents and power are read from the macro's own VDD source only. CLK is 50 MHz, 50 % duty;
+inputs change at CLK falling. `benches/stimulus.py` writes the waveforms and the data each read
+must return (`benches/stim/`); `benches/post.py` reads the run's waves and prints the figures.
+
+- The macro benches start their transient from initial conditions (cell states by `.ic`, other
+  nodes at 0 V) with a first idle cycle, because the whole macro's operating point did not
+  converge at ss_cold; the standby bench starts from an operating point at 0.3 VDD, asleep.
+- Figures are judged at the end of each cycle (0.25 ns before the next CLK rising edge).
+- `checkerboard.bits_ok` counts a bit as right when Q holds it at the end of its read and, where
+  a write follows, still holds it at the end of that write (Q must not move in writes: DR-6).
+- Timing benches (read_access, wake) use gear with reltol 1e-4; the function benches gear with
+  the default reltol 1e-3, to stay inside the run-time budget (read access at ss_cold by
+  `signoff sim signoff/lazywake.toml read_access --corner ss_cold`, 2026-12-23: 5.31 ns with
+  reltol 1e-4, 5.38 ns with 1e-3).
 
 ## Bench run times (design review DR-8)
 
