@@ -14,18 +14,18 @@ lazywake-regfile checkerboard: march order at 50 MHz, 64 cycles (figures by benc
 .tran 0.1n {tstop} 0 {tmax} uic
 .include benches/macro_tran.sp
 * Sense trip: one more column read block, alone, precharge off and latch transparent, with its
-* RBL swept down from VDD by a source after the transient: the RBL voltage where Q crosses VDD/2.
-VTRIP rbl_trip 0 0
+* RBL ramped by a source from VDD to 0 V over the whole transient (under 1 mV/ns, quasi-static):
+* the RBL voltage where its Q crosses VDD/2. (A DC sweep of the whole deck after the transient
+* did not converge at ss_cold: docs/failures.md.)
+VTRIP rbl_trip 0 pwl(0 {vdd} {tstop} 0)
 XTRIP rbl_trip vdd vdd q_trip vdd 0 lw_colread
 .save v(rbl_trip) v(q_trip)
 .control
 let vtop = v(vdd)[length(v(vdd)) - 1]
 let vhalf = vtop / 2
-set vtop = $&vtop
 set vhalf = $&vhalf
-dc vtrip $vtop 0 -0.002
-meas dc sense_trip_v find v(rbl_trip) when v(q_trip)=$vhalf cross=1
-let sense_trip_frac = sense_trip_v / $vtop
+meas tran sense_trip_v find v(rbl_trip) when v(q_trip)=$vhalf cross=1
+let sense_trip_frac = sense_trip_v / vtop
 print sense_trip_frac
 .endc
 .end

@@ -39,3 +39,11 @@ Each entry: what failed, in which run, why, and what changed. Newest last.
 - Fix: the standby bench alone starts from an operating point at 0.3 VDD with SLEEP = 1 (it
   converged there at tt in `signoff sim signoff/lazywake.toml standby --corner tt`, 25.4 nA),
   the others keep uic.
+
+## The checkerboard at ss_cold ran out of time after its transient
+- Seen: in the first whole `signoff run`, the checkerboard's transient at ss_cold was written
+  after 23 minutes (like the other corners), but the run was still going at 50 minutes.
+- Cause: the sense trip was taken by a DC sweep of the whole deck after the transient; at
+  ss_cold each DC point of the 3,800-device macro converges as badly as its operating point.
+- Fix: the trip instance's RBL is ramped from VDD to 0 V over the transient itself (under
+  1 mV/ns) and the trip is read off that ramp; no DC analysis remains in the macro benches.
