@@ -14,8 +14,10 @@ lazywake-regfile checkerboard: march order at 50 MHz, 64 cycles (figures by benc
 .tran 0.1n {tstop} 0 {tmax} uic
 .include benches/macro_tran.sp
 * Sense trip: one more column read block, alone, precharge off and latch transparent, with its
-* RBL ramped by a source from VDD to 0 V over the whole transient (under 1 mV/ns, quasi-static):
-* the RBL voltage where its Q crosses VDD/2. (A DC sweep of the whole deck after the transient
+* RBL ramped by a source from VDD to 0 V over the whole transient (under 1 mV/ns): the RBL
+* voltage where its Q last rises through VDD/2. This slow-ramp trip matches a DC sweep of the
+* block within 0.01 VDD at tt and fs_hot, and reads lower at ss_cold (0.53 against 0.71 VDD),
+* where the sense output moves in microseconds near its DC trip. (A DC sweep of the whole deck
 * did not converge at ss_cold: docs/failures.md.)
 VTRIP rbl_trip 0 pwl(0 {vdd} {tstop} 0)
 XTRIP rbl_trip vdd vdd q_trip vdd 0 lw_colread
@@ -24,7 +26,7 @@ XTRIP rbl_trip vdd vdd q_trip vdd 0 lw_colread
 let vtop = v(vdd)[length(v(vdd)) - 1]
 let vhalf = vtop / 2
 set vhalf = $&vhalf
-meas tran sense_trip_v find v(rbl_trip) when v(q_trip)=$vhalf cross=1
+meas tran sense_trip_v find v(rbl_trip) when v(q_trip)=$vhalf rise=last
 let sense_trip_frac = sense_trip_v / vtop
 print sense_trip_frac
 .endc
