@@ -203,20 +203,26 @@ def rbl_high_min(waves, meta, vdd):
 
 
 def access_time(waves, entry, meta, vdd, start):
-    """Time from `start` to the last 50 % crossing of any Q bit before the next CLK edge; every
-    bit must cross and hold the expected value at the end of the cycle (DR-4)."""
+    """(time, ok): time from `start` to the last 50 % crossing of any Q bit before the next CLK
+    edge, where every bit crosses and Q holds the expected word at the end of the cycle (DR-4).
+    A read that never gives the right word has no access time; it is reported as the whole
+    window from `start` to the next CLK edge, a lower bound that fails any limit inside the
+    cycle, with ok = 0."""
     t = waves["time"]
     end = entry["rise"] + meta["period"]
     got = q_word(waves, end - CHECK_BEFORE_EDGE, vdd)
     if got != entry["expect"]:
-        raise Missing(f"read of word {entry['addr']} gave {got:#06x}, expected {entry['expect']:#06x}")
+        print(f"post: read of word {entry['addr']} gave {got:#06x}, expected "
+              f"{entry['expect']:#06x}", file=sys.stderr)
+        return end - start, False
     last = None
     for b in range(BITS):
         cs = crossings(t, vec(waves, f"v(q{b})"), vdd / 2, start, end)
         if not cs:
-            raise Missing(f"Q{b} did not change in the read of word {entry['addr']}")
+            print(f"post: Q{b} did not change in the read of word {entry['addr']}", file=sys.stderr)
+            return end - start, False
         last = cs[-1][0] if last is None else max(last, cs[-1][0])
-    return last - start
+    return last - start, True
 
 
 def pin_edge(waves, name, level, t0, direction):
@@ -241,7 +247,8 @@ def post_read_access(waves, meta):
     vdd = supply(waves)
     entry = next(r for r in meta["reads"] if r["tag"] == "measure")
     clk = pin_edge(waves, "clk", vdd / 2, entry["rise"] - 1e-9, 1)
-    return {"t_access_ns": access_time(waves, entry, meta, vdd, clk) * 1e9}
+    t, ok = access_time(waves, entry, meta, vdd, clk)
+    return {"t_access_ns": t * 1e9, "read_ok": int(ok)}
 
 
 def post_wake(waves, meta):
@@ -250,7 +257,8 @@ def post_wake(waves, meta):
     clk = pin_edge(waves, "clk", vdd / 2, entry["rise"] - 1e-9, 1)
     slp = pin_edge(waves, "sleep", vdd / 2, entry["rise"] - 1e-9, -1)
     start = max(clk, slp)
-    return {"t_wake_ns": access_time(waves, entry, meta, vdd, start) * 1e9}
+    t, ok = access_time(waves, entry, meta, vdd, start)
+    return {"t_wake_ns": t * 1e9, "read_ok": int(ok)}
 
 
 def post_wake_edges(waves, meta):

@@ -61,24 +61,24 @@ def test_access_time_is_the_last_crossing_of_any_bit():
     # one bit later than the others
     waves["v(q0)"] = step(36e-9, 0, VDD)
     meta = meta_one_read(0x5AA5)
-    t = post.access_time(waves, meta["reads"][0], meta, VDD, 30e-9)
-    assert t == pytest.approx(6e-9, abs=5e-12)
+    t, ok = post.access_time(waves, meta["reads"][0], meta, VDD, 30e-9)
+    assert ok and t == pytest.approx(6e-9, abs=5e-12)
 
 
-def test_access_time_refuses_a_bit_that_never_moves():
+def test_a_bit_that_never_moves_gives_the_whole_window():
     waves = waves_with_q([(0, 0xA55A), (33e-9, 0x5AA5)])
     waves["v(q0)"] = np.full_like(T, VDD)  # stuck at the expected value, never crossed
     waves["v(q1)"] = np.full_like(T, 0.0)
     meta = meta_one_read(0x5AA5 & ~0x3 | 0x1)
-    with pytest.raises(post.Missing):
-        post.access_time(waves, meta["reads"][0], meta, VDD, 30e-9)
+    t, ok = post.access_time(waves, meta["reads"][0], meta, VDD, 30e-9)
+    assert not ok and t == pytest.approx(20e-9)  # fails any limit inside the cycle
 
 
-def test_wrong_word_is_refused():
+def test_wrong_word_gives_the_whole_window():
     waves = waves_with_q([(0, 0xA55A), (33e-9, 0x5AA4)])
     meta = meta_one_read(0x5AA5)
-    with pytest.raises(post.Missing):
-        post.access_time(waves, meta["reads"][0], meta, VDD, 30e-9)
+    t, ok = post.access_time(waves, meta["reads"][0], meta, VDD, 30e-9)
+    assert not ok and t == pytest.approx(20e-9)
 
 
 def test_bits_ok_counts_right_bits_and_q_moved_by_a_write():

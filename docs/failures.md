@@ -47,3 +47,15 @@ Each entry: what failed, in which run, why, and what changed. Newest last.
   ss_cold each DC point of the 3,800-device macro converges as badly as its operating point.
 - Fix: the trip instance's RBL is ramped from VDD to 0 V over the transient itself (under
   1 mV/ns) and the trip is read off that ramp; no DC analysis remains in the macro benches.
+
+## The planted sleep-header fault crashed instead of failing wake_up
+- Seen: in the first whole `signoff run`, the fault `sleep_header_off` (header gate tied to VDD)
+  stopped the patched wake bench with 'timestep too small' at 7.7 ns (ss_cold), before any
+  access: a crash is no catch. Also, a wrong wake read made the post script exit 1 (no figure),
+  which is an error of the run, not a failed row.
+- Cause: the gate tied straight to VDD left the simulator stuck in the settle cycle (not found
+  why); and DR-4 asks for the row to fail, so a read that never comes right needs a figure.
+- Fix: the patch holds the header off through its gate driver (driver input tied to VSS, gate at
+  VDD), which simulates; a read that never gives the right word now prints the whole window to
+  the next CLK edge as its time (a lower bound: 19.8 ns at ss_cold with the patch, by
+  `signoff sim signoff/lazywake.toml wake --corner ss_cold` on a patched copy) and read_ok = 0.
