@@ -48,10 +48,50 @@ timing contract between the blocks are in `docs/interfaces.md`.
 
 ## Results
 
-RESULTS_TABLE
+Figures of the sign-off run `make test` (`signoff run signoff/lazywake.toml -j 8`, through
+`bash .ci/run` on a clean clone, 2026-12-23, commit 8ac6491); every transistor figure is on the
+schematic netlists with their wire loads (no block is drawn yet). Mismatch: 100 fixed-seed
+samples a corner.
 
-Rows and limits are the specification's (`signoff/lazywake.limits.toml`, locked). Every row not
-met yet stands in `signoff/pending` with its best figure and the reason.
+| row | requirement | figure | limit | corner | result |
+|---|---|---|---|---|---|
+| checkerboard | checkerboard and inverse, march order, 50 MHz | `checkerboard.bits_ok` | >= 512 bits | tt, ss_cold, ff_hot, sf_cold, fs_hot | 512 at each: met |
+| checkerboard_tt (project) | the same at typical | `checkerboard.bits_ok` | >= 512 bits | tt | 512: met |
+| read_access | CLK to correct Q, farthest word, every bit changing | `read_access.t_access_ns` | <= 8 ns | ss_cold | 5.31 ns: met on the schematic decoder (the row asks for the extracted one: pending) |
+| wake_up | SLEEP release with a read at that edge, to correct Q | `wake.t_wake_ns` | <= 15 ns | ss_cold | 5.59 ns: met |
+| wake_edges (project) | SLEEP falling 5 ns before, at, 0.5 ns after the edge; 16-word read-back after each | `wake_edges.errors` | 0 bits | tt | 0 of 816 bits: met |
+| hold_snm | hold SNM at 0.9 V, mean - 3 sigma | `hold_snm.snm_mv` | >= 120 mV | ss_cold, sf_cold, fs_hot | worst 278.6 mV (fs_hot): met |
+| standby | standby current, whole macro | `standby.i_standby_na` | <= 250 nA | tt | 25.4 nA: met |
+| active_power | alternating reads and writes, 50 MHz | `active_power.p_active_uw` | <= 200 uW | tt | 81.1 uW (1.62 pJ a cycle): met |
+| model_access | model against transistors | `model_access.error_pct` | <= 15 % | every corner | no model yet: pending |
+| standby_hot (stretch) | standby current, fast, 1.32 V, 125 C | `standby.i_standby_na` | <= 12 uA | ff_hot | 4.97 uA: met |
+
+Figures printed beside the rows by the same run:
+
+| bench | corner | figures |
+|---|---|---|
+| checkerboard | each | `q_hold_errors` 0; `wl_overlap_ns` -9.58 (tt), -8.84 (ss_cold), -9.69 (ff_hot), -9.19 (sf_cold), -9.18 (fs_hot) (DR-1: at most -5); `pch_rwl_overlap_ns` 0; `rbl_high_min_v` 1.191, 0.894, 1.309, 0.894, 0.893 V; sense trip on a slow ramp 0.824, 0.478, 0.963, 0.587, 0.582 V (0.69, 0.53, 0.73, 0.65, 0.65 VDD), in the same corner order |
+| read_access, wake | ss_cold | `read_ok` 1 |
+| standby | tt | 25.42 nA late window, 25.42 nA the window before it (settled); power-up with SLEEP = 1: 24.3 nA, lowest RBL 1.20 V; sleep right after a read that discharged every RBL: lowest RBL 1.20 V |
+| standby | ff_hot | 4.97 uA late and earlier window; power-up 4.89 uA, lowest RBL 1.32 V; after the discharging read 1.32 V |
+| hold_snm | ss_cold, sf_cold, fs_hot | mean and sigma of the 100 samples (benches/snm.py on each run folder): ss_cold 395.4 and 8.0 mV, sf_cold 394.7 and 5.4 mV, fs_hot 305.0 and 8.7 mV |
+
+Plots (`docs/plots.py`, from runs named in each caption):
+
+![Read of word 15 at ss_cold](docs/img/read_access_ss_cold.png)
+
+*Read of the farthest word at ss_cold, Q preset to its inverse:
+`signoff sim signoff/lazywake.toml read_access --corner ss_cold`, 2026-12-23 (5.31 ns).*
+
+![Hold butterfly at ss_cold](docs/img/butterfly_ss_cold_sample1.png)
+
+*Hold butterfly of mismatch sample 1 at ss_cold:
+`signoff sim signoff/lazywake.toml hold_snm --corner ss_cold`, 2026-12-23.*
+
+The rows' figures are those of that run's `spec/table.md` (build/signoff/lazywake/spec/). Rows
+and limits are the specification's (`signoff/lazywake.limits.toml`, locked). The run ends
+`SIGNOFF OPEN`: everything that fails stands in `signoff/pending` with its reason (today the row
+model_access, whose model is not built, and the parts not built yet).
 
 ## Changes from the reference architecture
 
@@ -103,7 +143,35 @@ must return (`benches/stim/`); `benches/post.py` reads the run's waves and print
 
 ## Bench run times (design review DR-8)
 
-BENCH_TIMES
+From the logs of the sign-off run above (`python3 docs/runtimes.py build/signoff/lazywake/spec`
+after `make test`): simulated time, accepted time steps, Newton iterations and ngspice's analysis
+time in CPU seconds, one thread a run, 8 runs at once on 8 cores. The sleep phases of standby
+run with CLK low and TMAX 100 ns. hold_snm is two DC sweeps a sample (300 samples in all) and
+prints no analysis time; one line stands for each corner's samples.
+
+| bench | corner | simulated (us) | time steps | iterations | CPU (s) |
+|---|---|---|---|---|---|
+| active_power | tt | 0.240 | 1967 | 8341 | 240.418 |
+| checkerboard | ff_hot | 1.340 | 11145 | 46435 | 1322.79 |
+| checkerboard | fs_hot | 1.340 | 10088 | 44183 | 1271.19 |
+| checkerboard | sf_cold | 1.340 | 10754 | 48308 | 1404.19 |
+| checkerboard | ss_cold | 1.340 | 10758 | 49834 | 1410.66 |
+| checkerboard | tt | 1.340 | 11461 | 49395 | 1416.25 |
+| hold_snm | fs_hot_sample_1 | dc | - | - | - |
+| hold_snm | sf_cold_sample_1 | dc | - | - | - |
+| hold_snm | ss_cold_sample_1 | dc | - | - | - |
+| read_access | ss_cold | 0.120 | 2129 | 8390 | 250.847 |
+| standby | ff_hot | 500.140 | 6221 | 15148 | 474.493 |
+| standby | tt | 500.140 | 6251 | 15432 | 472.724 |
+| wake | ss_cold | 0.120 | 1633 | 6415 | 193.19 |
+| wake_edges | tt | 1.240 | 9283 | 40221 | 1132.41 |
+
+The whole CI run (`bash .ci/run`) took 50 minutes on 8 cores: 27 minutes of benches (the
+checkerboard at five corners, about 24 minutes each, in parallel) and then 22 minutes for the two
+planted faults, which rerun the checkerboard at tt and the wake bench at ss_cold on patched
+copies. The checkerboard's 24 minutes are over the plan's budget of 15 minutes a corner (the
+architecture's run-time note); the 60-minute limit of the whole run holds. Both faults were caught: `decoder_a3_stuck_high` brought `checkerboard_tt` to 384 bits,
+`sleep_header_off` brought `wake_up` to 19.8 ns (no correct read in the cycle).
 
 ## Files
 

@@ -33,7 +33,7 @@ signals are full-swing CMOS on VDD unless named a rail; a name ending in B is ac
 | PCHB | lw_ctrl | lw_colread | precharge, active low: a self-timed pulse after CKI rising (about 1 ns at ss_cold), and held low for the whole of sleep (from a delayed SLP, so QLE has closed first) |
 | QLE | lw_ctrl | lw_colread | Q latch transparent when 1: in read cycles only, from WLEN rising to the next CKI rising (it must close before a new precharge can move SO); 0 in sleep |
 | FLT | lw_ctrl | lw_colwrite | float window, 1 = VVDD headers off: starts when REPL crosses VDD/2 on a write, lasts a self-timed float time, ends while WWL is still high |
-| SLP, SLPB | lw_ctrl | lw_decoder (SLP), lw_sleep (both) | buffered SLEEP and its complement |
+| SLP, SLPB | lw_ctrl | lw_decoder (SLP), lw_sleep (SLPB; SLP is a port of lw_sleep but unused inside) | buffered SLEEP and its complement; lw_sleep drives its wide header gate from SLPB through a local inverter, so SLP sees only the decoder's address gates |
 | REPL | lw_decoder | lw_ctrl | far end of the replica write row: rises like a WWL on every write (WLEN and WREN), falls with WLEN |
 | VVDDd, VGNDd | lw_sleep | lw_decoder | decoder virtual rails: header VDD to VVDDd (off when SLP = 1), footer VGNDd to VSS (off when SLPB = 0) |
 | RWL[i], WWL[i] | lw_decoder | lw_array | RWL[i] = WLEN and RDEN and (AQ = i); WWL[i] = WLEN and WREN and (AQ = i); every one held at 0 by a device on true VSS in sleep |
