@@ -59,3 +59,33 @@ Each entry: what failed, in which run, why, and what changed. Newest last.
   VDD), which simulates; a read that never gives the right word now prints the whole window to
   the next CLK edge as its time (a lower bound: 19.8 ns at ss_cold with the patch, by
   `signoff sim signoff/lazywake.toml wake --corner ss_cold` on a patched copy) and read_ok = 0.
+
+## Block design failures met in the first cut of each block
+Each was met in the block's own unit bench while it was designed (those benches are not kept
+in the repository); the fix is in the block's netlist, with its reason beside the devices.
+- lw_colread, sense trip: a plain skewed inverter stayed at 0.50 VDD at ss_cold even with a 4 um
+  PMOS against a 0.15/2 um NMOS (the lv PMOS near its trip carries nA). Fix: the sense NMOS has
+  its source on a diode-connected NMOS; the whole run's slow-ramp trip is 0.53 to 0.73 VDD.
+- lw_colread, read after a discharging read: at ss_cold SO stayed high after precharge, so a
+  following read of 0 returned 1 (the degenerated sense NMOS takes tens of ns). Fix: an SO reset
+  NMOS holds SO at 0 whenever QLE = 0 (it also keeps the keeper on in sleep).
+- lw_colread, read time: the keeper set most of the read time at ss_cold (0.15/0.5 um: 3.2 ns
+  RWL to Q). Fix: a 0.15/2 um keeper (2.3 ns), still holding a high RBL at ff_hot.
+- lw_sleep, header: at 20 um the replica word line was 9.9 % slower than on ideal rails at
+  ss_cold (the WWL driver's peak current). Fix: 48 um (under 4.5 %), its gate driven by a local
+  inverter from SLPB so lw_ctrl's SLP does not carry 80 fF.
+- lw_decoder, address path: AQ to the predecoded lines took 0.83 ns at ss_cold against about
+  1 ns before WLEN. Fix: wider address-gate PMOS and predecoder drivers (0.71 ns).
+- lw_ctrl, Q latch closing: QLE fell 10 ps after PCHB at tt (three series PMOS into 52 fF).
+  Fix: the hold breaks from CKN, before CKI, with a wider pull-up path (QLE now leads by 73 ps
+  or more at every corner).
+- lw_ctrl, sleep hold release: SLP AND (SLP delayed) released the precharge hold 50 ps before
+  the wake pulse started, and the precharge node dipped to 1.10 V at tt. Fix: the hold is SLP
+  delayed alone, released about 200 ps after the wake pulse starts.
+
+## Bench faults met while the benches were brought up
+- The wake bench first preset Q by .ic on v(xdut.xcr{b}.q), which does not exist (Q is a port
+  of lw_colread, so the node is the macro's Q): '.ic syntax error'. Q is now preset by a read of
+  the inverse word, as design review DR-4 asks.
+- The precharge/read-word-line overlap counted the first 0.13 ns of the start-up from 0 V (up
+  to 0.15 ns at sf_cold in the first whole run); it is now counted from the first access slot.
