@@ -10,7 +10,7 @@ lazywake-regfile checkerboard: march order at 50 MHz, 64 cycles (figures by benc
 * The transient starts from its initial conditions (uic): the cells as the stimulus sets them
 * by .ic, every other node at 0 V with the supplies on, and a first idle cycle that loads the
 * registers. An operating point of the whole macro did not converge in 20 minutes at ss_cold
-* (docs/failures.md).
+* (doc/failures.md).
 .tran 0.1n {tstop} 0 {tmax} uic
 .include benches/macro_tran.sp
 * Sense trip: one more column read block, alone, precharge off and latch transparent, with its
@@ -18,7 +18,7 @@ lazywake-regfile checkerboard: march order at 50 MHz, 64 cycles (figures by benc
 * voltage where its Q last rises through VDD/2. This slow-ramp trip came within 0.01 VDD of a
 * DC sweep at tt and fs_hot (first whole sign-off run, 2026-12-23) and reads lower at ss_cold
 * (0.53 VDD), where the sense output moves slowly near its DC trip. (The DC sweep of the whole
-* deck did not converge at ss_cold: docs/failures.md.)
+* deck did not converge at ss_cold: doc/failures.md.)
 VTRIP rbl_trip 0 pwl(0 {vdd} {tstop} 0)
 XTRIP rbl_trip vdd vdd q_trip vdd 0 lw_colread
 .save v(rbl_trip) v(q_trip)

@@ -8,7 +8,7 @@ lazywake-regfile standby: standby current of the whole macro, asleep, data held 
 * its run-time budget; the figures are logic levels and averages.
 .option method=gear reltol=1e-3
 * The transient starts from an operating point at the start of the power-up ramp (0.3 VDD,
-* SLEEP = 1): started from 0 V (uic), the simulator stops near 0.4 V (docs/failures.md).
+* SLEEP = 1): started from 0 V (uic), the simulator stops near 0.4 V (doc/failures.md).
 .tran 0.1n {tstop} 0 {tmax}
 .include benches/macro_tran.sp
 .end

@@ -131,7 +131,7 @@ def wake_edges():
 
 POWERUP_RAMP = 1e-6
 # The power-up ramp starts at 0.3 x vdd: started from 0, the kit's PSP devices stopped ngspice
-# with 'timestep too small' between 0.16 and 0.32 V (docs/failures.md).
+# with 'timestep too small' between 0.16 and 0.32 V (doc/failures.md).
 RAMP_FROM = 0.3
 POWERUP_SLEEP = 100e-6
 STANDBY_SLEEP = 400e-6

@@ -9,7 +9,7 @@ lazywake-regfile wake_edges: SLEEP falling 5 ns before, at and 0.5 ns after CLK 
 * The transient starts from its initial conditions (uic): the cells as the stimulus sets them
 * by .ic, every other node at 0 V with the supplies on, and a first idle cycle that loads the
 * registers. An operating point of the whole macro did not converge in 20 minutes at ss_cold
-* (docs/failures.md).
+* (doc/failures.md).
 .tran 0.1n {tstop} 0 {tmax} uic
 .include benches/macro_tran.sp
 .end

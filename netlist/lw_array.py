@@ -19,13 +19,14 @@ C_RBL_GND = "6f"    # an RBL down 16 cells (about 38 um): the part to ground and
 C_RBL_CPL = "2f"    # an RBL to each neighbour track (VVDDc on one side, WBLB on the other)
 C_WBL = "8f"        # a WBL or WBLB down 16 cells, with its share of coupling lumped to ground
 C_VVDD = "6f"       # a column's VVDDc strap down 16 cells
+C_REPL = "8f"       # the replica write row across the 16 columns, as a WWL
 
 
 def ports():
     names = [f"RWL{r}" for r in range(ROWS)] + [f"WWL{r}" for r in range(ROWS)]
     for prefix in ("RBL", "WBL", "WBLB", "VVDD"):
         names += [f"{prefix}{c}" for c in range(COLS)]
-    return names + ["VDD", "VSS"]
+    return names + ["REPL", "VDD", "VSS"]
 
 
 def netlist():
@@ -48,6 +49,11 @@ def netlist():
     for r in range(ROWS):
         out.append(f"CRWL{r} RWL{r} VSS {C_WL}")
         out.append(f"CWWL{r} WWL{r} VSS {C_WL}")
+    out.append("* replica write row's far-end load: the 32 write-access gates of a word (W 0.30 um,")
+    out.append("* L 0.13 um as in the cell) as one kit device with m = 32, other terminals on VSS. A load")
+    out.append("* needs no mismatch draw, and each PSP instance costs simulation time.")
+    out.append("XREPL VSS REPL VSS VSS sg13_lv_nmos w=0.30u l=0.13u m=32")
+    out.append(f"CREPL REPL VSS {C_REPL}")
     out.append("* wire load: bit lines, with RBL coupling to its neighbour tracks")
     for c in range(COLS):
         out.append(f"CRBL{c} RBL{c} VSS {C_RBL_GND}")

@@ -1,4 +1,62 @@
 * lw_ctrl: control block of lazywake-regfile (sg13_lv MOS only, all on VDD).
+* input register: static transmission-gate master-slave, taking D at CKI rising; Q and its
+* complement QB (the slave storage node). Static through sleep, where CKI = 0.
+.subckt lw_ctrl_ff D CKI CKN Q QB VDD VSS wmp=0.5u wmn=0.3u ws=0.4u wop=1u won=0.5u
+* master pass gate, open while CKI low: min L, W for a 0.3 ns setup at ss_cold
+XMTn M CKN D VSS sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMTp M CKI D VDD sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+* master inverter: drives the slave pass gate and its own feedback
+XMIp MB M VDD VDD sg13_lv_pmos w={wmp} l=0.13u as={wmp*0.29e-6} ad={wmp*0.29e-6} ps={2*wmp+0.58e-6} pd={2*wmp+0.58e-6}
+XMIn MB M VSS VSS sg13_lv_nmos w={wmn} l=0.13u as={wmn*0.29e-6} ad={wmn*0.29e-6} ps={2*wmn+0.58e-6} pd={2*wmn+0.58e-6}
+* master feedback, on while CKI high: minimum size, static hold
+XMFp1 MF1 MB VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u
+XMFp2 M CKN MF1 VDD sg13_lv_pmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u
+XMFn2 M CKI MF2 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u
+XMFn1 MF2 MB VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u
+* slave pass gate, open while CKI high
+XMSn QB CKI MB VSS sg13_lv_nmos w={ws} l=0.13u as={ws*0.29e-6} ad={ws*0.29e-6} ps={2*ws+0.58e-6} pd={2*ws+0.58e-6}
+XMSp QB CKN MB VDD sg13_lv_pmos w={ws} l=0.13u as={ws*0.29e-6} ad={ws*0.29e-6} ps={2*ws+0.58e-6} pd={2*ws+0.58e-6}
+* slave inverter is the output: W for its decoder or enable gates within the 0.8 ns budget
+XMOp Q QB VDD VDD sg13_lv_pmos w={wop} l=0.13u as={wop*0.29e-6} ad={wop*0.29e-6} ps={2*wop+0.58e-6} pd={2*wop+0.58e-6}
+XMOn Q QB VSS VSS sg13_lv_nmos w={won} l=0.13u as={won*0.29e-6} ad={won*0.29e-6} ps={2*won+0.58e-6} pd={2*won+0.58e-6}
+* slave feedback, on while CKI low: holds through sleep
+XMGp1 SG1 Q VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u
+XMGp2 QB CKI SG1 VDD sg13_lv_pmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u
+XMGn2 QB CKN SG2 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u
+XMGn1 SG2 Q VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u
+.ends lw_ctrl_ff
+
+* float window: FLT = REPLb and not REPLb delayed and WREN; a chain of 7 long-L inverters
+* sets the float time (about 1.5 ns at sf_cold). Change L (or the count, kept odd) to move it.
+.subckt lw_ctrl_float REPL WREN FLT VDD VSS
+XMRIp repln REPL VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u  $ REPL input: P/N 1 trips at 0.46 to 0.49 VDD over the corners (VDD/2)
+XMRIn repln REPL VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
+XMRBp replb repln VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u  $ clean REPL for the window gate and chain
+XMRBn replb repln VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
+XMFD1p rpd1 replb VDD VDD sg13_lv_pmos w=0.3u l=0.5u as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ float-time delay stage: long L
+XMFD1n rpd1 replb VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.043p ad=0.043p ps=0.88u pd=0.88u
+XMFD2p rpd2 rpd1 VDD VDD sg13_lv_pmos w=0.3u l=0.5u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMFD2n rpd2 rpd1 VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.043p ad=0.043p ps=0.88u pd=0.88u
+XMFD3p rpd3 rpd2 VDD VDD sg13_lv_pmos w=0.3u l=0.5u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMFD3n rpd3 rpd2 VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.043p ad=0.043p ps=0.88u pd=0.88u
+XMFD4p rpd4 rpd3 VDD VDD sg13_lv_pmos w=0.3u l=0.5u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMFD4n rpd4 rpd3 VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.043p ad=0.043p ps=0.88u pd=0.88u
+XMFD5p rpd5 rpd4 VDD VDD sg13_lv_pmos w=0.3u l=0.5u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMFD5n rpd5 rpd4 VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.043p ad=0.043p ps=0.88u pd=0.88u
+XMFD6p rpd6 rpd5 VDD VDD sg13_lv_pmos w=0.3u l=0.5u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMFD6n rpd6 rpd5 VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.043p ad=0.043p ps=0.88u pd=0.88u
+XMFD7p repldn rpd6 VDD VDD sg13_lv_pmos w=0.3u l=0.5u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMFD7n repldn rpd6 VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.043p ad=0.043p ps=0.88u pd=0.88u
+XMFNpa fltn replb VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u  $ window gate, gated by WREN: 0 in reads and sleep
+XMFNpb fltn repldn VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u
+XMFNpc fltn WREN VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u
+XMFNna fltn replb mfn_x1 VSS sg13_lv_nmos w=1.6u l=0.13u as=0.464p ad=0.464p ps=3.78u pd=3.78u
+XMFNnb mfn_x1 repldn mfn_x2 VSS sg13_lv_nmos w=1.6u l=0.13u as=0.464p ad=0.464p ps=3.78u pd=3.78u
+XMFNnc mfn_x2 WREN VSS VSS sg13_lv_nmos w=1.6u l=0.13u as=0.464p ad=0.464p ps=3.78u pd=3.78u
+XMFOp FLT fltn VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ FLT: 16 header gates (32 fF) + 20 fF wire
+XMFOn FLT fltn VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+.ends lw_ctrl_float
+
 * Clock gate CKI = CLK and not SLEEP; input registers for A[3:0], WE, EN (rising CKI, static,
 * hold through sleep); RDEN/WREN forced 0 in sleep; self-timed precharge pulse PCHB (held low
 * in sleep from a delayed SLP); WLEN from the pulse's trailing edge as seen after the PCHB driver;
@@ -20,109 +78,14 @@ XMCGna CKN CLK mcg_x VSS sg13_lv_nmos w=2.4u l=0.13u as=0.696p ad=0.696p ps=5.38
 XMCGnb mcg_x SLPB VSS VSS sg13_lv_nmos w=2.4u l=0.13u as=0.696p ad=0.696p ps=5.38u pd=5.38u
 XMCKp CKI CKN VDD VDD sg13_lv_pmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u  $ CKI: 16 column registers (32 fF) + 20 fF wire + internal (about 65 fF)
 XMCKn CKI CKN VSS VSS sg13_lv_nmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
-* ---- input registers (static transmission-gate master-slave, 16 devices each)
-* flop a0: A0 -> AQ0 (slave storage node s_a0 = not AQ0)
-XMTa0n m_a0 CKN A0 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ master pass gate, open while CKI low: min L, W for a 0.3 ns setup at ss_cold
-XMTa0p m_a0 CKI A0 VDD sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMIa0p mb_a0 m_a0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ master inverter: drives the slave pass gate and its own feedback
-XMIa0n mb_a0 m_a0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMFa0p1 mf1_a0 mb_a0 VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u  $ master feedback, on while CKI high: minimum size, static hold
-XMFa0p2 m_a0 CKN mf1_a0 VDD sg13_lv_pmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u
-XMFa0n2 m_a0 CKI mf2_a0 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u
-XMFa0n1 mf2_a0 mb_a0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u
-XMSa0n s_a0 CKI mb_a0 VSS sg13_lv_nmos w=0.4u l=0.13u as=0.116p ad=0.116p ps=1.38u pd=1.38u  $ slave pass gate, open while CKI high
-XMSa0p s_a0 CKN mb_a0 VDD sg13_lv_pmos w=0.4u l=0.13u as=0.116p ad=0.116p ps=1.38u pd=1.38u
-XMOa0p AQ0 s_a0 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ slave inverter is the output: W for a few decoder gates within the 0.8 ns budget
-XMOa0n AQ0 s_a0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XMGa0p1 sg1_a0 AQ0 VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u  $ slave feedback, on while CKI low: holds through sleep
-XMGa0p2 s_a0 CKI sg1_a0 VDD sg13_lv_pmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u
-XMGa0n2 s_a0 CKN sg2_a0 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u
-XMGa0n1 sg2_a0 AQ0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u
-* flop a1: A1 -> AQ1 (slave storage node s_a1 = not AQ1)
-XMTa1n m_a1 CKN A1 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ master pass gate, open while CKI low: min L, W for a 0.3 ns setup at ss_cold
-XMTa1p m_a1 CKI A1 VDD sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMIa1p mb_a1 m_a1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ master inverter: drives the slave pass gate and its own feedback
-XMIa1n mb_a1 m_a1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMFa1p1 mf1_a1 mb_a1 VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u  $ master feedback, on while CKI high: minimum size, static hold
-XMFa1p2 m_a1 CKN mf1_a1 VDD sg13_lv_pmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u
-XMFa1n2 m_a1 CKI mf2_a1 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u
-XMFa1n1 mf2_a1 mb_a1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u
-XMSa1n s_a1 CKI mb_a1 VSS sg13_lv_nmos w=0.4u l=0.13u as=0.116p ad=0.116p ps=1.38u pd=1.38u  $ slave pass gate, open while CKI high
-XMSa1p s_a1 CKN mb_a1 VDD sg13_lv_pmos w=0.4u l=0.13u as=0.116p ad=0.116p ps=1.38u pd=1.38u
-XMOa1p AQ1 s_a1 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ slave inverter is the output: W for a few decoder gates within the 0.8 ns budget
-XMOa1n AQ1 s_a1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XMGa1p1 sg1_a1 AQ1 VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u  $ slave feedback, on while CKI low: holds through sleep
-XMGa1p2 s_a1 CKI sg1_a1 VDD sg13_lv_pmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u
-XMGa1n2 s_a1 CKN sg2_a1 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u
-XMGa1n1 sg2_a1 AQ1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u
-* flop a2: A2 -> AQ2 (slave storage node s_a2 = not AQ2)
-XMTa2n m_a2 CKN A2 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ master pass gate, open while CKI low: min L, W for a 0.3 ns setup at ss_cold
-XMTa2p m_a2 CKI A2 VDD sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMIa2p mb_a2 m_a2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ master inverter: drives the slave pass gate and its own feedback
-XMIa2n mb_a2 m_a2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMFa2p1 mf1_a2 mb_a2 VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u  $ master feedback, on while CKI high: minimum size, static hold
-XMFa2p2 m_a2 CKN mf1_a2 VDD sg13_lv_pmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u
-XMFa2n2 m_a2 CKI mf2_a2 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u
-XMFa2n1 mf2_a2 mb_a2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u
-XMSa2n s_a2 CKI mb_a2 VSS sg13_lv_nmos w=0.4u l=0.13u as=0.116p ad=0.116p ps=1.38u pd=1.38u  $ slave pass gate, open while CKI high
-XMSa2p s_a2 CKN mb_a2 VDD sg13_lv_pmos w=0.4u l=0.13u as=0.116p ad=0.116p ps=1.38u pd=1.38u
-XMOa2p AQ2 s_a2 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ slave inverter is the output: W for a few decoder gates within the 0.8 ns budget
-XMOa2n AQ2 s_a2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XMGa2p1 sg1_a2 AQ2 VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u  $ slave feedback, on while CKI low: holds through sleep
-XMGa2p2 s_a2 CKI sg1_a2 VDD sg13_lv_pmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u
-XMGa2n2 s_a2 CKN sg2_a2 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u
-XMGa2n1 sg2_a2 AQ2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u
-* flop a3: A3 -> AQ3 (slave storage node s_a3 = not AQ3)
-XMTa3n m_a3 CKN A3 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ master pass gate, open while CKI low: min L, W for a 0.3 ns setup at ss_cold
-XMTa3p m_a3 CKI A3 VDD sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMIa3p mb_a3 m_a3 VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ master inverter: drives the slave pass gate and its own feedback
-XMIa3n mb_a3 m_a3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMFa3p1 mf1_a3 mb_a3 VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u  $ master feedback, on while CKI high: minimum size, static hold
-XMFa3p2 m_a3 CKN mf1_a3 VDD sg13_lv_pmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u
-XMFa3n2 m_a3 CKI mf2_a3 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u
-XMFa3n1 mf2_a3 mb_a3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u
-XMSa3n s_a3 CKI mb_a3 VSS sg13_lv_nmos w=0.4u l=0.13u as=0.116p ad=0.116p ps=1.38u pd=1.38u  $ slave pass gate, open while CKI high
-XMSa3p s_a3 CKN mb_a3 VDD sg13_lv_pmos w=0.4u l=0.13u as=0.116p ad=0.116p ps=1.38u pd=1.38u
-XMOa3p AQ3 s_a3 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ slave inverter is the output: W for a few decoder gates within the 0.8 ns budget
-XMOa3n AQ3 s_a3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XMGa3p1 sg1_a3 AQ3 VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u  $ slave feedback, on while CKI low: holds through sleep
-XMGa3p2 s_a3 CKI sg1_a3 VDD sg13_lv_pmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u
-XMGa3n2 s_a3 CKN sg2_a3 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u
-XMGa3n1 sg2_a3 AQ3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u
-* flop we: WE -> weq (slave storage node web = not weq)
-XMTwen m_we CKN WE VSS sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ master pass gate, open while CKI low: min L, W for a 0.3 ns setup at ss_cold
-XMTwep m_we CKI WE VDD sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMIwep mb_we m_we VDD VDD sg13_lv_pmos w=0.8u l=0.13u as=0.232p ad=0.232p ps=2.18u pd=2.18u  $ master inverter: drives the slave pass gate and its own feedback, wider: enable path
-XMIwen mb_we m_we VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XMFwep1 mf1_we mb_we VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u  $ master feedback, on while CKI high: minimum size, static hold
-XMFwep2 m_we CKN mf1_we VDD sg13_lv_pmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u
-XMFwen2 m_we CKI mf2_we VSS sg13_lv_nmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u
-XMFwen1 mf2_we mb_we VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u
-XMSwen web CKI mb_we VSS sg13_lv_nmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u  $ slave pass gate, open while CKI high
-XMSwep web CKN mb_we VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
-XMOwep weq web VDD VDD sg13_lv_pmos w=1.4u l=0.13u as=0.406p ad=0.406p ps=3.38u pd=3.38u  $ slave inverter is the output: drives the enable NAND3s within the 0.8 ns budget
-XMOwen weq web VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMGwep1 sg1_we weq VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u  $ slave feedback, on while CKI low: holds through sleep
-XMGwep2 web CKI sg1_we VDD sg13_lv_pmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u
-XMGwen2 web CKN sg2_we VSS sg13_lv_nmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u
-XMGwen1 sg2_we weq VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u
-* flop en: EN -> enq (slave storage node enb = not enq)
-XMTenn m_en CKN EN VSS sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ master pass gate, open while CKI low: min L, W for a 0.3 ns setup at ss_cold
-XMTenp m_en CKI EN VDD sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMIenp mb_en m_en VDD VDD sg13_lv_pmos w=0.8u l=0.13u as=0.232p ad=0.232p ps=2.18u pd=2.18u  $ master inverter: drives the slave pass gate and its own feedback, wider: enable path
-XMIenn mb_en m_en VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XMFenp1 mf1_en mb_en VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u  $ master feedback, on while CKI high: minimum size, static hold
-XMFenp2 m_en CKN mf1_en VDD sg13_lv_pmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u
-XMFenn2 m_en CKI mf2_en VSS sg13_lv_nmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u
-XMFenn1 mf2_en mb_en VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u
-XMSenn enb CKI mb_en VSS sg13_lv_nmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u  $ slave pass gate, open while CKI high
-XMSenp enb CKN mb_en VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
-XMOenp enq enb VDD VDD sg13_lv_pmos w=1.4u l=0.13u as=0.406p ad=0.406p ps=3.38u pd=3.38u  $ slave inverter is the output: drives the enable NAND3s within the 0.8 ns budget
-XMOenn enq enb VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMGenp1 sg1_en enq VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u  $ slave feedback, on while CKI low: holds through sleep
-XMGenp2 enb CKI sg1_en VDD sg13_lv_pmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u
-XMGenn2 enb CKN sg2_en VSS sg13_lv_nmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u
-XMGenn1 sg2_en enq VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u
+* ---- input registers
+XFa0 A0 CKI CKN AQ0 s_a0 VDD VSS lw_ctrl_ff
+XFa1 A1 CKI CKN AQ1 s_a1 VDD VSS lw_ctrl_ff
+XFa2 A2 CKI CKN AQ2 s_a2 VDD VSS lw_ctrl_ff
+XFa3 A3 CKI CKN AQ3 s_a3 VDD VSS lw_ctrl_ff
+* WE and EN feed the enable gates, whose timing sets WLEN: wider master, slave and output
+XFwe WE CKI CKN weq web VDD VSS lw_ctrl_ff wmp=0.8u wmn=0.5u ws=0.6u wop=1.4u won=1u
+XFen EN CKI CKN enq enb VDD VSS lw_ctrl_ff wmp=0.8u wmn=0.5u ws=0.6u wop=1.4u won=1u
 * ---- enables: RDEN = ENq and not WEq, WREN = ENq and WEq, both 0 while SLPB = 0
 XMRDpa rdn web VDD VDD sg13_lv_pmos w=0.8u l=0.13u as=0.232p ad=0.232p ps=2.18u pd=2.18u  $ small: drives one inverter
 XMRDpb rdn enq VDD VDD sg13_lv_pmos w=0.8u l=0.13u as=0.232p ad=0.232p ps=2.18u pd=2.18u
@@ -198,34 +161,8 @@ XMQP5 qlp2 CKN qlp1 VDD sg13_lv_pmos w=2.4u l=0.13u as=0.696p ad=0.696p ps=5.38u
 XMQP6 qleb ckd qlp2 VDD sg13_lv_pmos w=2.4u l=0.13u as=0.696p ad=0.696p ps=5.38u pd=5.38u
 XMQOp QLE qleb VDD VDD sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u  $ QLE: 16 latch enables (32 fF) + 20 fF wire; wide NMOS for a fast close
 XMQOn QLE qleb VSS VSS sg13_lv_nmos w=2.4u l=0.13u as=0.696p ad=0.696p ps=5.38u pd=5.38u
-* ---- float window: FLT = REPLb and not REPLb delayed and WREN; chain of 7 long-L inverters
-*      sets the float time (about 1.5 ns at sf_cold). Change L (or the count, kept odd) to move it.
-XMRIp repln REPL VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u  $ REPL input: P/N 1 trips at 0.46 to 0.49 VDD over the corners (VDD/2)
-XMRIn repln REPL VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
-XMRBp replb repln VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u  $ clean REPL for the window gate and chain
-XMRBn replb repln VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
-XMFD1p rpd1 replb VDD VDD sg13_lv_pmos w=0.3u l=0.5u as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ float-time delay stage: long L
-XMFD1n rpd1 replb VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.043p ad=0.043p ps=0.88u pd=0.88u
-XMFD2p rpd2 rpd1 VDD VDD sg13_lv_pmos w=0.3u l=0.5u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMFD2n rpd2 rpd1 VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.043p ad=0.043p ps=0.88u pd=0.88u
-XMFD3p rpd3 rpd2 VDD VDD sg13_lv_pmos w=0.3u l=0.5u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMFD3n rpd3 rpd2 VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.043p ad=0.043p ps=0.88u pd=0.88u
-XMFD4p rpd4 rpd3 VDD VDD sg13_lv_pmos w=0.3u l=0.5u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMFD4n rpd4 rpd3 VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.043p ad=0.043p ps=0.88u pd=0.88u
-XMFD5p rpd5 rpd4 VDD VDD sg13_lv_pmos w=0.3u l=0.5u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMFD5n rpd5 rpd4 VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.043p ad=0.043p ps=0.88u pd=0.88u
-XMFD6p rpd6 rpd5 VDD VDD sg13_lv_pmos w=0.3u l=0.5u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMFD6n rpd6 rpd5 VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.043p ad=0.043p ps=0.88u pd=0.88u
-XMFD7p repldn rpd6 VDD VDD sg13_lv_pmos w=0.3u l=0.5u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMFD7n repldn rpd6 VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.043p ad=0.043p ps=0.88u pd=0.88u
-XMFNpa fltn replb VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u  $ window gate, gated by WREN: 0 in reads and sleep
-XMFNpb fltn repldn VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u
-XMFNpc fltn WREN VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u
-XMFNna fltn replb mfn_x1 VSS sg13_lv_nmos w=1.6u l=0.13u as=0.464p ad=0.464p ps=3.78u pd=3.78u
-XMFNnb mfn_x1 repldn mfn_x2 VSS sg13_lv_nmos w=1.6u l=0.13u as=0.464p ad=0.464p ps=3.78u pd=3.78u
-XMFNnc mfn_x2 WREN VSS VSS sg13_lv_nmos w=1.6u l=0.13u as=0.464p ad=0.464p ps=3.78u pd=3.78u
-XMFOp FLT fltn VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ FLT: 16 header gates (32 fF) + 20 fF wire
-XMFOn FLT fltn VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+* ---- float window
+XFLT REPL WREN FLT VDD VSS lw_ctrl_float
 * ---- wire loads inside the block
 * wire load: CKN to the CKI driver and 6 registers
 Cw_ckn CKN VSS 3f

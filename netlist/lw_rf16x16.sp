@@ -10,7 +10,7 @@
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VSS
 XCTRL CLK A0 A1 A2 A3 WE EN SLEEP REPL AQ0 AQ1 AQ2 AQ3 CKI PCHB WLEN RDEN WREN FLT QLE SLP SLPB
 + VDD VSS lw_ctrl
-XSLP SLP SLPB VVDDD VGNDD VDD VSS lw_sleep
+XSLP SLPB VVDDD VGNDD VDD VSS lw_sleep
 XDEC AQ0 AQ1 AQ2 AQ3 WLEN RDEN WREN SLP VVDDD VGNDD
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 REPL VDD VSS lw_decoder
@@ -20,7 +20,7 @@ XARR RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 R
 + WBL0 WBL1 WBL2 WBL3 WBL4 WBL5 WBL6 WBL7 WBL8 WBL9 WBL10 WBL11 WBL12 WBL13 WBL14 WBL15
 + WBLB0 WBLB1 WBLB2 WBLB3 WBLB4 WBLB5 WBLB6 WBLB7 WBLB8 WBLB9 WBLB10 WBLB11 WBLB12 WBLB13 WBLB14 WBLB15
 + VVDD0 VVDD1 VVDD2 VVDD3 VVDD4 VVDD5 VVDD6 VVDD7 VVDD8 VVDD9 VVDD10 VVDD11 VVDD12 VVDD13 VVDD14 VVDD15
-+ VDD VSS lw_array
++ REPL VDD VSS lw_array
 XCR0 RBL0 PCHB QLE Q0 VDD VSS lw_colread
 XCR1 RBL1 PCHB QLE Q1 VDD VSS lw_colread
 XCR2 RBL2 PCHB QLE Q2 VDD VSS lw_colread

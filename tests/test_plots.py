@@ -1,11 +1,11 @@
-"""Tests of docs/plots.py on synthetic run folders."""
+"""Tests of doc/plots.py on synthetic run folders."""
 import sys
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "docs"))
+sys.path.insert(0, str(ROOT / "doc"))
 import plots  # noqa: E402
 
 

@@ -1,9 +1,9 @@
-"""Tests of docs/runtimes.py on a made-up run folder."""
+"""Tests of doc/runtimes.py on a made-up run folder."""
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "docs"))
+sys.path.insert(0, str(ROOT / "doc"))
 import runtimes  # noqa: E402
 
 LOG = """Transient iterations = 4221

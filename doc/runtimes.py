@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Table of each bench run's simulated time, time steps and CPU seconds, from its ngspice log.
 
-    python3 docs/runtimes.py [RUN_ROOT]    (default build/signoff/lazywake/spec)
+    python3 doc/runtimes.py [RUN_ROOT]    (default build/signoff/lazywake/spec)
 
 RUN_ROOT holds BENCH/CORNER/run.log as `signoff run` leaves them; the simulated time is the
 stop time of the bench's stimulus (benches/stim/BENCH.json). Prints a Markdown table.

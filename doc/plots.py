@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Figures of the README from a bench's run folder (signoff leaves them under build/signoff/).
 
-    python3 docs/plots.py read_access RUN_FOLDER docs/img/read_access.png
-    python3 docs/plots.py butterfly RUN_FOLDER docs/img/butterfly.png
+    python3 doc/plots.py read_access RUN_FOLDER doc/img/read_access.png
+    python3 doc/plots.py butterfly RUN_FOLDER doc/img/butterfly.png
 
 read_access: CLK, the farthest word's RWL, two RBLs and two Q bits through the measured read.
 butterfly: both half transfer curves of the hold_snm run, with the SNM the post script computes.

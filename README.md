@@ -44,7 +44,7 @@ not closed. The model, the sequencer, the layouts and the datasheet are not buil
 ```
 
 Ports of `lw_rf16x16`: `CLK A[3:0] WE EN D[15:0] SLEEP Q[15:0] VDD VSS`. Polarities and the
-timing contract between the blocks are in `docs/interfaces.md`.
+timing contract between the blocks are in `doc/interfaces.md`.
 
 ## Results
 
@@ -76,14 +76,14 @@ Figures printed beside the rows by the same run:
 | standby | ff_hot | 4.97 uA late and earlier window; power-up 4.89 uA, lowest RBL 1.32 V; after the discharging read 1.32 V |
 | hold_snm | ss_cold, sf_cold, fs_hot | mean and sigma of the 100 samples (benches/snm.py on each run folder): ss_cold 395.4 and 8.0 mV, sf_cold 394.7 and 5.4 mV, fs_hot 305.0 and 8.7 mV |
 
-Plots (`docs/plots.py`, from runs named in each caption):
+Plots (`doc/plots.py`, from runs named in each caption):
 
-![Read of word 15 at ss_cold](docs/img/read_access_ss_cold.png)
+![Read of word 15 at ss_cold](doc/img/read_access_ss_cold.png)
 
 *Read of the farthest word at ss_cold, Q preset to its inverse:
 `signoff sim signoff/lazywake.toml read_access --corner ss_cold`, 2026-12-23 (5.31 ns).*
 
-![Hold butterfly at ss_cold](docs/img/butterfly_ss_cold_sample1.png)
+![Hold butterfly at ss_cold](doc/img/butterfly_ss_cold_sample1.png)
 
 *Hold butterfly of mismatch sample 1 at ss_cold:
 `signoff sim signoff/lazywake.toml hold_snm --corner ss_cold`, 2026-12-23.*
@@ -143,7 +143,7 @@ must return (`benches/stim/`); `benches/post.py` reads the run's waves and print
 
 ## Bench run times (design review DR-8)
 
-From the logs of the sign-off run above (`python3 docs/runtimes.py build/signoff/lazywake/spec`
+From the logs of the sign-off run above (`python3 doc/runtimes.py build/signoff/lazywake/spec`
 after `make test`): simulated time, accepted time steps, Newton iterations and ngspice's analysis
 time in CPU seconds, one thread a run, 8 runs at once on 8 cores. The sleep phases of standby
 run with CLK low and TMAX 100 ns. hold_snm is two DC sweeps a sample (300 samples in all) and
@@ -184,4 +184,4 @@ architecture's run-time note); the 60-minute limit of the whole run holds. Both 
 | `benches/post.py`, `benches/snm.py` | read a run's waves and print its figures |
 | `signoff/lazywake.toml` | the sign-off configuration; `signoff/pending` the open items |
 | `tests/` | Python tests, and `tests/faults/` the planted faults of the sign-off run |
-| `docs/` | interfaces, the review table, design failures |
+| `doc/` | interfaces, the review table, design failures |
