@@ -46,7 +46,9 @@ XP1 nb A  VDD VDD sg13_lv_pmos w=0.60u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
 XP2 nb B  VDD VDD sg13_lv_pmos w=0.60u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
 * line driver: load about 8 x 1.4 um of gate plus 8 fF; rise critical, PMOS 2 x 2 um fingers, on VVDDd
 XP3 P nb VVDDd VDD sg13_lv_pmos w=4.00u l=0.13u ng=2 as=0.80p ad=0.60p ps=5.2u pd=4.6u
-XN3 P nb VSS   VSS sg13_lv_nmos w=1.20u l=0.13u as=0.36p ad=0.36p ps=3.0u pd=3.0u
+* NMOS 0.6 um: the fall is off the WLEN path (settles in the precharge pulse), and in sleep its gate
+* is held at VDD, so its gate leakage counts in standby
+XN3 P nb VSS   VSS sg13_lv_nmos w=0.60u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
 .ends lw_decoder_pre
 
 * ---------------------------------------------------------------------------------------------
@@ -74,23 +76,27 @@ XN3 E nb VSS   VSS sg13_lv_nmos w=2.00u l=0.13u ng=1 as=0.60p ad=0.60p ps=4.6u p
 XNR1 rb  RWE nr1   VSS sg13_lv_nmos w=1.00u l=0.13u as=0.15p ad=0.30p ps=1.3u pd=2.6u
 XNR2 nr1 PH  nr2   VSS sg13_lv_nmos w=1.00u l=0.13u as=0.15p ad=0.15p ps=1.3u pd=1.3u
 XNR3 nr2 PL  VGNDd VSS sg13_lv_nmos w=1.00u l=0.13u as=0.30p ad=0.15p ps=2.6u pd=1.3u
-* PMOS pull-ups: only the WL fall needs them (driver input cap about 4 fF): small
-XPR1 rb RWE VDD VDD sg13_lv_pmos w=0.40u l=0.13u as=0.12p ad=0.12p ps=1.4u pd=1.4u
-XPR2 rb PH  VDD VDD sg13_lv_pmos w=0.40u l=0.13u as=0.12p ad=0.12p ps=1.4u pd=1.4u
-XPR3 rb PL  VDD VDD sg13_lv_pmos w=0.40u l=0.13u as=0.12p ad=0.12p ps=1.4u pd=1.4u
-* RWL driver: 16 read-access gates (W 0.20) plus 8 fF, about 16 fF; 10-90 < 0.5 ns at ss_cold
+* PMOS pull-ups: only the WL fall needs them (driver input cap about 4 fF); 0.3 um, because
+* their gates sit at 0 under VDD through sleep and leak
+XPR1 rb RWE VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XPR2 rb PH  VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XPR3 rb PL  VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+* RWL driver: 16 read-access gates (W 0.20) plus 8 fF, about 16 fF; 10-90 < 0.5 ns at ss_cold.
+* NMOS 0.4 um: the fall has 7 ns before the next edge, and in sleep its gate sits at VDD: at
+* 0.8 um the drivers' gate leakage was a third of the decoder's sleep current at tt
 XPRD RWL rb VVDDd VDD sg13_lv_pmos w=2.40u l=0.13u as=0.72p ad=0.72p ps=5.4u pd=5.4u
-XNRD RWL rb VSS   VSS sg13_lv_nmos w=0.80u l=0.13u as=0.24p ad=0.24p ps=2.2u pd=2.2u
+XNRD RWL rb VSS   VSS sg13_lv_nmos w=0.40u l=0.13u as=0.12p ad=0.12p ps=1.4u pd=1.4u
 * write NAND3: as the read one
 XNW1 wb  WWE nw1   VSS sg13_lv_nmos w=1.00u l=0.13u as=0.15p ad=0.30p ps=1.3u pd=2.6u
 XNW2 nw1 PH  nw2   VSS sg13_lv_nmos w=1.00u l=0.13u as=0.15p ad=0.15p ps=1.3u pd=1.3u
 XNW3 nw2 PL  VGNDd VSS sg13_lv_nmos w=1.00u l=0.13u as=0.30p ad=0.15p ps=2.6u pd=1.3u
-XPW1 wb WWE VDD VDD sg13_lv_pmos w=0.40u l=0.13u as=0.12p ad=0.12p ps=1.4u pd=1.4u
-XPW2 wb PH  VDD VDD sg13_lv_pmos w=0.40u l=0.13u as=0.12p ad=0.12p ps=1.4u pd=1.4u
-XPW3 wb PL  VDD VDD sg13_lv_pmos w=0.40u l=0.13u as=0.12p ad=0.12p ps=1.4u pd=1.4u
-* WWL driver: 32 write-access gates (W 0.30) plus 8 fF, about 2x the RWL load: 1.5x the RWL driver
+XPW1 wb WWE VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XPW2 wb PH  VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XPW3 wb PL  VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+* WWL driver: 32 write-access gates (W 0.30) plus 8 fF, about 2x the RWL load: 1.5x the RWL driver;
+* NMOS halved as in the RWL driver
 XPWD WWL wb VVDDd VDD sg13_lv_pmos w=3.60u l=0.13u ng=2 as=0.60p ad=0.60p ps=4.8u pd=4.8u
-XNWD WWL wb VSS   VSS sg13_lv_nmos w=1.20u l=0.13u as=0.36p ad=0.36p ps=3.0u pd=3.0u
+XNWD WWL wb VSS   VSS sg13_lv_nmos w=0.60u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
 .ends lw_decoder_row
 
 * ---------------------------------------------------------------------------------------------

@@ -2,20 +2,26 @@
 * One merged PMOS header VDD -> VVDDd and one NMOS footer VGNDd -> VSS, both off while SLPB = 0.
 * VVDDd feeds every decoder stage whose sleep output is 0 (address gates, predecoder and enable
 * inverters, word-line drivers); VGNDd takes the NMOS stacks of every NAND (sleep output 1).
-* The header gate (about 80 fF of inversion charge) is driven by a local inverter from SLPB, so
-* lw_ctrl's SLPB sees only that inverter and the footer gate.
+* Both gates are driven here from SLPB, so lw_ctrl's SLPB sees only these drivers' inputs.
 .subckt lw_sleep SLPB VVDDd VGNDd VDD VSS
-* header gate driver HG = NOT SLPB, on true VDD/VSS (it must work while VVDDd is cut)
-* NMOS: turns the header on at wake, 80 fF in well under 0.1 ns at ss_cold; in sleep its Ioff
-* (output at VDD) adds to the standby current
-XDN HG SLPB VSS VSS sg13_lv_nmos w=2.0u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-* PMOS: turns the header off on entering sleep, not timed (SLEEP rises with CLK low): small
-XDP HG SLPB VDD VDD sg13_lv_pmos w=1.0u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-* header: 48 um (24 fingers of 2 um). 20 um gave +9.9 % on REPL and 40 um +5.1 % against ideal
-* rails at ss_cold (peak load: a WWL driver charging about 32 fF in 0.2 ns); 48 um gives < 4.5 %.
-* In sleep its Ioff is a small part of the decoder's standby current (20 um -> 48 um: +0.3 nA)
-XH VVDDd HG VDD VDD sg13_lv_pmos w=48u l=0.13u ng=24 as=7.5p ad=7.2p ps=74u pd=72u
-* footer: the NAND stacks' peak is one enable NAND2 and one row NAND3 at once, about a third of a
-* word-line driver's; first cut 10 um (5 fingers of 2 um), to be sized with the header
-XF VGNDd SLPB VSS VSS sg13_lv_nmos w=10u l=0.13u ng=5 as=1.8p ad=1.5p ps=16.2u pd=13.0u
+* header gate driver, on true VDD and VSS (it must work while the rails are cut)
+* NMOS: pulls the header gate (about 0.9 pF) down at wake within 0.3 ns at ss_cold; two in series
+* because in sleep it holds off the whole of VDD, and the stack cuts its leakage
+XDN1 HG  SLPB hgn VSS sg13_lv_nmos w=8.0u l=0.13u ng=2 as=1.2p ad=0.6p ps=10.4u pd=4.3u
+XDN2 hgn SLPB VSS VSS sg13_lv_nmos w=8.0u l=0.13u ng=2 as=1.2p ad=0.6p ps=10.4u pd=4.3u
+* PMOS: turns the header off on entering sleep, not timed (SLEEP rises with CLK low)
+XDP HG SLPB VDD VDD sg13_lv_pmos w=2.0u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+* footer gate driver FG = SLPB through two inverters of its own, so the footer does not wait for
+* the slow header gate; about 0.1 pF of footer gate
+XFIP FGB SLPB VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XFIN FGB SLPB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XFP FG FGB VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.36p ad=0.36p ps=3.0u pd=3.0u
+XFN FG FGB VSS VSS sg13_lv_nmos w=1.0u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* header: 224 um at L 0.3 um (32 fingers of 7 um). The WWL driver's charge through it cost 4.6 %
+* of decoder delay at 48 um (L 0.13) and 2.1 % at this size (ss_cold, against ideal rails); L 0.3
+* halves the off current for its on current, so the decoder's sleep leakage stays 80 % below idle
+XH VVDDd HG VDD VDD sg13_lv_pmos w=224u l=0.30u ng=32 as=30.2p ad=26.9p ps=268u pd=240u
+* footer: 60 um (12 fingers of 5 um). The NAND stacks' pull-down passes through it; 10 um cost
+* 2 % of decoder delay at tt, 60 um under 0.5 %
+XF VGNDd FG VSS VSS sg13_lv_nmos w=60u l=0.13u ng=12 as=9.0p ad=7.5p ps=84u pd=72u
 .ends lw_sleep

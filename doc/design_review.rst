@@ -1,0 +1,119 @@
+Design review
+=============
+
+The plan of the macro went through two review rounds before the blocks it changed were built.
+Each finding below came with a failing case that could be shown on the plan. The table gives that
+case, how bad it would have been on silicon, what we changed (or why nothing was), and the bench,
+row or planted fault that now shows the case is handled. A run named in the last column is the
+one whose figures are quoted; "pending" means the item stands in ``signoff/pending``.
+
+Severity: *high* is wrong data, a dead macro or a failed sign-off check; *medium* is a figure out
+of its limit or a check that would pass a broken design; *low* is cost or run time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - DR-1
+     - WLEN ended at the next CLK rising edge, so the old WWL fell about 2 ns into the next cycle,
+       after the D registers had switched WBL: writing 0x5555 to word 1 right after 0xAAAA to
+       word 0 also wrote word 0, and an old RWL fought the next precharge.
+     - high
+     - WLEN falls at CLK falling, so every word line is low at least 7 ns before the next edge.
+     - ``checkerboard`` prints ``wl_overlap_ns`` (at most -5 ns) and ``pch_rwl_overlap_ns``
+       (zero) at every corner.
+   * - DR-2
+     - The float window was timed from WLEN, so at sf_cold the decoder delay ate most of it and
+       the farthest cell with a weak access NMOS kept its old value.
+     - high
+     - The replica write row REPL (a 17th row cell with a word line's far-end load) starts the
+       float; the float time is sized with mismatch.
+     - Pending: the one-cell write bench with 100 seeds at sf_cold, ss_cold and fs_hot.
+   * - DR-3
+     - SLEEP falling late in the high phase gave the gated clock a runt that half-captured the
+       input registers.
+     - high
+     - SLEEP falls only while CLK is low or within 0.5 ns of the rising edge that issues the
+       first access; setup and hold count from the later of the two.
+     - ``wake_edges`` (row ``wake_edges``) at tt; the sequencer's bench asserts the window
+       (pending, with the sequencer).
+   * - DR-4
+     - Q preset by writes, or a read that leaves RBL high, let the access and wake benches time
+       the Q latch opening instead of the read.
+     - medium
+     - Q is preset by a read of the inverse word, so every bit changes in both polarities; the
+       last 50 % crossing of each bit counts, and Q is checked at the end of the cycle.
+     - ``read_access`` and ``wake``; the planted fault ``sleep_header_off`` must fail
+       ``wake_up``.
+   * - DR-5
+     - RBL precharged only by clock pulses: power-up with SLEEP = 1, or sleep right after a
+       discharging read, left RBL low and 16 sense inverters in crowbar (tens of uA at ff_hot).
+     - high
+     - PCHB is held on for the whole of SLEEP, from a delayed SLP so that the Q latch closes
+       first.
+     - ``standby`` prints the current and the lowest RBL after a power-up with SLEEP = 1 and
+       after sleep entered right after a discharging read.
+   * - DR-6
+     - The checkerboard's data depended on A[0] alone, so an A[3] line stuck high or a plain
+       buffer in place of the Q latch still gave 512 bits.
+     - medium
+     - March order in the same 64 cycles, D opposite to the expected data in reads, Q checked
+       unchanged through writes.
+     - ``checkerboard`` (``q_hold_errors``); the planted fault ``decoder_a3_stuck_high``.
+   * - DR-7
+     - A high RBL beside two discharging neighbours could lose about 0.25 VDD each by coupling,
+       against 0.4 VDD of headroom to the sense trip; a lumped ground load hid it.
+     - medium
+     - Column tracks in the order WBL, VVDDc, RBL, WBLB (no RBL beside an RBL); ``lw_array``
+       splits each RBL wire into ground and coupling capacitance.
+     - ``checkerboard`` prints ``rbl_high_min_v`` beside the sense trip.
+   * - DR-8
+     - Sleep phases move only by leakage, so at picosecond steps a standby or wake transient ran
+       for hours.
+     - low
+     - Sleep phases run with CLK held low and an explicit TMAX; the wake bench starts the decoder
+       rails at the worst bound.
+     - The README's run-time table.
+   * - DR-9
+     - Extraction could give the decoder less load than its schematic estimate.
+     - medium
+     - Each decoder net's extracted capacitance is compared with the wire load it replaces.
+     - Pending: ``doc/extraction.md`` with read access at ss_cold on both views.
+   * - DR-10
+     - Once a block is drawn every macro bench simulates its extraction, so a fault that patches
+       only the schematic goes unseen.
+     - medium
+     - A fault in a drawn block patches its schematic and its layout script alike and rebuilds
+       the layout.
+     - Pending: both faults caught in the run that first simulates the drawn blocks.
+   * - DR-11
+     - The drawn replica row (a full row cell) would not match a schematic replica of the write
+       half alone, so the decoder's LVS fails.
+     - high
+     - The schematic replica is an instance of the row cell; its far-end load lives in
+       ``lw_array`` behind a REPL port.
+     - Pending: ``signoff/decoder.toml`` LVS.
+   * - DR-12
+     - Ports that no device uses (``lw_sleep``'s SLP) have no shape, so extraction stops.
+     - high
+     - SLP is dropped from ``lw_sleep`` and from ``lw_rf16x16``; every other port is labelled.
+     - Pending: extraction of both blocks in CI.
+   * - DR-13
+     - The first cut alone came to about 187 CPU-minutes, over the 180 allowed with the model,
+       the flow and the new benches still to come.
+     - low
+     - The DR-6 fault aims at a short alias bench; the checkerboard is held to 15 CPU-minutes a
+       corner; faults, model and flow are counted in the sum.
+     - Pending: the README's run-time table with every bench and fault.
+   * - DR-14
+     - With req_ready = 0 in sleep, a read that wakes the macro was answered before it was
+       accepted and could be issued twice.
+     - high
+     - req_ready stays 1 in sleep; the falling edge that drops SLEEP presents the access and the
+       next rising edge accepts and issues it.
+     - Pending: the sequencer's self-checking bench.
