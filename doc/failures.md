@@ -89,3 +89,54 @@ in the repository); the fix is in the block's netlist, with its reason beside th
   the inverse word, as design review DR-4 asks.
 - The precharge/read-word-line overlap counted the first 0.13 ns of the start-up from 0 V (up
   to 0.15 ns at sf_cold in the first whole run); it is now counted from the first access slot.
+
+## Sleep switches against the decoder_sleep rows
+The decoder_sleep bench holds the decoder on its switches to a leakage cut of 80 % (tt, ff_hot)
+and a delay loss of 2.5 % (ss_cold) against a copy on ideal rails. Three sizings were recorded
+(scratch operating-point and transient runs of the bench's deck, 2026-12-23):
+- Header 48 um and footer 10 um at L 0.13 um (the first cut with the footer under the NAND
+  stacks): cut 70 % at tt, loss 5.4 % (RWL) and 7.4 % (WWL) at tt. Cause: every NAND pull-down
+  passed through a footer a fifth of the stacks' width, and the WWL driver's charge through the
+  header.
+- Header 128 um and footer 60 um at L 0.13 um: loss 2.1 % at ss_cold, cut 67 % at tt. Cause: the
+  operating points of the bench split the sleep current by device; the header passes its own off
+  current into VVDDd (the rail sags only 50 to 75 mV), and the gate leakage of the word-line
+  drivers' NMOS (their gates held at VDD through sleep) was a third of the rest.
+- Fix: the drivers' NMOS halved (0.4 and 0.6 um), the NAND PMOS at 0.3 um and the predecoder
+  NMOS at 0.6 um, which take gate leakage out of sleep; the header at L 0.35 um, 224 um, whose
+  off current per unit of on current is lower; the footer 60 um. With the gate drivers of
+  lw_sleep, `signoff sim signoff/lazywake.toml decoder_sleep --corner tt` (and ss_cold) gave a
+  cut of 85.4 % at tt and a loss of 2.14 % at ss_cold, with the drawn switches.
+
+## Header gate driver too slow for the wide header
+- Seen: the 0.9 pF gate of the 224 um header through a 2 um driver NMOS; the footer gate driven
+  from HG waited for it, and VGNDd took 1.49 ns back from the worst bound at ss_cold
+  (`signoff sim signoff/sleep.toml sleep_rails --corner ss_cold --schematic`).
+- Fix: a stacked pair of 8 um NMOS (the stack keeps its sleep leakage small) and a footer gate
+  driven from SLPB by two inverters of its own; 1.09 ns on the extraction
+  (`signoff run signoff/sleep.toml`).
+
+## First layout of the sleep switches
+- Seen: `signoff run signoff/sleep.toml` found HG shorted to SLPB in LVS (a via pad of SLPB on
+  the Metal2 of the header driver's drain), contacts outside the poly bar at its ends, and
+  Metal1 and Metal2 pads under the minimum area.
+- Fix: the driver's drain runs down on its own Metal1 strip, the poly bars reach 0.15 um past the
+  outer gates, and every via pad meets the minimum areas.
+
+## The cell benches under mismatch
+Met while write_cell and read_column were brought up:
+- write_cell took 6 s a transient: a 5 ps print step set TMAX, and `reset` reloaded the kit for
+  the run with FLT held at 0. Fix: a 0.1 ns step, and `alter` with a second transient.
+- write_cell at ss_cold found no WWL fall: the stop time came before the slower decoder fall.
+  Fix: the transient runs to 11.5 ns.
+- REPL lagged the far WWL by 0.13 ns in the bench against 0.06 ns in the macro, because WWE came
+  straight from a kit buffer and the replica's NAND3 switches all three inputs. Fix: WLEN goes
+  through the decoder's own lw_decoder_en, as in the macro (0.08 ns at ss_cold).
+- read_column at ss_cold, sample 74, gave no read although SO crossed at 2.85 ns: the bench's
+  word line was 3 ns and Q was judged when RWL fell. Fix: 9 ns word lines as in the macro, and Q
+  judged when QLE closes.
+- benches/cellpost.py refused a DC sweep written from VDD downward, taking its first column for
+  time (found by its own test). Fix: only a column named time must increase.
+- lw_colread's latch took 0.62 ns from SO to Q at ss_cold, over its half of the sense-and-latch
+  budget. Fix: the latch input NMOS pair at 0.6 um (0.47 ns,
+  `signoff sim signoff/lazywake.toml read_column --corner ss_cold`).
