@@ -7,8 +7,9 @@ lazywake-regfile sleep_rails: decoder rails back from the worst sleep bound afte
 VDD vdd 0 {vdd}
 VBUF vbuf 0 {vdd}
 
-* decoder rail loads from the extraction of layout/lw_decoder.py (doc/extraction.md)
-.param c_vvddd=0.2p c_vgndd=0.06p
+* decoder rail loads: the extraction of layout/lw_decoder.py, awake, 398 fF on VVDDd and 210 fF on
+* VGNDd (signoff sim signoff/decoder.toml decoder_rails --corner tt; 397 and 209 fF at ss_cold)
+.param c_vvddd=0.40p c_vgndd=0.21p
 CVV vvddd 0 {c_vvddd}
 CVG vgndd 0 {c_vgndd}
 

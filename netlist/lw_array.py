@@ -13,12 +13,13 @@ from pathlib import Path
 ROWS = 16
 COLS = 16
 
-# Wire loads, first cut (cell pitch about 3.0 um across, 2.4 um up; metal about 0.2 fF/um).
+# Wire loads (cell pitch about 3.0 um across; 3.15 um up, the drawn decoder's row pitch, so a
+# column wire is about 50 um long; metal about 0.2 fF/um).
 C_WL = "8f"         # a word line across 16 cells (about 48 um)
-C_RBL_GND = "6f"    # an RBL down 16 cells (about 38 um): the part to ground and far tracks
-C_RBL_CPL = "2f"    # an RBL to each neighbour track (VVDDc on one side, WBLB on the other)
-C_WBL = "8f"        # a WBL or WBLB down 16 cells, with its share of coupling lumped to ground
-C_VVDD = "6f"       # a column's VVDDc strap down 16 cells
+C_RBL_GND = "7.9f"  # an RBL down 16 cells: the part to ground and far tracks
+C_RBL_CPL = "2.6f"  # an RBL to each neighbour track (VVDDc on one side, WBLB on the other)
+C_WBL = "10.5f"     # a WBL or WBLB down 16 cells, with its share of coupling lumped to ground
+C_VVDD = "7.9f"     # a column's VVDDc strap down 16 cells
 C_REPL = "8f"       # the replica write row across the 16 columns, as a WWL
 
 

@@ -23,7 +23,8 @@
 
 * ---------------------------------------------------------------------------------------------
 * address gate, output 0 in sleep: Y = NOR(A, SLP); series PMOS on VVDDd, NMOS on VSS.
-* Load: two predecoder NAND2 inputs (and for AC the AT gate), about 5 fF.
+* Load: two predecoder NAND2 inputs (and for AC the AT gate), about 5 fF, plus 12 to 18 fF of
+* extracted line.
 .subckt lw_decoder_nor2 A SLP Y VVDDd VDD VSS
 * series PMOS pair, 4x the NMOS: the rise through two PMOS sets the address path (AQ valid
 * 0.8 ns after CKI, WLEN about 1 ns later; at wake the lines come up from SLP falling)
@@ -37,15 +38,17 @@ XN2 Y  SLP VSS VSS sg13_lv_nmos w=0.50u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6
 * ---------------------------------------------------------------------------------------------
 * 2-to-4 predecoder line, output 0 in sleep: P = A AND B.
 * NAND2 (1 in sleep, inputs 0: off-off stack, PMOS on VDD, NMOS on VGNDd), then an inverter on
-* VVDDd that drives 8 row NAND3 inputs (4 rows x RWL and WWL) plus the 40 um line across the rows.
+* VVDDd that drives 8 row NAND3 inputs (4 rows x RWL and WWL) plus its line up the stack (about
+* 90 um, 32 to 41 fF extracted).
 .subckt lw_decoder_pre A B P VVDDd VGNDd VDD VSS
 * NAND2: series NMOS 1.4 um each (a 0.7 um device) for a fast fall; PMOS to VDD (on in sleep)
 XN1 nb A  n1    VSS sg13_lv_nmos w=1.40u l=0.13u as=0.21p ad=0.42p ps=1.7u pd=3.4u
 XN2 n1 B  VGNDd VSS sg13_lv_nmos w=1.40u l=0.13u as=0.42p ad=0.21p ps=3.4u pd=1.7u
 XP1 nb A  VDD VDD sg13_lv_pmos w=0.60u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
 XP2 nb B  VDD VDD sg13_lv_pmos w=0.60u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
-* line driver: load about 8 x 1.4 um of gate plus 8 fF; rise critical, PMOS 2 x 2 um fingers, on VVDDd
-XP3 P nb VVDDd VDD sg13_lv_pmos w=4.00u l=0.13u ng=2 as=0.80p ad=0.60p ps=5.2u pd=4.6u
+* line driver: load about 8 x 1.4 um of gate plus the line; rise critical, PMOS on VVDDd in 8
+* fingers of 0.5 um, the PMOS height of the drawn foot strip
+XP3 P nb VVDDd VDD sg13_lv_pmos w=4.00u l=0.13u ng=8 as=0.75p ad=0.60p ps=4.0u pd=2.4u
 * NMOS 0.6 um: the fall is off the WLEN path (settles in the precharge pulse), and in sleep its gate
 * is held at VDD, so its gate leakage counts in standby
 XN3 P nb VSS   VSS sg13_lv_nmos w=0.60u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
@@ -54,16 +57,18 @@ XN3 P nb VSS   VSS sg13_lv_nmos w=0.60u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8
 * ---------------------------------------------------------------------------------------------
 * word-line enable, output 0 in sleep: E = WLEN AND EN (EN = RDEN or WREN, registered, early).
 * NAND2 (1 in sleep, off-off, NMOS on VGNDd) then an inverter on VVDDd that drives 16 row NAND3
-* top inputs (about 16 x 1.4 um of gate) plus the 40 um line. It is on the critical path: sized up.
+* top inputs (about 16 x 1.4 um of gate) plus its line (20 to 27 fF extracted). It is on the
+* critical path: sized up.
 .subckt lw_decoder_en WLEN EN E VVDDd VGNDd VDD VSS
 * NAND2: WLEN (late) on the device next to the output; series NMOS 1.5 um each for a fast fall
 XN1 nb WLEN n1    VSS sg13_lv_nmos w=1.50u l=0.13u as=0.23p ad=0.45p ps=1.8u pd=3.6u
 XN2 n1 EN   VGNDd VSS sg13_lv_nmos w=1.50u l=0.13u as=0.45p ad=0.23p ps=3.6u pd=1.8u
 XP1 nb WLEN VDD VDD sg13_lv_pmos w=0.80u l=0.13u as=0.24p ad=0.24p ps=2.2u pd=2.2u
 XP2 nb EN   VDD VDD sg13_lv_pmos w=0.80u l=0.13u as=0.24p ad=0.24p ps=2.2u pd=2.2u
-* line driver: about 25 um of gate plus 8 fF; rising edge is critical, PMOS 3 x 2 um fingers
-XP3 E nb VVDDd VDD sg13_lv_pmos w=6.00u l=0.13u ng=3 as=1.00p ad=0.70p ps=8.0u pd=5.0u
-XN3 E nb VSS   VSS sg13_lv_nmos w=2.00u l=0.13u ng=1 as=0.60p ad=0.60p ps=4.6u pd=4.6u
+* line driver: about 25 um of gate plus the line; rising edge is critical. PMOS in 8 fingers of
+* 0.75 um and NMOS in 2 of 1 um, the heights of the drawn foot strip
+XP3 E nb VVDDd VDD sg13_lv_pmos w=6.00u l=0.13u ng=8 as=1.13p ad=0.90p ps=4.5u pd=2.4u
+XN3 E nb VSS   VSS sg13_lv_nmos w=2.00u l=0.13u ng=2 as=0.60p ad=0.30p ps=3.2u pd=0.6u
 .ends lw_decoder_en
 
 * ---------------------------------------------------------------------------------------------
@@ -83,8 +88,9 @@ XPR2 rb PH  VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.
 XPR3 rb PL  VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 * RWL driver: 16 read-access gates (W 0.20) plus 8 fF, about 16 fF; 10-90 < 0.5 ns at ss_cold.
 * NMOS 0.4 um: the fall has 7 ns before the next edge, and in sleep its gate sits at VDD: at
-* 0.8 um the drivers' gate leakage was a third of the decoder's sleep current at tt
-XPRD RWL rb VVDDd VDD sg13_lv_pmos w=2.40u l=0.13u as=0.72p ad=0.72p ps=5.4u pd=5.4u
+* 0.8 um the drivers' gate leakage was a third of the decoder's sleep current at tt. PMOS in 6
+* fingers of 0.4 um, the PMOS height of the drawn row
+XPRD RWL rb VVDDd VDD sg13_lv_pmos w=2.40u l=0.13u ng=6 as=0.48p ad=0.36p ps=3.2u pd=1.8u
 XNRD RWL rb VSS   VSS sg13_lv_nmos w=0.40u l=0.13u as=0.12p ad=0.12p ps=1.4u pd=1.4u
 * write NAND3: as the read one
 XNW1 wb  WWE nw1   VSS sg13_lv_nmos w=1.00u l=0.13u as=0.15p ad=0.30p ps=1.3u pd=2.6u
@@ -94,8 +100,8 @@ XPW1 wb WWE VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.
 XPW2 wb PH  VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 XPW3 wb PL  VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 * WWL driver: 32 write-access gates (W 0.30) plus 8 fF, about 2x the RWL load: 1.5x the RWL driver;
-* NMOS halved as in the RWL driver
-XPWD WWL wb VVDDd VDD sg13_lv_pmos w=3.60u l=0.13u ng=2 as=0.60p ad=0.60p ps=4.8u pd=4.8u
+* NMOS halved as in the RWL driver; PMOS in 9 fingers of 0.4 um to fit the row
+XPWD WWL wb VVDDd VDD sg13_lv_pmos w=3.60u l=0.13u ng=9 as=0.60p ad=0.60p ps=3.4u pd=3.4u
 XNWD WWL wb VSS   VSS sg13_lv_nmos w=0.60u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
 .ends lw_decoder_row
 
