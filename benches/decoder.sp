@@ -2,7 +2,8 @@ lazywake-regfile decoder: WLEN rising to the farthest word lines, with the array
 * The decoder alone (its extraction when signoff/decoder.toml gives its layout) on ideal rails,
 * VVDDd = VDD and VGNDd = VSS: the sleep switches are judged in their own configuration.
 * The address goes from 0 to 15 at 10 ns, 3 ns before WLEN, so the WLEN path is timed alone;
-* the address path (AQ to the last of PL3 and PH3) is printed beside it.
+* the address path (AQ to the last of PL3 and PH3 rising, and of PL0 and PH0 falling) is printed
+* beside it.
 * A read of word 15 (WLEN 13..21 ns), then a write of word 15 (WLEN 25..33 ns).
 
 VDD vdd 0 {vdd}
@@ -58,7 +59,7 @@ XLP repr_load repl 0 lw_wl_load
 
 .option method=gear reltol=1e-4
 .tran 1p 40n 0 20p
-.save v(vdd) v(aq) v(wlen) v(rwl15) v(wwl15) v(repl) v(rwl14) v(wwl14) v(xdut.pl3) v(xdut.ph3)
+.save v(vdd) v(aq) v(wlen) v(rwl15) v(wwl15) v(repl) v(rwl14) v(wwl14) v(xdut.pl3) v(xdut.ph3) v(xdut.pl0) v(xdut.ph0)
 
 .control
 run
@@ -67,6 +68,8 @@ set vhalf = $&vhalf
 meas tran t_aq when v(aq)=$vhalf rise=1
 meas tran t_pl when v(xdut.pl3)=$vhalf rise=1
 meas tran t_ph when v(xdut.ph3)=$vhalf rise=1
+meas tran t_pl_old when v(xdut.pl0)=$vhalf fall=1
+meas tran t_ph_old when v(xdut.ph0)=$vhalf fall=1
 meas tran t_wlen_r when v(wlen)=$vhalf rise=1
 meas tran t_wlen_w when v(wlen)=$vhalf rise=2
 meas tran t_rwl when v(rwl15)=$vhalf rise=1
@@ -85,11 +88,15 @@ let t_addr_ns = (t_pl - t_aq) * 1e9
 if t_ph > t_pl
   let t_addr_ns = (t_ph - t_aq) * 1e9
 end
+let t_addr_old_ns = (t_pl_old - t_aq) * 1e9
+if t_ph_old > t_pl_old
+  let t_addr_old_ns = (t_ph_old - t_aq) * 1e9
+end
 let other_wl_max_v = other_wl_v
 if other_wwl_v > other_wl_max_v
   let other_wl_max_v = other_wwl_v
 end
-print t_dec_ns t_rwl_ns t_wwl_ns t_repl_ns t_addr_ns other_wl_max_v
+print t_dec_ns t_rwl_ns t_wwl_ns t_repl_ns t_addr_ns t_addr_old_ns other_wl_max_v
 rusage time
 rusage traniter
 rusage tranpoints
