@@ -1,11 +1,13 @@
 # lazywake-regfile: set-up, simulation and tests.
 #   make sim    installs what it needs, runs the checkerboard at tt and prints its result
 #   make test   installs what it needs, runs the Python tests and the whole sign-off run
+#               (every configuration in signoff/)
 PYTHON ?= python3
 JOBS ?= 8
 CONFIG = signoff/lazywake.toml
+CONFIGS = signoff/decoder.toml signoff/sleep.toml signoff/lazywake.toml
 
-.PHONY: setup sim test pytest signoff netlist stimulus runtimes
+.PHONY: setup sim test pytest signoff netlist stimulus runtimes layout layout-img crossings
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -13,9 +15,20 @@ setup:
 # generated files (each says so in its first line; tests/test_post.py checks they are current)
 netlist:
 	$(PYTHON) netlist/lw_array.py
+	$(PYTHON) benches/blocks.py
 
 stimulus:
 	$(PYTHON) benches/stimulus.py
+
+# drawn blocks: each layout/lw_*.py writes build/gds/<its name>.gds with the kit's PCells
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+layout:
+	for script in layout/lw_*.py; do KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -t -r $$script || exit 1; done
+
+# layout pictures for the documents (after make layout)
+layout-img:
+	$(PYTHON) layout/render.py build/gds/lw_decoder.gds doc/img/lw_decoder.png 200
+	$(PYTHON) layout/render.py build/gds/lw_sleep.gds doc/img/lw_sleep.png 900
 
 sim: setup
 	signoff sim $(CONFIG) checkerboard --corner tt
@@ -23,7 +36,28 @@ sim: setup
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG) -j $(JOBS)
+# every configuration runs, even after one fails; make fails if any did
+signoff: layout
+	status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; exit $$status
+
+# the crossings of the ranges, outside CI: each block's shortest bench once (nominal, no
+# mismatch) at four crossings, the checkerboard at ff 0.9 V 125 C; doc/crossings.py tabulates
+CROSSINGS = ss_hot_low:ss_cold:temp=125 ff_hot_low:ff_hot:vdd=0.9 \
+	ss_cold_high:ss_cold:vdd=1.32 ff_cold_high:ff_hot:temp=-40
+CROSSING_BENCHES = signoff/sleep.toml:sleep_rails signoff/decoder.toml:decoder \
+	signoff/lazywake.toml:decoder_sleep signoff/lazywake.toml:write_cell \
+	signoff/lazywake.toml:read_column signoff/lazywake.toml:hold_snm \
+	signoff/lazywake.toml:read_access
+crossings: layout
+	mkdir -p build/crossings
+	for crossing in $(CROSSINGS); do \
+	  name=$${crossing%%:*}; rest=$${crossing#*:}; corner=$${rest%%:*}; at=$${rest#*:}; \
+	  for pair in $(CROSSING_BENCHES); do config=$${pair%%:*}; bench=$${pair#*:}; \
+	    signoff sim $$config $$bench --corner $$corner --at $$at --samples 0 -j $(JOBS) \
+	      --out build/crossings/$$name.$$bench > build/crossings/$$name.$$bench.log 2>&1; \
+	  done; done
+	signoff sim $(CONFIG) checkerboard --corner ff_hot --at vdd=0.9 -j 1 \
+	  --out build/crossings/ff_hot_low.checkerboard > build/crossings/ff_hot_low.checkerboard.log 2>&1
+	$(PYTHON) doc/crossings.py build/crossings
 
 test: pytest signoff

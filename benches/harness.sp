@@ -1,4 +1,5 @@
-* Bench harness of lazywake-regfile: supplies, input drivers, the macro and its Q loads.
+* Bench harness of lazywake-regfile: supplies, input drivers and the Q loads of the macro XDUT,
+* which the including deck instantiates (benches/macro_tran.sp; standby its own copy).
 * Every input comes from a unit-amplitude PWL (benches/stim/BENCH.sp) scaled to {vdd}, with
 * 100 ps edges, through a kit sg13g2_buf_2 fed from {vdd} by its own source VBUF. The macro's
 * VDD comes from VDD alone, so its current and power are read from that source only.
@@ -55,9 +56,6 @@ XBD12 d12 p_d12 vbuf 0 sg13g2_buf_2
 XBD13 d13 p_d13 vbuf 0 sg13g2_buf_2
 XBD14 d14 p_d14 vbuf 0 sg13g2_buf_2
 XBD15 d15 p_d15 vbuf 0 sg13g2_buf_2
-XDUT clk a0 a1 a2 a3 we en
-+ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 sleep
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd 0 lw_rf16x16
 CQ0 q0 0 20f
 CQ1 q1 0 20f
 CQ2 q2 0 20f

@@ -132,8 +132,14 @@ def bits_ok(waves, meta, vdd):
     return ok, hold_errors
 
 
+def write_lines(waves):
+    """The 32 write bitlines, WBL0..15 then WBLB0..15."""
+    return [vec(waves, f"v(xdut.{line}{b})") for line in ("wbl", "wblb") for b in range(BITS)]
+
+
 def wl_overlap(waves, meta, vdd):
-    """Largest (WWL fall below 10 % VDD) - (next WBL edge), over writes (DR-1): negative is safe."""
+    """Largest (WWL fall below 10 % VDD) - (next WBL or WBLB edge), over writes (DR-1): negative
+    is safe."""
     t = waves["time"]
     worst = None
     for w in meta["writes"]:
@@ -146,8 +152,8 @@ def wl_overlap(waves, meta, vdd):
         if fall is None:
             raise Missing(f"WWL{w['addr']} never fell after the write at {w['rise']:.4g} s")
         nxt = []
-        for b in range(BITS):
-            tc = first_crossing(t, vec(waves, f"v(xdut.wbl{b})"), vdd / 2, w["rise"] + meta["period"])
+        for line in write_lines(waves):
+            tc = first_crossing(t, line, vdd / 2, w["rise"] + meta["period"])
             if tc is not None:
                 nxt.append(tc)
         if not nxt:
@@ -156,6 +162,26 @@ def wl_overlap(waves, meta, vdd):
         worst = gap if worst is None else max(worst, gap)
     if worst is None:
         raise Missing("no write was followed by a WBL edge")
+    return worst
+
+
+def wbl_read_rise(waves, meta):
+    """Largest rise of any WBL or WBLB within a read cycle (CLK rising to the next one), taken from
+    the lowest level that line had reached earlier in the same cycle. A line parked low that
+    glitches up reads its peak; a line that enters high from the write before and only falls to
+    its parked level reads 0."""
+    t = waves["time"]
+    if not meta["reads"]:
+        raise Missing("the stimulus has no read")
+    lines = write_lines(waves)
+    worst = 0.0
+    for entry in meta["reads"]:
+        sel = (t >= entry["rise"]) & (t <= entry["rise"] + meta["period"])
+        if np.count_nonzero(sel) < 2:
+            raise Missing(f"no time points in the read at {entry['rise']:.4g} s")
+        for line in lines:
+            y = line[sel]
+            worst = max(worst, float(np.max(y - np.minimum.accumulate(y))))
     return worst
 
 
@@ -240,7 +266,8 @@ def post_checkerboard(waves, meta):
     return {"bits_ok": ok, "q_hold_errors": hold,
             "wl_overlap_ns": wl_overlap(waves, meta, vdd) * 1e9,
             "pch_rwl_overlap_ns": pch_rwl_overlap(waves, vdd, first_access(meta)) * 1e9,
-            "rbl_high_min_v": rbl_high_min(waves, meta, vdd)}
+            "rbl_high_min_v": rbl_high_min(waves, meta, vdd),
+            "wbl_read_max_v": wbl_read_rise(waves, meta)}
 
 
 def post_read_access(waves, meta):
@@ -269,12 +296,25 @@ def post_wake_edges(waves, meta):
     return {"errors": errors, "reads": len(meta["reads"])}
 
 
+def post_alias(waves, meta):
+    vdd = supply(waves)
+    wrong = 0
+    for entry, got in read_results(waves, meta, vdd):
+        wrong += bin(got ^ entry["expect"]).count("1")
+    return {"wrong_bits": wrong}
+
+
+def branch_current(waves, source):
+    """Current through a voltage source, as ngspice names it in the waves either way."""
+    for name in (f"i({source})", f"{source}#branch"):
+        if name in waves:
+            return waves[name]
+    raise Missing(f"the current of {source} is not in the run's waves")
+
+
 def supply_current(waves):
     """Current drawn from the macro's VDD source (ngspice counts it negative)."""
-    for name in ("i(vdd)", "vdd#branch"):
-        if name in waves:
-            return -waves[name]
-    raise Missing("the VDD source current is not in the run's waves")
+    return -branch_current(waves, "vdd")
 
 
 def slot_named(meta, tag):
@@ -292,6 +332,48 @@ def lowest_rbl(waves, t0, t1):
     return min(float(np.min(vec(waves, f"v(xdut.rbl{b})")[sel])) for b in range(BITS))
 
 
+BLOCKS = ("array", "decoder", "column", "control")
+METER_FARAD = 1e-9      # the standby deck's charge meter: 1 V on it is 1 nC drawn from VDD
+
+
+def block_currents(waves, t0, t1):
+    """Average current of each block over [t0, t1] from its supply ammeter. The cells' core
+    supply comes through the column headers, so the VVDD ammeters move that share from the
+    column circuits to the array. The blocks must add up to the whole macro's current."""
+    t = waves["time"]
+
+    def mean(name):
+        return window_mean(t, branch_current(waves, f"v.xdut.{name}"), t0, t1)
+
+    core = sum(mean(f"vmvv{c}") for c in range(BITS))
+    out = {block: mean(f"vm{block}") for block in BLOCKS}
+    out["array"] += core
+    out["column"] -= core
+    whole = window_mean(t, supply_current(waves), t0, t1)
+    if abs(sum(out.values()) - whole) > 0.01 * abs(whole):
+        raise Missing(f"the blocks add up to {sum(out.values()):.4g} A against {whole:.4g} A")
+    return out
+
+
+def metered_current(waves, t0, t1):
+    """Average VDD current over [t0, t1] from the charge meter's difference."""
+    t = waves["time"]
+    if t0 < t[0] or t1 > t[-1] or t1 <= t0:
+        raise Missing(f"window {t0:.4g}..{t1:.4g} s lies outside the run")
+    charge = vec(waves, "v(qdd)") * METER_FARAD
+    return (value_at(t, charge, t1) - value_at(t, charge, t0)) / (t1 - t0)
+
+
+def clocked_window(meta):
+    """Whole cycles of the CLK-running sleep: from the middle of the first measured slot's low
+    phase to the same point of its last slot."""
+    starts = [slot["start"] for slot in meta["slots"] if slot["tag"] == "clocked"]
+    if len(starts) < 2:
+        raise Missing("the stimulus has no CLK-running sleep to measure")
+    quarter = meta["period"] / 4
+    return starts[0] + quarter, starts[-1] + quarter
+
+
 def post_standby(waves, meta):
     t = waves["time"]
     cur = supply_current(waves)
@@ -299,8 +381,14 @@ def post_standby(waves, meta):
     pu0, pu1 = pu["start"] + pu["length"] / 2, pu["start"] + pu["length"]
     sb = slot_named(meta, "standby")
     s0, span = sb["start"], sb["length"]
+    late = window_mean(t, cur, s0 + 0.75 * span, s0 + span)
+    running = metered_current(waves, *clocked_window(meta))
+    blocks = block_currents(waves, s0 + 0.75 * span, s0 + span)
     return {
-        "i_standby_na": window_mean(t, cur, s0 + 0.75 * span, s0 + span) * 1e9,
+        "i_standby_na": late * 1e9,
+        "i_clk_running_na": running * 1e9,
+        "i_clk_share_na": (running - late) * 1e9,
+        **{f"i_{block}_na": blocks[block] * 1e9 for block in BLOCKS},
         "i_standby_early_na": window_mean(t, cur, s0 + 0.5 * span, s0 + 0.75 * span) * 1e9,
         "entry_rbl_min_v": lowest_rbl(waves, s0 + 50e-9, s0 + span),
         "powerup_i_na": window_mean(t, cur, pu0, pu1) * 1e9,
@@ -322,7 +410,7 @@ def post_active_power(waves, meta):
 
 FIGURES = {"checkerboard": post_checkerboard, "read_access": post_read_access,
            "wake": post_wake, "wake_edges": post_wake_edges, "standby": post_standby,
-           "active_power": post_active_power}
+           "active_power": post_active_power, "alias": post_alias}
 
 
 def main(argv):

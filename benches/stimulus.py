@@ -109,21 +109,32 @@ def edge_words():
     return {w: ((w * 0x1111) ^ 0xA5A5) & MASK for w in range(WORDS)}
 
 
+WAKE_WORD = 7
+
+
+def reachable(old, new):
+    """Words a register bank holding `old` and half-capturing `new` can address: each bit is
+    either its old or its new value."""
+    return sorted({w for w in range(WORDS) if (w & ~(old | new)) == 0 and (w & old & new) == (old & new)})
+
+
 def wake_edges():
     """Three wakes, SLEEP falling 5 ns before, at and 0.5 ns after the CLK rising edge that issues
-    a read, each after a sleep entered by the rule (CLK low, after an idle cycle) with CLK running
-    in sleep for a cycle, and each followed by a read-back of all 16 words."""
+    a read of word 7, each after a sleep entered by the rule (CLK low, after an idle cycle, which
+    leaves address 0 in the registers) with CLK running in sleep for a cycle. A runt clock at the
+    wake can leave each input register at its old or its new value, so a spurious write can only
+    land in a word whose address takes each bit from 0 or from 7: words 0 to 7 are read back."""
     words = edge_words()
     slots = [idle("settle")]
     for n, offset in enumerate((-5e-9, 0.0, 0.5e-9)):
         slots.append(idle(f"before_sleep{n}"))
         slots.append(Slot("sleep", clock=False, sleep=1, tag="enter"))
         slots.append(Slot("sleep", sleep=1, tag="asleep_clocked"))
-        first = read(7, words[7], f"wake{offset * 1e9:+.1f}ns")
+        first = read(WAKE_WORD, words[WAKE_WORD], f"wake{offset * 1e9:+.1f}ns")
         first.sleep = 1
         first.sleep_fall = offset
         slots.append(first)
-        for w in range(WORDS):
+        for w in reachable(0, WAKE_WORD):
             slots.append(read(w, words[w], f"readback{n}"))
     slots.append(idle("end"))
     return Bench("wake_edges", slots, ic_words=words)
@@ -135,12 +146,16 @@ POWERUP_RAMP = 1e-6
 RAMP_FROM = 0.3
 POWERUP_SLEEP = 100e-6
 STANDBY_SLEEP = 400e-6
+# Sleep with CLK running after the standby window: a few cycles to settle, then whole cycles
+# measured. Each cycle costs time steps at its edges, so the window is kept short.
+CLOCKED_SETTLE = 3
+CLOCKED_MEASURE = 6
 
 
 def standby():
     """Power-up with SLEEP = 1 (supplies ramp from 0.3 x vdd, DR-5), wake with CLK low, write a pattern
     and an all-ones word, read that word (every RBL discharges) and enter sleep right after it
-    (DR-5); then CLK stays low for the standby window."""
+    (DR-5); then CLK stays low for the standby window, and runs for a few cycles at its end."""
     words = edge_words()
     slots = [Slot("sleep", clock=False, sleep=1, length=POWERUP_SLEEP, tag="powerup"),
              idle("wake")]
@@ -149,7 +164,22 @@ def standby():
     slots.append(write(WORDS - 1, MASK))
     slots.append(read(WORDS - 1, MASK, "discharging"))
     slots.append(Slot("sleep", clock=False, sleep=1, length=STANDBY_SLEEP, tag="standby"))
+    slots += [Slot("sleep", sleep=1, tag="clocked_settle") for _ in range(CLOCKED_SETTLE)]
+    slots += [Slot("sleep", sleep=1, tag="clocked") for _ in range(CLOCKED_MEASURE)]
     return Bench("standby", slots, ramp=POWERUP_RAMP, tmax=100e-9)
+
+
+ALIAS_WORD = 0x5AA5
+
+
+def alias():
+    """Word 8, then word 0 with the inverse data: a decoder that selects rows r and r + 8 together
+    (the A[3] true line stuck high) overwrites word 8, so its read returns every bit wrong. Word 0
+    is read first, so that Q changes on every bit when word 8 is read right."""
+    inv = (~ALIAS_WORD) & MASK
+    slots = [idle("settle"), write(8, ALIAS_WORD), write(0, inv), read(0, inv, "preset"),
+             read(8, ALIAS_WORD, "measure"), idle("end")]
+    return Bench("alias", slots, ic_words={w: 0 for w in range(WORDS)})
 
 
 def active_power():
@@ -163,7 +193,7 @@ def active_power():
     return Bench("active_power", slots, ic_words={0: zeros, 1: ones, 2: zeros, 3: ones})
 
 
-BENCHES = [checkerboard, read_access, wake, wake_edges, standby, active_power]
+BENCHES = [checkerboard, read_access, wake, wake_edges, standby, active_power, alias]
 
 # ---------------------------------------------------------------- writing
 

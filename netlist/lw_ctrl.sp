@@ -33,6 +33,8 @@ XMRIp repln REPL VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78
 XMRIn repln REPL VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
 XMRBp replb repln VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u  $ clean REPL for the window gate and chain
 XMRBn replb repln VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
+* In write_cell every mismatch sample flips 0.09 to 0.22 ns after the far WWL, before FLT rises
+* (0.41 to 0.72 ns), so the float time serves only a cell that cannot flip at full VDD.
 XMFD1p rpd1 replb VDD VDD sg13_lv_pmos w=0.3u l=0.5u as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ float-time delay stage: long L
 XMFD1n rpd1 replb VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.043p ad=0.043p ps=0.88u pd=0.88u
 XMFD2p rpd2 rpd1 VDD VDD sg13_lv_pmos w=0.3u l=0.5u as=0.087p ad=0.087p ps=1.18u pd=1.18u
@@ -61,10 +63,11 @@ XMFOn FLT fltn VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4
 * hold through sleep); RDEN/WREN forced 0 in sleep; self-timed precharge pulse PCHB (held low
 * in sleep from a delayed SLP); WLEN from the pulse's trailing edge as seen after the PCHB driver;
 * QLE (read cycles, WLEN rising to next CLK rising, closed from CKN before PCHB falls);
+* write clock CKW = CKI in write cycles only, for the 16 column D registers;
 * float window FLT from REPL on writes; SLP/SLPB buffers.
 * Sizes: L 0.13 um unless a delay needs a long channel; junction areas from a 0.29 um diffusion.
-* Ports: CLK A0 A1 A2 A3 WE EN SLEEP REPL AQ0 AQ1 AQ2 AQ3 CKI PCHB WLEN RDEN WREN FLT QLE SLP SLPB VDD VSS
-.subckt lw_ctrl CLK A0 A1 A2 A3 WE EN SLEEP REPL AQ0 AQ1 AQ2 AQ3 CKI PCHB WLEN RDEN WREN FLT QLE SLP SLPB
+* Ports: CLK A0 A1 A2 A3 WE EN SLEEP REPL AQ0 AQ1 AQ2 AQ3 CKW PCHB WLEN RDEN WREN FLT QLE SLP SLPB VDD VSS
+.subckt lw_ctrl CLK A0 A1 A2 A3 WE EN SLEEP REPL AQ0 AQ1 AQ2 AQ3 CKW PCHB WLEN RDEN WREN FLT QLE SLP SLPB
 + VDD VSS
 * ---- sleep buffers. SLPB first, one stage from SLEEP, so that CKI follows a wake in two stages
 XMSBp SLPB SLEEP VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u  $ SLPB: footer gate (10 fF) and four internal gates
@@ -72,12 +75,39 @@ XMSBn SLPB SLEEP VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd
 XMSLp SLP SLPB VDD VDD sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u  $ SLP: decoder gating and header gate (about 35 fF)
 XMSLn SLP SLPB VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.58u pd=3.58u
 * ---- clock gate: CKN = not (CLK and SLPB), CKI = not CKN
+*      CLK takes the NMOS next to CKN and SLPB the one next to VSS. In sleep with CLK running, the
+*      node between them then sits between two off devices and CLK only couples into it. With CLK
+*      next to VSS that node was pulled to -0.23 V at each falling edge (tt), and the SLPB device
+*      above it conducted from CKN, that is from VDD.
 XMCGpa CKN CLK VDD VDD sg13_lv_pmos w=1.6u l=0.13u as=0.464p ad=0.464p ps=3.78u pd=3.78u  $ CKN drives the CKI driver and 6 flops' clock gates (about 20 fF)
 XMCGpb CKN SLPB VDD VDD sg13_lv_pmos w=1.6u l=0.13u as=0.464p ad=0.464p ps=3.78u pd=3.78u
 XMCGna CKN CLK mcg_x VSS sg13_lv_nmos w=2.4u l=0.13u as=0.696p ad=0.696p ps=5.38u pd=5.38u
 XMCGnb mcg_x SLPB VSS VSS sg13_lv_nmos w=2.4u l=0.13u as=0.696p ad=0.696p ps=5.38u pd=5.38u
-XMCKp CKI CKN VDD VDD sg13_lv_pmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u  $ CKI: 16 column registers (32 fF) + 20 fF wire + internal (about 65 fF)
+XMCKp CKI CKN VDD VDD sg13_lv_pmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u  $ CKI: 6 registers, pulse, WLEN and the write clock gate (about 25 fF); kept at 6 um, see below
 XMCKn CKI CKN VSS VSS sg13_lv_nmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
+*      At 2.4 um the macro benches stopped with a time step too small at 6 to 7 ns into their start
+*      from 0 V at ss_cold once the decoder was extracted; at 6 um they run.
+* ---- write clock gate: CKW = CKI and (WE and EN), the enable held by a latch that is open while
+*      CKI is low. A read or idle cycle then leaves the column D registers alone, so WBL and WBLB
+*      move only in writes and fall only when WREN parks them.
+XMWNpa wenb WE VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ write request NAND: 10 ns of setup, minimum
+XMWNpb wenb EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMWNna wenb WE mwn_x VSS sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMWNnb mwn_x EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMWTn wl CKN wenb VSS sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ enable latch pass gate, open while CKI low
+XMWTp wl CKI wenb VDD sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMWIp wq wl VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMWIn wq wl VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMWFp1 mwf1 wq VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u  $ latch feedback, on while CKI high: minimum
+XMWFp2 wl CKN mwf1 VDD sg13_lv_pmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u
+XMWFn2 wl CKI mwf2 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u
+XMWFn1 mwf2 wq VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u
+XMWGpa ckwn CKI VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u  $ ckwn = not (CKI and wq): drives the CKW driver
+XMWGpb ckwn wq VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u
+XMWGna ckwn CKI mwg_x VSS sg13_lv_nmos w=1.6u l=0.13u as=0.464p ad=0.464p ps=3.78u pd=3.78u
+XMWGnb mwg_x wq VSS VSS sg13_lv_nmos w=1.6u l=0.13u as=0.464p ad=0.464p ps=3.78u pd=3.78u
+XMKWp CKW ckwn VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.160p ad=1.160p ps=8.58u pd=8.58u  $ CKW: 16 column registers (32 fF) + 20 fF wire
+XMKWn CKW ckwn VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.580p ad=0.580p ps=4.58u pd=4.58u
 * ---- input registers
 XFa0 A0 CKI CKN AQ0 s_a0 VDD VSS lw_ctrl_ff
 XFa1 A1 CKI CKN AQ1 s_a1 VDD VSS lw_ctrl_ff
@@ -170,7 +200,7 @@ Cw_ckn CKN VSS 3f
 Cw_cki CKI VSS 3f
 * wire load: the nets that run across the 16 columns (about 48 um each, with coupling), to the
 * column read and write blocks
-Cw_cki_col CKI VSS 20f
+Cw_ckw_col CKW VSS 20f
 Cw_pchb_col PCHB VSS 20f
 Cw_qle_col QLE VSS 20f
 Cw_flt_col FLT VSS 20f

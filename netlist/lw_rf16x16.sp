@@ -8,7 +8,7 @@
 .subckt lw_rf16x16 CLK A0 A1 A2 A3 WE EN
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 SLEEP
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VSS
-XCTRL CLK A0 A1 A2 A3 WE EN SLEEP REPL AQ0 AQ1 AQ2 AQ3 CKI PCHB WLEN RDEN WREN FLT QLE SLP SLPB
+XCTRL CLK A0 A1 A2 A3 WE EN SLEEP REPL AQ0 AQ1 AQ2 AQ3 CKW PCHB WLEN RDEN WREN FLT QLE SLP SLPB
 + VDD VSS lw_ctrl
 XSLP SLPB VVDDD VGNDD VDD VSS lw_sleep
 XDEC AQ0 AQ1 AQ2 AQ3 WLEN RDEN WREN SLP VVDDD VGNDD
@@ -37,20 +37,20 @@ XCR12 RBL12 PCHB QLE Q12 VDD VSS lw_colread
 XCR13 RBL13 PCHB QLE Q13 VDD VSS lw_colread
 XCR14 RBL14 PCHB QLE Q14 VDD VSS lw_colread
 XCR15 RBL15 PCHB QLE Q15 VDD VSS lw_colread
-XCW0 D0 CKI WREN FLT WBL0 WBLB0 VVDD0 VDD VSS lw_colwrite
-XCW1 D1 CKI WREN FLT WBL1 WBLB1 VVDD1 VDD VSS lw_colwrite
-XCW2 D2 CKI WREN FLT WBL2 WBLB2 VVDD2 VDD VSS lw_colwrite
-XCW3 D3 CKI WREN FLT WBL3 WBLB3 VVDD3 VDD VSS lw_colwrite
-XCW4 D4 CKI WREN FLT WBL4 WBLB4 VVDD4 VDD VSS lw_colwrite
-XCW5 D5 CKI WREN FLT WBL5 WBLB5 VVDD5 VDD VSS lw_colwrite
-XCW6 D6 CKI WREN FLT WBL6 WBLB6 VVDD6 VDD VSS lw_colwrite
-XCW7 D7 CKI WREN FLT WBL7 WBLB7 VVDD7 VDD VSS lw_colwrite
-XCW8 D8 CKI WREN FLT WBL8 WBLB8 VVDD8 VDD VSS lw_colwrite
-XCW9 D9 CKI WREN FLT WBL9 WBLB9 VVDD9 VDD VSS lw_colwrite
-XCW10 D10 CKI WREN FLT WBL10 WBLB10 VVDD10 VDD VSS lw_colwrite
-XCW11 D11 CKI WREN FLT WBL11 WBLB11 VVDD11 VDD VSS lw_colwrite
-XCW12 D12 CKI WREN FLT WBL12 WBLB12 VVDD12 VDD VSS lw_colwrite
-XCW13 D13 CKI WREN FLT WBL13 WBLB13 VVDD13 VDD VSS lw_colwrite
-XCW14 D14 CKI WREN FLT WBL14 WBLB14 VVDD14 VDD VSS lw_colwrite
-XCW15 D15 CKI WREN FLT WBL15 WBLB15 VVDD15 VDD VSS lw_colwrite
+XCW0 D0 CKW WREN FLT WBL0 WBLB0 VVDD0 VDD VSS lw_colwrite
+XCW1 D1 CKW WREN FLT WBL1 WBLB1 VVDD1 VDD VSS lw_colwrite
+XCW2 D2 CKW WREN FLT WBL2 WBLB2 VVDD2 VDD VSS lw_colwrite
+XCW3 D3 CKW WREN FLT WBL3 WBLB3 VVDD3 VDD VSS lw_colwrite
+XCW4 D4 CKW WREN FLT WBL4 WBLB4 VVDD4 VDD VSS lw_colwrite
+XCW5 D5 CKW WREN FLT WBL5 WBLB5 VVDD5 VDD VSS lw_colwrite
+XCW6 D6 CKW WREN FLT WBL6 WBLB6 VVDD6 VDD VSS lw_colwrite
+XCW7 D7 CKW WREN FLT WBL7 WBLB7 VVDD7 VDD VSS lw_colwrite
+XCW8 D8 CKW WREN FLT WBL8 WBLB8 VVDD8 VDD VSS lw_colwrite
+XCW9 D9 CKW WREN FLT WBL9 WBLB9 VVDD9 VDD VSS lw_colwrite
+XCW10 D10 CKW WREN FLT WBL10 WBLB10 VVDD10 VDD VSS lw_colwrite
+XCW11 D11 CKW WREN FLT WBL11 WBLB11 VVDD11 VDD VSS lw_colwrite
+XCW12 D12 CKW WREN FLT WBL12 WBLB12 VVDD12 VDD VSS lw_colwrite
+XCW13 D13 CKW WREN FLT WBL13 WBLB13 VVDD13 VDD VSS lw_colwrite
+XCW14 D14 CKW WREN FLT WBL14 WBLB14 VVDD14 VDD VSS lw_colwrite
+XCW15 D15 CKW WREN FLT WBL15 WBLB15 VVDD15 VDD VSS lw_colwrite
 .ends lw_rf16x16

@@ -9,6 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "netlist"))
+import blocks  # noqa: E402
 import lw_array  # noqa: E402
 import post  # noqa: E402
 import stimulus  # noqa: E402
@@ -106,6 +107,120 @@ def test_pch_rwl_overlap_measures_the_shared_time():
     assert post.pch_rwl_overlap(waves, VDD, t_from=29e-9) == pytest.approx(1e-9, abs=0.05e-9)
 
 
+def write_line_waves():
+    waves = {"time": T}
+    for line in ("wbl", "wblb"):
+        for b in range(16):
+            waves[f"v(xdut.{line}{b})"] = np.zeros_like(T)
+    return waves
+
+
+def read_meta(rise=30e-9):
+    return {"period": PERIOD, "reads": [{"slot": 1, "rise": rise, "expect": 0, "addr": 15}],
+            "writes": []}
+
+
+def test_wbl_read_rise_reads_a_glitch_peak():
+    waves = write_line_waves()
+    glitch = (T > 41e-9) & (T < 41.7e-9)
+    waves["v(xdut.wbl0)"] = np.where(glitch, 0.85, 0.0)
+    assert post.wbl_read_rise(waves, read_meta()) == pytest.approx(0.85)
+    # the same glitch outside the read cycle is not counted
+    assert post.wbl_read_rise(waves, read_meta(rise=60e-9)) == pytest.approx(0.0)
+
+
+def test_wbl_read_rise_ignores_a_line_that_only_falls():
+    waves = write_line_waves()
+    waves["v(xdut.wblb5)"] = step(31e-9, VDD, 0.0)
+    assert post.wbl_read_rise(waves, read_meta()) == pytest.approx(0.0)
+    # but a line that falls and comes back up counts from its low point
+    waves["v(xdut.wblb5)"] = np.minimum(step(31e-9, VDD, 0.0) + step(35e-9, 0.0, 0.4), VDD)
+    assert post.wbl_read_rise(waves, read_meta()) == pytest.approx(0.4, abs=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [("wbl3", "wblb7"), ("wblb7", "wbl3")])
+def test_wbl_read_rise_takes_the_worst_line(first, second):
+    waves = write_line_waves()
+    waves[f"v(xdut.{first})"] = np.where((T > 35e-9) & (T < 36e-9), 0.3, 0.0)
+    waves[f"v(xdut.{second})"] = np.where((T > 38e-9) & (T < 39e-9), 0.6, 0.0)
+    assert post.wbl_read_rise(waves, read_meta()) == pytest.approx(0.6)
+
+
+def test_wbl_read_rise_needs_every_line():
+    waves = write_line_waves()
+    del waves["v(xdut.wblb15)"]
+    with pytest.raises(post.Missing):
+        post.wbl_read_rise(waves, read_meta())
+    with pytest.raises(post.Missing):
+        post.wbl_read_rise(write_line_waves(), read_meta(rise=200e-9))
+
+
+def test_wl_overlap_takes_the_first_edge_of_either_line():
+    waves = write_line_waves()
+    for r in range(16):
+        waves[f"v(xdut.wwl{r})"] = np.zeros_like(T)
+    waves["v(xdut.wwl2)"] = np.where((T > 31e-9) & (T < 40e-9), VDD, 0.0)
+    waves["v(xdut.wbl4)"] = step(52e-9, 0.0, VDD)
+    waves["v(xdut.wblb4)"] = step(55e-9, 0.0, VDD)
+    meta = {"period": PERIOD, "reads": [], "writes": [{"slot": 1, "rise": 30e-9, "addr": 2}]}
+    assert post.wl_overlap(waves, meta, VDD) == pytest.approx(-12e-9, abs=0.05e-9)
+    waves["v(xdut.wblb4)"] = step(51e-9, 0.0, VDD)
+    assert post.wl_overlap(waves, meta, VDD) == pytest.approx(-11e-9, abs=0.05e-9)
+
+
+def block_waves(array=10e-9, decoder=3e-9, column=8e-9, control=4e-9, core=6e-9):
+    """Ammeter currents of the standby deck: the array's core current `core` is drawn through
+    the column headers, so it shows in the column ammeter and in the VVDD ammeters."""
+    waves = {"time": T}
+    waves["i(v.xdut.vmarray)"] = np.full_like(T, array - core)
+    waves["i(v.xdut.vmdecoder)"] = np.full_like(T, decoder)
+    waves["i(v.xdut.vmcolumn)"] = np.full_like(T, column + core)
+    waves["i(v.xdut.vmcontrol)"] = np.full_like(T, control)
+    for c in range(16):
+        waves[f"i(v.xdut.vmvv{c})"] = np.full_like(T, core / 16)
+    waves["i(vdd)"] = -np.full_like(T, array + decoder + column + control)
+    return waves
+
+
+def test_block_currents_move_the_core_to_the_array():
+    got = post.block_currents(block_waves(), 20e-9, 80e-9)
+    assert got == pytest.approx({"array": 10e-9, "decoder": 3e-9, "column": 8e-9,
+                                 "control": 4e-9})
+    swapped = post.block_currents(block_waves(array=8e-9, column=10e-9), 20e-9, 80e-9)
+    assert (swapped["array"], swapped["column"]) == pytest.approx((8e-9, 10e-9))
+
+
+def test_block_currents_must_add_up_to_the_macro():
+    waves = block_waves()
+    waves["i(vdd)"] = waves["i(vdd)"] * 2
+    with pytest.raises(post.Missing):
+        post.block_currents(waves, 20e-9, 80e-9)
+    waves = block_waves()
+    del waves["i(v.xdut.vmvv9)"]
+    with pytest.raises(post.Missing):
+        post.block_currents(waves, 20e-9, 80e-9)
+
+
+def test_metered_current_is_the_charge_slope():
+    # 40 nA steady, plus a charge that comes back each 20 ns cycle (an edge's displacement)
+    charge = 40e-9 * T + 2e-15 * (np.mod(T, PERIOD) < 1e-9)
+    waves = {"time": T, "v(qdd)": charge / post.METER_FARAD}
+    assert post.metered_current(waves, 5e-9, 85e-9) == pytest.approx(40e-9, rel=1e-6)
+    with pytest.raises(post.Missing):
+        post.metered_current(waves, 5e-9, 105e-9)
+    with pytest.raises(post.Missing):
+        post.metered_current({"time": T}, 5e-9, 85e-9)
+
+
+def test_clocked_window_spans_whole_cycles():
+    slots = [{"tag": "standby", "start": 0.0}, {"tag": "clocked_settle", "start": 20e-9}]
+    slots += [{"tag": "clocked", "start": 40e-9 + n * PERIOD} for n in range(6)]
+    t0, t1 = post.clocked_window({"period": PERIOD, "slots": slots})
+    assert (t0, t1) == pytest.approx((45e-9, 145e-9))
+    with pytest.raises(post.Missing):
+        post.clocked_window({"period": PERIOD, "slots": slots[:3]})
+
+
 def test_missing_waves_fail_the_run(tmp_path):
     assert post.main(["post.py", "checkerboard", str(tmp_path)]) == 1
 
@@ -129,11 +244,53 @@ def test_checkerboard_is_march_order():
     assert sum(16 for _ in reads) == 512
 
 
+def test_alias_counts_wrong_bits_of_every_read():
+    waves = waves_with_q([(0, 0x0000), (33e-9, 0x5AA5), (53e-9, 0x5AA4)])
+    reads = [{"slot": 1, "rise": 30e-9, "expect": 0x5AA5, "addr": 0},
+             {"slot": 2, "rise": 50e-9, "expect": 0xA55A, "addr": 8}]
+    meta = {"period": PERIOD, "reads": reads, "writes": []}
+    assert post.post_alias(waves, meta) == {"wrong_bits": 15}
+    reads.reverse()
+    assert post.post_alias(waves, meta) == {"wrong_bits": 15}
+
+
+def test_alias_bench_aliases_rows_0_and_8():
+    slots = [(s.kind, s.addr, s.data) for s in stimulus.alias().slots if s.kind != "idle"]
+    assert slots[:2] == [("write", 8, 0x5AA5), ("write", 0, 0xA55A)]
+    assert [(k, a) for k, a, _ in slots[2:]] == [("read", 0), ("read", 8)]
+
+
+def test_reachable_words_take_each_bit_from_old_or_new():
+    assert stimulus.reachable(0, 7) == list(range(8))
+    assert stimulus.reachable(7, 0) == list(range(8))
+    assert stimulus.reachable(5, 5) == [5]
+    assert stimulus.reachable(8, 9) == [8, 9]
+
+
+def test_wake_edges_reads_back_every_reachable_word():
+    reads = [s for s in stimulus.wake_edges().slots if s.kind == "read"]
+    assert len(reads) == 3 * (1 + 8)
+    assert [s.addr for s in reads[1:9]] == list(range(8))
+
+
 def test_generated_stimulus_is_current(tmp_path):
     stimulus.write_all(tmp_path)
     for path in sorted(tmp_path.iterdir()):
         committed = ROOT / "benches" / "stim" / path.name
         assert committed.read_text() == path.read_text(), f"run make stimulus: {path.name}"
+
+
+def test_generated_block_copy_is_current():
+    assert (ROOT / "benches" / "lw_rf16x16_blocks.sp").read_text() == blocks.netlist()
+
+
+def test_block_copy_moves_every_supply_pin():
+    text = blocks.netlist()
+    body = text.split("VMVV15 VVDD15 VVDDA15 0\n")[1].splitlines()
+    assert not any(" VDD " in f" {line} " for line in body)
+    assert text.count("vdd_array") == 2 and text.count("VMVV") == 16
+    with pytest.raises(ValueError):
+        blocks.netlist(".subckt lw_rf16x16 A VDD VSS\nXU A VDD VSS lw_mystery\n.ends\n")
 
 
 def test_generated_array_is_current():

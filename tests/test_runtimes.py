@@ -1,6 +1,8 @@
-"""Tests of doc/runtimes.py on a made-up run folder."""
+"""Tests of doc/runtimes.py on made-up run folders."""
 import sys
 from pathlib import Path
+
+import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "doc"))
@@ -12,12 +14,44 @@ Total analysis time (seconds) = 102.884
 """
 
 
+def put(root, rel, text=LOG):
+    (root / rel).mkdir(parents=True)
+    (root / rel / "run.log").write_text(text)
+
+
 def test_parse_log_reads_the_three_figures():
     assert runtimes.parse_log(LOG) == {"cpu_s": 102.884, "steps": 906, "iterations": 4221}
+    assert runtimes.parse_log("garbled\n") == {}
 
 
-def test_table_has_a_row_per_run(tmp_path):
-    (tmp_path / "read_access" / "ss_cold").mkdir(parents=True)
-    (tmp_path / "read_access" / "ss_cold" / "run.log").write_text(LOG)
+def test_table_has_a_row_per_run_and_the_total(tmp_path):
+    put(tmp_path, "spec/read_access/ss_cold")
+    put(tmp_path, "spec/wake/ss_cold", LOG.replace("102.884", "50.116"))
     text = runtimes.table(tmp_path)
-    assert "| read_access | ss_cold | 0.120 | 906 | 4221 | 102.884 |" in text
+    assert "| read_access | ss_cold | 1 | 0.120 | 906 | 4221 | 102.9 |" in text
+    assert "| wake | ss_cold | 1 |" in text
+    assert "Total CPU: 153 s (2.5 min) over 2 runs." in text
+
+
+def test_samples_share_a_line_and_faults_have_their_own(tmp_path):
+    for n in (1, 2, 3):
+        put(tmp_path, f"spec/write_cell/sf_cold_sample_{n}")
+    put(tmp_path, "faults/decoder_a3_stuck_high/spec/alias/tt")
+    text = runtimes.table(tmp_path)
+    assert "| write_cell | sf_cold | 3 | - | 2718 | 12663 | 308.7 |" in text
+    assert "| faults/decoder_a3_stuck_high: alias | tt | 1 |" in text
+    assert "over 4 runs." in text
+
+
+def test_a_run_without_analysis_time_makes_the_total_a_bound(tmp_path):
+    put(tmp_path, "spec/hold_snm/ss_cold_sample_1", "no times here\n")
+    put(tmp_path, "spec/read_access/ss_cold")
+    text = runtimes.table(tmp_path)
+    assert "| hold_snm | ss_cold | 1 | - | - | - | - |" in text
+    assert "Total CPU: at least 103 s" in text
+    assert "hold_snm/ss_cold_sample_1" in text
+
+
+def test_an_empty_folder_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        runtimes.table(tmp_path)
