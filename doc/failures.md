@@ -140,3 +140,15 @@ Met while write_cell and read_column were brought up:
 - lw_colread's latch took 0.62 ns from SO to Q at ss_cold, over its half of the sense-and-latch
   budget. Fix: the latch input NMOS pair at 0.6 um (0.47 ns,
   `signoff sim signoff/lazywake.toml read_column --corner ss_cold`).
+
+## Macro start-up stopped once the decoder was extracted
+- Seen: with layout/lw_decoder.py's extraction in the macro, read_access, wake and the
+  checkerboard at ss_cold stopped with 'timestep too small' 6 to 7 ns into their start from 0 V,
+  at the CLK input (`signoff sim signoff/lazywake.toml read_access --corner ss_cold`; wake in the
+  clean-clone CI run of commit 3799e88). The same benches ran on the schematic decoder. Halving the CKI driver
+  in lw_ctrl made it appear in read_access too; restoring it cleared read_access but not wake.
+- Cause: not found. The waves up to the stop show every node settling slowly from 0 V, with
+  steps of 0.3 to 1 ns before the step collapsed; no node moves fast there.
+- Fix: benches/macro_tran.sp puts a breakpoint every 0.1 ns over the first 12 ns (a pulse train
+  of 1 mV into 1 GOhm), so the steps stay short while the macro settles. The wake bench at
+  ss_cold then ran to 5.79 ns (238 CPU-s, on a copy of that run folder).
