@@ -12,7 +12,7 @@ VDDR vddr 0 {vdd}
 VBUF vbuf 0 {vdd}
 
 * inputs (unit PWL scaled to vdd, 100 ps edges, through kit buffers)
-.param t_read=100n t_write=120n t_sleep=150n t_stop=600u
+.param t_read=100n t_write=120n t_sleep=150n t_stop=150u
 * address 15 from the start; RDEN at 100 ns, WLEN 102..110 ns; WREN at 120 ns, WLEN 122..130 ns
 * the corners of this PWL are time points inside the idle window
 VUA ua 0 pwl(0 1 60n 1 95n 1)
@@ -100,10 +100,10 @@ run
 let vhalf = v(vddd)[0] / 2
 set vhalf = $&vhalf
 meas tran i_idle_a avg i(VDDD) from=60n to=95n
-meas tran i_sleep_a avg i(VDDD) from=524u to=599u
-meas tran i_early_a avg i(VDDD) from=449u to=524u
-meas tran vvddd_sleep_v find v(vvdd_d) at=599u
-meas tran vgndd_sleep_v find v(vgnd_d) at=599u
+meas tran i_sleep_a avg i(VDDD) from=112u to=149u
+meas tran i_early_a avg i(VDDD) from=75u to=112u
+meas tran vvddd_sleep_v find v(vvdd_d) at=149u
+meas tran vgndd_sleep_v find v(vgnd_d) at=149u
 meas tran t_wlen_r when v(wlen)=$vhalf rise=1
 meas tran t_wlen_w when v(wlen)=$vhalf rise=2
 meas tran t_dec_r when v(drwl15)=$vhalf rise=1

@@ -9,12 +9,6 @@ XDUT clk a0 a1 a2 a3 we en
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 sleep
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd 0 lw_rf16x16
 .include benches/probes.sp
-* Start-up time points: a pulse train of 1 mV into 1 GOhm puts a breakpoint every 0.1 ns over the
-* first 12 ns. Started from 0 V (uic) with 1 ns steps, the wake and read benches stopped at
-* 6 to 7 ns with a time step too small at the CLK input once the decoder was extracted; the
-* breakpoints keep the steps short while the macro settles and cost about 120 steps.
-VSTART nstart 0 pulse(0 1m 0 0.05n 0.05n 0 0.1n 120)
-RSTART nstart 0 1e9
 .control
 set wr_singlescale
 set wr_vecnames

@@ -9,10 +9,14 @@ cycle that releases sleep.
 Everything here is hand-written SPICE on `sg13_lv_nmos` and `sg13_lv_pmos`, simulated with
 ngspice 45 on the kit under `$PDK_ROOT`: 9T bit cells, a zigzag super-cut-off 4-to-16 decoder,
 skewed-inverter sense, floating-VDD write assist and sleep switches, with the control logic the
-macro needs to run. This is the first cut of the whole macro: every block on transistors, working at typical, with
-every transistor row of the specification simulated; corners and mismatch are run and printed,
-not closed. The model, the sequencer, the layouts and the datasheet are not built yet
-(`signoff/pending`).
+macro needs to run. The decoder and the sleep switches are drawn with the kit's KLayout PCells
+(`layout/`), pass DRC and LVS in their own configurations, and every macro bench simulates their
+extraction; the array, the column circuits and the control stay schematic with their wire loads.
+The corners, the cell under mismatch and the crossings of the ranges are run. The model, the
+sequencer and the datasheet are not built yet (`signoff/pending`).
+
+The macro has no feedback amplifier and no self-biased block, so no stability or start-up run
+applies to it.
 
 ## Block diagram
 
@@ -96,12 +100,19 @@ model_access, whose model is not built, and the parts not built yet).
 ## Changes from the reference architecture
 
 The macro carries "A 100MHz to 1GHz, 0.35V to 1.5V Supply 256 x 64 SRAM Block using Symmetrized
-9T SRAM Cell with Controlled Read" (VLSI Design 2008) to this process, with three changes:
+9T SRAM Cell with Controlled Read" (VLSI Design 2008) to this process, with five changes:
 
 - The body-bias symmetrizing loop is left out: it needs an isolated p-well for the cell NMOS.
 - The replica-bitline frequency scaling is left out: a PMIC runs at a fixed clock.
 - Every device is sg13_lv MOS (`sg13_lv_nmos`, `sg13_lv_pmos`): the design keeps a single
   threshold.
+- The NMOS sleep device gates the NAND stacks rather than a buffer chain. In the reference the
+  NANDs sit off-off stacked and the footer serves the buffer stages whose sleep output is 1; in
+  this decoder every stage with sleep output 1 is a NAND (the address gates are NORs with output
+  0), so the footer puts the NAND stacks themselves on VGNDd and adds the super cut-off to them.
+- The merged PMOS header is a long-channel device (224 um at L 0.35 um). At minimum length no
+  width met both of the reference's figures in this process (a cut of 80 % and a loss of 2.5 %):
+  the widths that kept the loss under 2.5 % cut only 67 % to 74 % (doc/failures.md).
 
 ## Set-up and run
 

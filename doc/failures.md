@@ -144,11 +144,13 @@ Met while write_cell and read_column were brought up:
 ## Macro start-up stopped once the decoder was extracted
 - Seen: with layout/lw_decoder.py's extraction in the macro, read_access, wake and the
   checkerboard at ss_cold stopped with 'timestep too small' 6 to 7 ns into their start from 0 V,
-  at the CLK input (`signoff sim signoff/lazywake.toml read_access --corner ss_cold`; wake in the
-  clean-clone CI run of commit 3799e88). The same benches ran on the schematic decoder. Halving the CKI driver
-  in lw_ctrl made it appear in read_access too; restoring it cleared read_access but not wake.
-- Cause: not found. The waves up to the stop show every node settling slowly from 0 V, with
-  steps of 0.3 to 1 ns before the step collapsed; no node moves fast there.
-- Fix: benches/macro_tran.sp puts a breakpoint every 0.1 ns over the first 12 ns (a pulse train
-  of 1 mV into 1 GOhm), so the steps stay short while the macro settles. The wake bench at
-  ss_cold then ran to 5.79 ns (238 CPU-s, on a copy of that run folder).
+  at the CLK input (`signoff sim signoff/lazywake.toml read_access --corner ss_cold`; wake and
+  the ss_cold checkerboard in the clean-clone CI run of commit 3799e88). Halving the CKI driver in
+  lw_ctrl made it appear in read_access too; restoring it cleared read_access but not the others.
+- Cause: the waves of the ss_cold checkerboard up to the stop (all nodes saved) show the WE input
+  register of lw_ctrl coming up metastable from 0 V and resolving at 7 ns (its output from 0.34 V
+  to 0.01 V in one step) while the simulator took 1 ns steps through the quiet first cycle.
+- Fix: every macro bench that starts from 0 V carries a 1 mV PWL source into 1 GOhm with a
+  corner every 0.1 ns over the first 12 ns (benches/stimulus.py), so no step there is longer
+  than 0.1 ns. A first try with a PULSE train of 120 pulses set no breakpoints and did not help.
+  The ss_cold checkerboard then ran past 40 ns in a copy of that run folder.
