@@ -33,15 +33,19 @@ of its limit or a check that would pass a broken design; *low* is cost or run ti
      - high
      - The replica write row REPL (a 17th row cell with a word line's far-end load) starts the
        float; the float time is sized with mismatch.
-     - Pending: the one-cell write bench with 100 seeds at sf_cold, ss_cold and fs_hot.
+     - ``write_cell`` (one cell, its column's write driver and header, REPL's far-end row),
+       100 seeds at sf_cold, ss_cold and fs_hot, rows ``write_flip`` and ``write_every_sample``.
+       Every sample flipped 0.09 to 0.22 ns after the far WWL, before FLT rose, so the float time
+       was left as it was (doc/failures.md).
    * - DR-3
      - SLEEP falling late in the high phase gave the gated clock a runt that half-captured the
        input registers.
      - high
      - SLEEP falls only while CLK is low or within 0.5 ns of the rising edge that issues the
        first access; setup and hold count from the later of the two.
-     - ``wake_edges`` (row ``wake_edges``) at tt; the sequencer's bench asserts the window
-       (pending, with the sequencer).
+     - ``wake_edges`` (row ``wake_edges``) at tt, read-back of the eight words a half-captured
+       address can reach; the sequencer's bench asserts the window (pending, with the
+       sequencer).
    * - DR-4
      - Q preset by writes, or a read that leaves RBL high, let the access and wake benches time
        the Q latch opening instead of the read.
@@ -64,7 +68,8 @@ of its limit or a check that would pass a broken design; *low* is cost or run ti
      - medium
      - March order in the same 64 cycles, D opposite to the expected data in reads, Q checked
        unchanged through writes.
-     - ``checkerboard`` (``q_hold_errors``); the planted fault ``decoder_a3_stuck_high``.
+     - ``checkerboard`` (``q_hold_errors``); the planted fault ``decoder_a3_stuck_high`` fails the
+       short ``alias`` bench (DR-13).
    * - DR-7
      - A high RBL beside two discharging neighbours could lose about 0.25 VDD each by coupling,
        against 0.4 VDD of headroom to the sense trip; a lumped ground load hid it.
@@ -83,33 +88,38 @@ of its limit or a check that would pass a broken design; *low* is cost or run ti
      - Extraction could give the decoder less load than its schematic estimate.
      - medium
      - Each decoder net's extracted capacitance is compared with the wire load it replaces.
-     - Pending: ``doc/extraction.md`` with read access at ss_cold on both views.
+     - ``doc/extraction.md``: every decoder net's extracted wire capacitance against the first
+       cut's estimate (none lower), and read access at ss_cold on the schematic and on the
+       extraction.
    * - DR-10
      - Once a block is drawn every macro bench simulates its extraction, so a fault that patches
        only the schematic goes unseen.
      - medium
      - A fault in a drawn block patches its schematic and its layout script alike and rebuilds
        the layout.
-     - Pending: both faults caught in the run that first simulates the drawn blocks.
+     - ``sleep_header_off`` and ``decoder_a3_stuck_high`` patch the schematic and the layout
+       script alike, with ``build = "make layout"``; the layout fault ``decoder_driver_on_vdd``
+       fails LVS in ``signoff/decoder.toml``.
    * - DR-11
      - The drawn replica row (a full row cell) would not match a schematic replica of the write
        half alone, so the decoder's LVS fails.
      - high
      - The schematic replica is an instance of the row cell; its far-end load lives in
        ``lw_array`` behind a REPL port.
-     - Pending: ``signoff/decoder.toml`` LVS.
+     - ``signoff/decoder.toml``: LVS match of the 17 drawn rows against the schematic.
    * - DR-12
      - Ports that no device uses (``lw_sleep``'s SLP) have no shape, so extraction stops.
      - high
      - SLP is dropped from ``lw_sleep`` and from ``lw_rf16x16``; every other port is labelled.
-     - Pending: extraction of both blocks in CI.
+     - Extraction of both blocks in every CI run (``signoff/decoder.toml``, ``signoff/sleep.toml``
+       and every macro bench).
    * - DR-13
      - The first cut alone came to about 187 CPU-minutes, over the 180 allowed with the model,
        the flow and the new benches still to come.
      - low
      - The DR-6 fault aims at a short alias bench; the checkerboard is held to 15 CPU-minutes a
        corner; faults, model and flow are counted in the sum.
-     - Pending: the README's run-time table with every bench and fault.
+     - The README's run-time table with every bench and fault, and their sum.
    * - DR-14
      - With req_ready = 0 in sleep, a read that wakes the macro was answered before it was
        accepted and could be issued twice.

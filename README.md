@@ -116,14 +116,15 @@ The macro carries "A 100MHz to 1GHz, 0.35V to 1.5V Supply 256 x 64 SRAM Block us
 
 ## Set-up and run
 
-On a fresh machine with the kit under `$PDK_ROOT`, ngspice 45 and `signoff` on the path:
+On a fresh machine with the kit under `$PDK_ROOT`, ngspice 45, KLayout and `signoff` on the path:
 
 ```
 make sim     # installs the Python packages, runs the checkerboard at tt and prints its result
 make test    # installs the Python packages, runs the Python tests and the whole sign-off run
 ```
 
-`make test` is what CI runs (`.ci/run`). It ends with `signoff run signoff/lazywake.toml -j 8`.
+`make test` is what CI runs (`.ci/run`). It draws the layouts, then runs `signoff run` on every
+configuration in `signoff/`: `decoder.toml`, `sleep.toml` and `lazywake.toml`.
 
 ## Sign-off
 
@@ -144,6 +145,14 @@ must return (`benches/stim/`); `benches/post.py` reads the run's waves and print
 - The macro benches start their transient from initial conditions (cell states by `.ic`, other
   nodes at 0 V) with a first idle cycle, because the whole macro's operating point did not
   converge at ss_cold; the standby bench starts from an operating point at 0.3 VDD, asleep.
+  The registers of lw_ctrl come up metastable from 0 V, so the stimulus holds the time step to
+  0.1 ns over the first 12 ns (a PWL with a corner every 0.1 ns).
+- `signoff/lazywake.toml` gives lw_decoder and lw_sleep their layouts (`make layout` writes
+  `build/gds/`) with `parasitics = "c"`, so every macro bench simulates their extraction.
+- The standby bench runs the macro through `benches/lw_rf16x16_blocks.sp`, a copy of
+  `lw_rf16x16` written by `benches/blocks.py` in which each block draws from its own 0 V
+  ammeter on VDD; the row's figure is still the whole VDD source. At the end of the sleep CLK
+  runs for nine cycles (three to settle, six measured) with SLEEP still high.
 - Figures are judged at the end of each cycle (0.25 ns before the next CLK rising edge).
 - `checkerboard.bits_ok` counts a bit as right when Q holds it at the end of its read and, where
   a write follows, still holds it at the end of that write (Q must not move in writes: DR-6).
@@ -194,5 +203,7 @@ architecture's run-time note); the 60-minute limit of the whole run holds. Both 
 | `benches/stimulus.py` | writes `benches/stim/` (input waveforms and expected data) |
 | `benches/post.py`, `benches/snm.py` | read a run's waves and print its figures |
 | `signoff/lazywake.toml` | the sign-off configuration; `signoff/pending` the open items |
-| `tests/` | Python tests, and `tests/faults/` the planted faults of the sign-off run |
-| `doc/` | interfaces, the review table, design failures |
+| `layout/lw_decoder.py`, `layout/lw_sleep.py` | the drawn decoder and sleep switches (`make layout` writes `build/gds/`); `layout/render.py` draws their pictures (`make layout-img`) |
+| `signoff/decoder.toml`, `signoff/sleep.toml` | the drawn blocks' own configurations (DRC, LVS, one row each) |
+| `tests/` | Python tests, `tests/cases/` their inputs, and `tests/faults/` the planted faults |
+| `doc/` | interfaces, the design review table (`design_review.rst`), design failures, the extraction (`extraction.md`) and the crossings (`crossings.md`, `make crossings`) |
