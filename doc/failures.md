@@ -154,3 +154,20 @@ Met while write_cell and read_column were brought up:
   corner every 0.1 ns over the first 12 ns (benches/stimulus.py), so no step there is longer
   than 0.1 ns. A first try with a PULSE train of 120 pulses set no breakpoints and did not help.
   The ss_cold checkerboard then ran past 40 ns in a copy of that run folder.
+
+## Checkerboard run time against looser simulator tolerances
+The plan holds the checkerboard to 15 CPU-minutes a corner; on the drawn decoder it takes about
+40 (2,300 to 2,500 CPU-s in the clean-clone CI run of commit 3799e88, eight runs at once).
+Recorded attempts, each a checkerboard run on a copy of the tree with one `.option` line changed:
+- reltol 2e-3, chgtol 1e-13, rshunt 1e12 (alone and together): stopped at 7 ns in the start-up
+  (before the start-up breakpoints existed).
+- First 300 ns at tt (`/tmp` copies of the CI run folder, breakpoints added): reltol 1e-3 489
+  CPU-s, 3e-3 371 s, 5e-3 299 s, trtol 20 390 s, abstol 1e-10 with vntol 1e-5 489 s, trapezoidal
+  integration 367 s. The whole checkerboard at tt with reltol 3e-3 kept every figure (512 bits,
+  wl_overlap_ns -9.53 against -9.56, rbl_high_min_v 1.193 against 1.193, sense trip 0.8265
+  against 0.8267 V) in 1,470 CPU-s.
+- With the breakpoints, reltol 3e-3 stopped at 361 ns at ss_cold and 5e-3 at 41 ns (ss_cold) and
+  540 ns (tt), each with a time step too small at the CLK input, on a clock edge that switches
+  the whole control block at once.
+- Kept: reltol 1e-3. The checkerboard stays over its 15 minutes, and the whole CI run over 180
+  CPU-minutes (signoff/pending).
