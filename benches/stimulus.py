@@ -166,7 +166,10 @@ def standby():
     slots.append(Slot("sleep", clock=False, sleep=1, length=STANDBY_SLEEP, tag="standby"))
     slots += [Slot("sleep", sleep=1, tag="clocked_settle") for _ in range(CLOCKED_SETTLE)]
     slots += [Slot("sleep", sleep=1, tag="clocked") for _ in range(CLOCKED_MEASURE)]
-    return Bench("standby", slots, ramp=POWERUP_RAMP, tmax=100e-9)
+    # TMAX 1 us: the edges of the PWL inputs still set the steps of the awake phases, and at tt every
+    # figure of the bench came out as at 100 ns to four digits in 6,825 Newton iterations for 12,214
+    # (doc/failures.md).
+    return Bench("standby", slots, ramp=POWERUP_RAMP, tmax=1e-6)
 
 
 ALIAS_WORD = 0x5AA5

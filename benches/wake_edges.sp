@@ -3,9 +3,10 @@ lazywake-regfile wake_edges: SLEEP falling 5 ns before, at and 0.5 ns after CLK 
 * distinct data are stored by .ic; between the wakes the macro sleeps with CLK running. Prints
 * the wrong bits over all reads (design review DR-3).
 .include benches/stim/wake_edges.sp
-* Function bench: gear with the default reltol of 1e-3 keeps the 3,800-device transient inside
-* its run-time budget; the figures are logic levels and averages.
-.option method=gear reltol=1e-3
+* Function bench: trapezoidal integration damped by xmu 0.4, reltol 1e-3, as the checkerboard
+* (doc/failures.md); at tt it reads 0 errors in 27 reads, as gear at reltol 1e-3 does, in 18,092
+* Newton iterations for 21,708.
+.option method=trap xmu=0.4 reltol=1e-3
 * The transient starts from its initial conditions (uic): the cells as the stimulus sets them
 * by .ic, every other node at 0 V with the supplies on, and a first idle cycle that loads the
 * registers. An operating point of the whole macro did not converge in 20 minutes at ss_cold

@@ -169,5 +169,56 @@ Recorded attempts, each a checkerboard run on a copy of the tree with one `.opti
 - With the breakpoints, reltol 3e-3 stopped at 361 ns at ss_cold and 5e-3 at 41 ns (ss_cold) and
   540 ns (tt), each with a time step too small at the CLK input, on a clock edge that switches
   the whole control block at once.
-- Kept: reltol 1e-3. The checkerboard stays over its 15 minutes, and the whole CI run over 180
-  CPU-minutes (signoff/pending).
+- Kept then: gear at reltol 1e-3; the damped trapezoid below replaced it.
+
+## The ss_cold checkerboard stopped at 1080.7 ns
+- Seen: in the clean-clone CI run of commit 2d009f3 the checkerboard at ss_cold (gear, reltol
+  1e-3) stopped with 'timestep too small' at 1080.7 ns, reported at the CLK input, after 83,608
+  Newton iterations for 8,683 time steps (9.6 a step; 4.2 at tt). A rerun of the same deck alone
+  (`signoff sim signoff/lazywake.toml checkerboard --corner ss_cold`) stopped at the same time.
+- Attempts, each the whole checkerboard in a copy of that run folder with its `.option` line
+  changed, several runs at once on the 8 cores (CPU seconds of each run):
+  - trapezoidal, reltol 1e-3: ran through at ss_cold (39,459 iterations, 1,070 s), tt and
+    ff_hot; stopped at 1120.5 ns at sf_cold.
+  - trapezoidal, reltol 2e-3: stopped at 53 ns at ss_cold.
+  - trapezoidal with xmu 0.3 (more damping): stopped at 440.7 ns at ss_cold and 1031 ns at
+    sf_cold.
+  - gear, reltol 5e-4: ran through at ss_cold in 57,931 iterations (1,616 s), over the budget.
+  - trapezoidal with xmu 0.4, reltol 2e-3: stopped at 71.8 ns at ss_cold and at sf_cold. The
+    same at ss_cold with 5 fF on the CLK pin, with an ideal CLK driver in place of the kit
+    buffer, with rshunt 1e9, with vntol 1e-5, with abstol 1e-10 and with both stopped between
+    53 and 91 ns.
+- Cause: every stop came 0.5 to 3.1 ns after a CLK edge, in the stretch where the edge runs
+  through lw_ctrl's clock tree and precharge pulse one stage after another (0.2 to 0.4 ns a
+  stage at ss_cold). The node the simulator names moved when the circuit around it changed (the
+  CLK pin or the CLK buffer's inner node; with an ideal CLK driver, the A0 buffer's inner node),
+  so it tells where the convergence test failed, not why. All node voltages of the 71.8 ns stop (saved in full)
+  show steps of 0.2 to 0.25 ns accepted through that stretch, with the precharge pulse node
+  going from 0.66 V to -0.07 V and back to 0.52 V in three steps: a step accepted too long
+  leaves a wrong point, from which no shorter step converges. Tolerances on the nodes and
+  currents do not change it; the integration formula and its step control do.
+- Fix: the function benches checkerboard, wake_edges and alias use the
+  trapezoidal formula damped by xmu 0.4 at reltol 1e-3. The checkerboard then runs through at
+  all five corners, in 35,239 to 40,397 iterations against gear's 44,420 to 47,432 at the
+  corners where gear runs, with the same figures (512 bits and no Q change in writes at each):
+
+  | corner | wl_overlap_ns | rbl_high_min_v | wbl_read_max_v | sense trip (V) | iterations |
+  |---|---|---|---|---|---|
+  | tt | -9.562 (gear -9.560) | 1.1933 (1.1932) | 0.0141 (0.0168) | 0.82645 (0.82665) | 37,133 (46,006) |
+  | ss_cold | -8.681 (gear at 5e-4: -8.725) | 0.8638 (0.8566) | 0.0218 (0.0243) | 0.48337 (0.48326) | 40,397 (57,931) |
+  | ff_hot | -9.670 (-9.669) | 1.3109 (1.3107) | 0.0106 (0.0124) | 0.97088 (0.97079) | 35,239 (46,097) |
+  | sf_cold | -9.071 (-9.060) | 0.8950 (0.8951) | 0.0188 (0.0185) | 0.58841 (0.58835) | 40,370 (47,432) |
+  | fs_hot | -9.173 (-9.138) | 0.8951 (0.8950) | 0.0111 (0.0106) | 0.58535 (0.58533) | 36,618 (44,420) |
+
+  wake_edges at tt: 0 errors in 27 reads with either formula, 18,092 iterations against 21,708.
+  alias at tt: 0 wrong bits, and 16 under the planted decoder fault (3,889 iterations).
+  active_power stays on gear: with the damped trapezoid it read 86.33 uW at tt, against 84.79
+  uW with gear in the CI run of commit 2d009f3, a change in the figure itself.
+  The margin of this choice is not known: xmu 0.3 stopped where 0.4 runs, so a change of the
+  circuit or of a corner may need the step held short through each clock edge instead.
+
+## Standby run time
+The standby bench held its time step to 100 ns through 300 us of sleep (DR-8). With TMAX 1 us
+the PWL edges of the inputs still set the steps of the awake phases, and at tt the bench gave
+the same figures to four digits (24.717 nA, 25.653 nA with CLK running, the block currents and
+both earlier windows) in 6,825 Newton iterations for 12,214 (TMAX 500 ns: 7,421).
