@@ -117,9 +117,12 @@ of its limit or a check that would pass a broken design; *low* is cost or run ti
      - The first cut alone came to about 187 CPU-minutes, over the 180 allowed with the model,
        the flow and the new benches still to come.
      - low
-     - The DR-6 fault aims at a short alias bench; the checkerboard is held to 15 CPU-minutes a
-       corner; faults, model and flow are counted in the sum.
-     - The README's run-time table with every bench and fault, and their sum.
+     - The DR-6 fault aims at a short alias bench; the function benches run on a damped
+       trapezoid (xmu 0.4), about 20 % fewer iterations than gear; standby sleeps with TMAX
+       1 us; faults, model and flow are counted in the sum. The checkerboard still takes 1,071
+       to 1,221 CPU-s a corner against its 900 (``signoff/pending``).
+     - The README's run-time table with every bench and fault, and their sum: 160.3
+       CPU-minutes for the whole clean-clone CI run of commit 3f84d89.
    * - DR-14
      - With req_ready = 0 in sleep, a read that wakes the macro was answered before it was
        accepted and could be issued twice.

@@ -52,50 +52,67 @@ timing contract between the blocks are in `doc/interfaces.md`.
 
 ## Results
 
-Figures of the sign-off run `make test` (`signoff run signoff/lazywake.toml -j 8`, through
-`bash .ci/run` on a clean clone, 2026-12-23, commit 8ac6491); every transistor figure is on the
-schematic netlists with their wire loads (no block is drawn yet). Mismatch: 100 fixed-seed
-samples a corner.
+Figures of the sign-off run `make test` through `bash .ci/run` on a clean clone with an empty
+HOME, 2026-12-23, commit 3f84d89 (`signoff run` on `signoff/decoder.toml`, `signoff/sleep.toml`
+and `signoff/lazywake.toml`, 8 jobs). The decoder and the sleep switches are simulated from
+their extraction in every macro bench; the array, the column circuits and the control from
+their schematics with wire loads. The tool's table labels each row 'met on the schematic'
+because those other blocks are schematic; read access, wake and the rest are taken with the
+extracted decoder and switches. Mismatch: 100 fixed-seed samples a corner.
 
 | row | requirement | figure | limit | corner | result |
 |---|---|---|---|---|---|
 | checkerboard | checkerboard and inverse, march order, 50 MHz | `checkerboard.bits_ok` | >= 512 bits | tt, ss_cold, ff_hot, sf_cold, fs_hot | 512 at each: met |
-| checkerboard_tt (project) | the same at typical | `checkerboard.bits_ok` | >= 512 bits | tt | 512: met |
-| read_access | CLK to correct Q, farthest word, every bit changing | `read_access.t_access_ns` | <= 8 ns | ss_cold | 5.31 ns: met on the schematic decoder (the row asks for the extracted one: pending) |
-| wake_up | SLEEP release with a read at that edge, to correct Q | `wake.t_wake_ns` | <= 15 ns | ss_cold | 5.59 ns: met |
-| wake_edges (project) | SLEEP falling 5 ns before, at, 0.5 ns after the edge; 16-word read-back after each | `wake_edges.errors` | 0 bits | tt | 0 of 816 bits: met |
+| checkerboard_tt | the same at typical alone | `checkerboard.bits_ok` | >= 512 bits | tt | 512: met |
+| read_access | CLK to correct Q, farthest word, every bit changing, extracted decoder | `read_access.t_access_ns` | <= 8 ns | ss_cold | 5.406 ns: met |
+| wake_up | SLEEP release with a read at that edge, to correct Q | `wake.t_wake_ns` | <= 15 ns | ss_cold | 5.803 ns: met |
 | hold_snm | hold SNM at 0.9 V, mean - 3 sigma | `hold_snm.snm_mv` | >= 120 mV | ss_cold, sf_cold, fs_hot | worst 278.6 mV (fs_hot): met |
-| standby | standby current, whole macro | `standby.i_standby_na` | <= 250 nA | tt | 25.4 nA: met |
-| active_power | alternating reads and writes, 50 MHz | `active_power.p_active_uw` | <= 200 uW | tt | 81.1 uW (1.62 pJ a cycle): met |
+| standby | standby current, whole macro | `standby.i_standby_na` | <= 250 nA | tt | 24.72 nA: met |
+| active_power | alternating reads and writes, 50 MHz | `active_power.p_active_uw` | <= 200 uW | tt | 84.79 uW (1.70 pJ a cycle): met |
 | model_access | model against transistors | `model_access.error_pct` | <= 15 % | every corner | no model yet: pending |
-| standby_hot (stretch) | standby current, fast, 1.32 V, 125 C | `standby.i_standby_na` | <= 12 uA | ff_hot | 4.97 uA: met |
+| standby_hot (stretch) | standby current, fast, 1.32 V, 125 C | `standby.i_standby_na` | <= 12 uA | ff_hot | 5.05 uA: met |
+| sequencer rows (5) | sequencer bench, reset, setup, hold, routing | `sequencer.*`, `sequencer_flow.*` | locked | tt | no sequencer yet: pending |
+| alias (project) | write word 8, write word 0 inverted, read both (DR-6) | `alias.wrong_bits` | 0 bits | tt | 0: met |
+| sleep_cut (project) | decoder leakage asleep against idle and awake | `decoder_sleep.cut_pct` | >= 80 % | tt, ff_hot | 87.40 % (tt), 85.23 % (ff_hot): met |
+| sleep_loss (project) | decoder delay on the switches against ideal rails | `decoder_sleep.loss_pct` | <= 2.5 % | ss_cold | 2.265 %: met |
+| wake_edges (project) | SLEEP falling 5 ns before, at, 0.5 ns after the edge, read-back after each (DR-3) | `wake_edges.errors` | 0 bits | tt | 0 in 27 reads: met |
+| write_flip (project) | far WWL at VDD/2 to the cell flipping, mean + 3 sigma (DR-2) | `write_cell.t_flip_ns` | <= 8.9 ns | sf_cold, ss_cold, fs_hot | worst 0.231 ns (ss_cold): met |
+| write_every_sample (project) | written cell and half-selected cell right in every sample | `write_cell.write_ok` | 1 in every sample | sf_cold, ss_cold, fs_hot | 1: met |
+| read_sense (project) | RWL to SO, mean + 3 sigma | `read_column.t_read_ns` | <= 2.5 ns | ss_cold | 2.391 ns: met |
+| read_margin (project) | lowest high RBL above the sense trip, 15 cells leaking, mean - 3 sigma | `read_column.rbl_margin_v` | >= 0.1 V | ff_hot | 0.314 V: met |
+| read_every_sample (project) | Q right in every sample | `read_column.q_ok` | 1 in every sample | ss_cold, ff_hot | 1: met |
+| decoder (decoder.toml) | WLEN rising to the farthest word line, extracted, ideal rails | `decoder.t_dec_ns` | <= 2 ns | ss_cold | 0.680 ns: met; DRC 0, LVS match |
+| sleep_rails (sleep.toml) | decoder rails from the worst sleep bound to 0.95 / 0.05 VDD after SLPB rises | `sleep_rails.t_rail_ns` | <= 1.5 ns | ss_cold | 1.161 ns: met; DRC 0, LVS match |
 
 Figures printed beside the rows by the same run:
 
 | bench | corner | figures |
 |---|---|---|
-| checkerboard | each | `q_hold_errors` 0; `wl_overlap_ns` -9.58 (tt), -8.84 (ss_cold), -9.69 (ff_hot), -9.19 (sf_cold), -9.18 (fs_hot) (DR-1: at most -5); `pch_rwl_overlap_ns` 0; `rbl_high_min_v` 1.191, 0.894, 1.309, 0.894, 0.893 V; sense trip on a slow ramp 0.824, 0.478, 0.963, 0.587, 0.582 V (0.69, 0.53, 0.73, 0.65, 0.65 VDD), in the same corner order |
+| checkerboard | each | `q_hold_errors` 0 and `pch_rwl_overlap_ns` 0 at each; `wl_overlap_ns` -9.56 (tt), -8.68 (ss_cold), -9.67 (ff_hot), -9.07 (sf_cold), -9.17 (fs_hot) (DR-1: at most -5); `rbl_high_min_v` 1.193, 0.864, 1.311, 0.895, 0.895 V; `wbl_read_max_v` 14, 22, 11, 19, 11 mV; sense trip on a slow ramp 0.826, 0.483, 0.971, 0.588, 0.585 V (0.69, 0.54, 0.74, 0.65, 0.65 VDD), in the same corner order |
 | read_access, wake | ss_cold | `read_ok` 1 |
-| standby | tt | 25.42 nA late window, 25.42 nA the window before it (settled); power-up with SLEEP = 1: 24.3 nA, lowest RBL 1.20 V; sleep right after a read that discharged every RBL: lowest RBL 1.20 V |
-| standby | ff_hot | 4.97 uA late and earlier window; power-up 4.89 uA, lowest RBL 1.32 V; after the discharging read 1.32 V |
-| hold_snm | ss_cold, sf_cold, fs_hot | mean and sigma of the 100 samples (benches/snm.py on each run folder): ss_cold 395.4 and 8.0 mV, sf_cold 394.7 and 5.4 mV, fs_hot 305.0 and 8.7 mV |
+| standby | tt | 24.72 nA, 24.70 nA in the window before it (settled); by block: array 11.14, decoder with switches 2.44, column circuits 7.14, control 3.99 nA; with CLK running at 50 MHz in sleep 25.65 nA (the clock's share 0.94 nA); power-up with SLEEP = 1: 23.6 nA, lowest RBL 1.20 V; sleep right after a read that discharged every RBL: lowest RBL 1.20 V |
+| standby | ff_hot | 5050.8 nA in both windows; by block: array 2428, decoder with switches 410, column circuits 1405, control 808 nA; CLK running 5061.7 nA (share 10.9 nA); power-up 5008 nA, lowest RBL 1.320 V, after the discharging read 1.320 V |
+| decoder_sleep | tt, ff_hot, ss_cold | decoder current idle 0.685, 2779, 19.16 nA and asleep 0.0878, 410.3, 2.41 nA; at ss_cold RWL15 0.6735 ns against 0.6632 ns on ideal rails, WWL15 0.7451 against 0.7286 ns |
+| hold_snm | ss_cold, sf_cold, fs_hot | mean and sigma of the 100 samples (benches/snm.py's figures in each sample's post.log): ss_cold 395.4 and 8.0 mV, sf_cold 394.7 and 5.4 mV, fs_hot 305.0 and 8.8 mV |
 
 Plots (`doc/plots.py`, from runs named in each caption):
 
 ![Read of word 15 at ss_cold](doc/img/read_access_ss_cold.png)
 
 *Read of the farthest word at ss_cold, Q preset to its inverse:
-`signoff sim signoff/lazywake.toml read_access --corner ss_cold`, 2026-12-23 (5.31 ns).*
+`signoff sim signoff/lazywake.toml read_access --corner ss_cold`, 2026-12-23, schematic decoder
+(5.31 ns; 5.41 ns on the extracted decoder in the run above).*
 
 ![Hold butterfly at ss_cold](doc/img/butterfly_ss_cold_sample1.png)
 
 *Hold butterfly of mismatch sample 1 at ss_cold:
 `signoff sim signoff/lazywake.toml hold_snm --corner ss_cold`, 2026-12-23.*
 
-The rows' figures are those of that run's `spec/table.md` (build/signoff/lazywake/spec/). Rows
-and limits are the specification's (`signoff/lazywake.limits.toml`, locked). The run ends
-`SIGNOFF OPEN`: everything that fails stands in `signoff/pending` with its reason (today the row
-model_access, whose model is not built, and the parts not built yet).
+The rows' figures are those of that run's `spec/table.md` (build/signoff/NAME/spec/). Rows and
+limits are the specification's (`signoff/lazywake.limits.toml`, locked; `signoff lock` passes);
+project rows carry their reasons in `signoff/lazywake.toml`. The macro's run ends `SIGNOFF OPEN`:
+everything that fails stands in `signoff/pending` with its reason (the model and sequencer rows,
+whose views are not built yet); `decoder.toml` and `sleep.toml` end `SIGNOFF PASS`.
 
 ## Changes from the reference architecture
 
@@ -156,42 +173,61 @@ must return (`benches/stim/`); `benches/post.py` reads the run's waves and print
 - Figures are judged at the end of each cycle (0.25 ns before the next CLK rising edge).
 - `checkerboard.bits_ok` counts a bit as right when Q holds it at the end of its read and, where
   a write follows, still holds it at the end of that write (Q must not move in writes: DR-6).
-- Timing benches (read_access, wake) use gear with reltol 1e-4; the function benches gear with
-  the default reltol 1e-3, to stay inside the run-time budget (read access at ss_cold by
-  `signoff sim signoff/lazywake.toml read_access --corner ss_cold`, 2026-12-23: 5.31 ns with
-  reltol 1e-4, 5.38 ns with 1e-3).
+- Timing benches (read_access, wake) use gear with reltol 1e-4 (read access at ss_cold by
+  `signoff sim signoff/lazywake.toml read_access --corner ss_cold`, 2026-12-23, schematic
+  decoder: 5.31 ns with reltol 1e-4, 5.38 ns with 1e-3). The function benches checkerboard,
+  wake_edges and alias use the trapezoidal formula damped by xmu 0.4 at reltol 1e-3: gear at
+  1e-3 stopped the ss_cold checkerboard with a time step too small, and this keeps gear's
+  figures in about 20 % fewer iterations (doc/failures.md). active_power and standby use gear
+  at reltol 1e-3.
 
 ## Bench run times (design review DR-8)
 
-From the logs of the sign-off run above (`python3 doc/runtimes.py build/signoff/lazywake/spec`
-after `make test`): simulated time, accepted time steps, Newton iterations and ngspice's analysis
-time in CPU seconds, one thread a run, 8 runs at once on 8 cores. The sleep phases of standby
-run with CLK low and TMAX 100 ns. hold_snm is two DC sweeps a sample (300 samples in all) and
-prints no analysis time; one line stands for each corner's samples.
+From the logs of the sign-off run above (`python3 doc/runtimes.py build/signoff/lazywake` in the
+clone after `make test`): runs, simulated time, accepted time steps, Newton iterations and
+ngspice's analysis time in CPU seconds, one thread a run, 8 runs at once on 8 cores; the
+mismatch samples of a corner share one line with their sum. The two planted faults rerun one
+short bench each on a patched copy (the `faults/...` lines). hold_snm is two DC sweeps a sample
+(300 samples in all) and prints no analysis time. The standby sleep phases run with CLK low and
+TMAX 1 us.
 
-| bench | corner | simulated (us) | time steps | iterations | CPU (s) |
-|---|---|---|---|---|---|
-| active_power | tt | 0.240 | 1967 | 8341 | 240.418 |
-| checkerboard | ff_hot | 1.340 | 11145 | 46435 | 1322.79 |
-| checkerboard | fs_hot | 1.340 | 10088 | 44183 | 1271.19 |
-| checkerboard | sf_cold | 1.340 | 10754 | 48308 | 1404.19 |
-| checkerboard | ss_cold | 1.340 | 10758 | 49834 | 1410.66 |
-| checkerboard | tt | 1.340 | 11461 | 49395 | 1416.25 |
-| hold_snm | fs_hot_sample_1 | dc | - | - | - |
-| hold_snm | sf_cold_sample_1 | dc | - | - | - |
-| hold_snm | ss_cold_sample_1 | dc | - | - | - |
-| read_access | ss_cold | 0.120 | 2129 | 8390 | 250.847 |
-| standby | ff_hot | 500.140 | 6221 | 15148 | 474.493 |
-| standby | tt | 500.140 | 6251 | 15432 | 472.724 |
-| wake | ss_cold | 0.120 | 1633 | 6415 | 193.19 |
-| wake_edges | tt | 1.240 | 9283 | 40221 | 1132.41 |
+| bench | corner | runs | simulated (us) | time steps | iterations | CPU (s) |
+|---|---|---|---|---|---|---|
+| faults/decoder_a3_stuck_high/run: alias | tt | 1 | 0.120 | 1104 | 3912 | 109.7 |
+| faults/sleep_header_off/run: wake | ss_cold | 1 | 0.120 | 1900 | 6739 | 190.4 |
+| active_power | tt | 1 | 0.240 | 2196 | 8445 | 261.9 |
+| alias | tt | 1 | 0.120 | 1095 | 3889 | 121.4 |
+| checkerboard | ff_hot | 1 | 1.340 | 7590 | 35239 | 1071.3 |
+| checkerboard | fs_hot | 1 | 1.340 | 7353 | 36618 | 1139.7 |
+| checkerboard | sf_cold | 1 | 1.340 | 7443 | 40370 | 1219.8 |
+| checkerboard | ss_cold | 1 | 1.340 | 7322 | 40397 | 1220.9 |
+| checkerboard | tt | 1 | 1.340 | 7843 | 37133 | 1135.7 |
+| decoder_sleep | ff_hot | 1 | - | 1992 | 4707 | 50.2 |
+| decoder_sleep | ss_cold | 1 | - | 1957 | 4666 | 55.6 |
+| decoder_sleep | tt | 1 | - | 2011 | 4832 | 50.3 |
+| hold_snm | fs_hot | 100 | - | - | - | - |
+| hold_snm | sf_cold | 100 | - | - | - | - |
+| hold_snm | ss_cold | 100 | - | - | - | - |
+| read_access | ss_cold | 1 | 0.120 | 2399 | 8900 | 278.3 |
+| read_column | ff_hot | 100 | - | 40949 | 118710 | 175.6 |
+| read_column | ss_cold | 100 | - | 34518 | 103748 | 149.2 |
+| standby | ff_hot | 1 | 300.320 | 1853 | 6870 | 226.3 |
+| standby | tt | 1 | 300.320 | 1820 | 6825 | 240.2 |
+| wake | ss_cold | 1 | 0.120 | 1930 | 6931 | 213.8 |
+| wake_edges | tt | 1 | 0.760 | 4033 | 18092 | 562.1 |
+| write_cell | fs_hot | 100 | - | 35933 | 119053 | 121.0 |
+| write_cell | sf_cold | 100 | - | 37172 | 128959 | 144.3 |
+| write_cell | ss_cold | 100 | - | 34957 | 122109 | 133.7 |
 
-The whole CI run (`bash .ci/run`) took 50 minutes on 8 cores: 27 minutes of benches (the
-checkerboard at five corners, about 24 minutes each, in parallel) and then 22 minutes for the two
-planted faults, which rerun the checkerboard at tt and the wake bench at ss_cold on patched
-copies. The checkerboard's 24 minutes are over the plan's budget of 15 minutes a corner (the
-architecture's run-time note); the 60-minute limit of the whole run holds. Both faults were caught: `decoder_a3_stuck_high` brought `checkerboard_tt` to 384 bits,
-`sleep_header_off` brought `wake_up` to 19.8 ns (no correct read in the cycle).
+Sum of the analysis times above: 8,872 CPU-s (147.9 CPU-minutes). `signoff/decoder.toml` adds
+16.5 s (its decoder bench at ss_cold) and `signoff/sleep.toml` a transient that prints no
+analysis time. The whole CI run (`bash .ci/run`, measured with `/usr/bin/time -v`) took 24 min
+47 s on 8 cores and 9,528 CPU-s of user time plus 91 s of system time, 160.3 CPU-minutes in all:
+the benches, both faults, the layouts, the extractions, DRC and LVS of the two drawn blocks, the
+post scripts and the Python tests. That is inside the 180 CPU-minutes of the run-time budget,
+with the model and the sequencer's flow still to come. The checkerboard takes 1,071 to 1,221
+CPU-s a corner, over the plan's 900 (15 CPU-minutes); doc/failures.md records the tolerance
+attempts.
 
 ## Files
 
