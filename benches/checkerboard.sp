@@ -6,7 +6,7 @@ lazywake-regfile checkerboard: march order at 50 MHz, 64 cycles (figures by benc
 .include benches/stim/checkerboard.sp
 * Function bench: trapezoidal integration damped by xmu 0.4, reltol 1e-3. Gear at reltol 1e-3
 * stopped the ss_cold checkerboard with a time step too small, and undamped trapezoid the sf_cold
-* one; this runs the checkerboard at every corner in about 20 % fewer Newton iterations than gear
+* one; this runs the checkerboard at every corner in 15 to 24 % fewer Newton iterations than gear
 * and keeps its figures (doc/failures.md). The figures are logic levels and averages.
 .option method=trap xmu=0.4 reltol=1e-3
 * The transient starts from its initial conditions (uic): the cells as the stimulus sets them

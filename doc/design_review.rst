@@ -118,7 +118,7 @@ of its limit or a check that would pass a broken design; *low* is cost or run ti
        the flow and the new benches still to come.
      - low
      - The DR-6 fault aims at a short alias bench; the function benches run on a damped
-       trapezoid (xmu 0.4), about 20 % fewer iterations than gear; standby sleeps with TMAX
+       trapezoid (xmu 0.4), 15 to 24 % fewer iterations than gear; standby sleeps with TMAX
        1 us; faults, model and flow are counted in the sum. The checkerboard still takes 1,071
        to 1,221 CPU-s a corner against its 900 (``signoff/pending``).
      - The README's run-time table with every bench and fault, and their sum: 160.3

@@ -178,7 +178,7 @@ must return (`benches/stim/`); `benches/post.py` reads the run's waves and print
   decoder: 5.31 ns with reltol 1e-4, 5.38 ns with 1e-3). The function benches checkerboard,
   wake_edges and alias use the trapezoidal formula damped by xmu 0.4 at reltol 1e-3: gear at
   1e-3 stopped the ss_cold checkerboard with a time step too small, and this keeps gear's
-  figures in about 20 % fewer iterations (doc/failures.md). active_power and standby use gear
+  figures in 15 to 24 % fewer iterations (doc/failures.md). active_power and standby use gear
   at reltol 1e-3.
 
 ## Bench run times (design review DR-8)

@@ -215,7 +215,12 @@ Recorded attempts, each a checkerboard run on a copy of the tree with one `.opti
   active_power stays on gear: with the damped trapezoid it read 86.33 uW at tt, against 84.79
   uW with gear in the CI run of commit 2d009f3, a change in the figure itself.
   The margin of this choice is not known: xmu 0.3 stopped where 0.4 runs, so a change of the
-  circuit or of a corner may need the step held short through each clock edge instead.
+  circuit or of a corner may need the step held short through each clock edge instead. The
+  clean-clone CI run of commit 3f84d89 gave these figures again. Its ss_cold waves from 1079 to
+  1102 ns show what is left of the trapezoid's ringing: after an edge a node alternates from
+  step to step for about three steps, by up to 20 mV (RWL12 0.914, 0.894, 0.902, 0.899 V from
+  1093.5 to 1094.1 ns, where gear at reltol 5e-4 rises to 0.907 V and settles; CLK 1, 9, 3 mV
+  after its fall); Q0 shows none. The bench judges logic levels, far from this.
 
 ## Standby run time
 The standby bench held its time step to 100 ns through 300 us of sleep (DR-8). With TMAX 1 us
