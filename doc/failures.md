@@ -192,11 +192,12 @@ Recorded attempts, each a checkerboard run on a copy of the tree with one `.opti
   through lw_ctrl's clock tree and precharge pulse one stage after another (0.2 to 0.4 ns a
   stage at ss_cold). The node the simulator names moved when the circuit around it changed (the
   CLK pin or the CLK buffer's inner node; with an ideal CLK driver, the A0 buffer's inner node),
-  so it tells where the convergence test failed, not why. All node voltages of the 71.8 ns stop (saved in full)
-  show steps of 0.2 to 0.25 ns accepted through that stretch, with the precharge pulse node
-  going from 0.66 V to -0.07 V and back to 0.52 V in three steps: a step accepted too long
-  leaves a wrong point, from which no shorter step converges. Tolerances on the nodes and
-  currents do not change it; the integration formula and its step control do.
+  so it tells where the convergence test failed, not why. All node voltages of the 71.8 ns
+  stop (saved in full) show steps of 0.2 to 0.25 ns accepted through that stretch, with the
+  precharge pulse node going from 0.66 V to -0.07 V and back to 0.52 V in three steps. That fits
+  a step accepted too long leaving a wrong point from which no shorter step converges; it was
+  not traced further. At reltol 2e-3 the node and current tolerances (vntol, abstol, rshunt) did
+  not move the stop; the integration formula and its damping did.
 - Fix: the function benches checkerboard, wake_edges and alias use the
   trapezoidal formula damped by xmu 0.4 at reltol 1e-3. The checkerboard then runs through at
   all five corners, in 35,239 to 40,397 iterations against gear's 44,420 to 47,432 at the
