@@ -7,7 +7,8 @@ JOBS ?= 8
 CONFIG = signoff/lazywake.toml
 CONFIGS = signoff/decoder.toml signoff/sleep.toml signoff/lazywake.toml
 
-.PHONY: setup sim test pytest signoff netlist stimulus runtimes layout layout-img crossings
+.PHONY: setup sim test pytest signoff netlist stimulus runtimes layout layout-img crossings \
+	model-sweep electrical
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -61,3 +62,19 @@ crossings: layout
 	$(PYTHON) doc/crossings.py build/crossings
 
 test: pytest signoff
+
+# the model over VDD and temperature at each process corner, outside CI: block runs only (the
+# transistor read is left out), then the committed tables doc/sweeps/*.md and the datasheet's curves.
+# signoff sim reports model_access's error row as not measured there, so its exit status is not the
+# sweep's: doc/sweeps.py records every run, failed ones too.
+SWEEP_OUT = build/sweep
+model-sweep: layout
+	MODEL_ACCESS_BLOCKS_ONLY=1 signoff sim $(CONFIG) model_access \
+	  --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --at vdd=0.9,1.08,1.2,1.32 --at temp=-40,27,125 \
+	  -j $(JOBS) --out $(SWEEP_OUT) > $(SWEEP_OUT).log 2>&1 || true
+	$(PYTHON) doc/sweeps.py tables $(SWEEP_OUT) doc/sweeps
+	$(PYTHON) doc/sweeps.py plots $(SWEEP_OUT) doc/sweeps/transistor_points.csv doc/img
+
+# the datasheet's electrical table from the last sign-off run (RUN names it, e.g. RUN="CI run of commit abc1234")
+electrical:
+	$(PYTHON) doc/electrical.py build/signoff/lazywake/spec/values.csv "$(RUN)" doc/electrical.md

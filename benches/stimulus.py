@@ -104,6 +104,19 @@ def wake():
     return Bench("wake", slots, ic_words=words)
 
 
+def model_front():
+    """The model's front-end block run (benches/model_access.py): a read of the farthest word
+    awake, then the wake read of the same word as in the wake bench, rails held at the worst
+    sleep bound until 0.5 ns before the edge at which SLEEP falls."""
+    far = WORDS - 1
+    first = read(far, ACCESS_WORD, "wake")
+    first.sleep = 1
+    first.sleep_fall = 0.0
+    slots = [idle("settle"), read(far, ACCESS_WORD, "awake"), idle("before_sleep"),
+             Slot("sleep", clock=False, sleep=1, force_rails=True, tag="asleep"), first]
+    return Bench("model_front", slots)
+
+
 def edge_words():
     """Distinct data in every word, so that a wrong row shows."""
     return {w: ((w * 0x1111) ^ 0xA5A5) & MASK for w in range(WORDS)}
@@ -196,7 +209,8 @@ def active_power():
     return Bench("active_power", slots, ic_words={0: zeros, 1: ones, 2: zeros, 3: ones})
 
 
-BENCHES = [checkerboard, read_access, wake, wake_edges, standby, active_power, alias]
+BENCHES = [checkerboard, read_access, wake, wake_edges, standby, active_power, alias,
+           model_front]
 
 # ---------------------------------------------------------------- writing
 

@@ -1,0 +1,397 @@
+#!/usr/bin/env python3
+"""Command bench model_access: the model's parameters from block runs, the model in Icarus, and the transistor read access, at one corner."""
+import json
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import post  # noqa: E402
+
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+FAR = 15
+COLUMN = 0
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class BenchError(Exception):
+    pass
+
+
+def statements(text):
+    out = []
+    for line in text.splitlines():
+        if line.startswith("+") and out:
+            out[-1] += " " + line[1:].strip()
+        elif line.strip() and not line.startswith("*"):
+            out.append(line.strip())
+    return out
+
+
+def array_part(keep):
+    """Statements of lw_array whose nodes pass `keep`, with the column nets parked as outside a
+    write (WBL and WBLB low, VVDDc at VDD)."""
+    text = (ROOT / "netlist" / "lw_array.sp").read_text()
+    out = []
+    for stmt in statements(text):
+        words = stmt.split()
+        if words[0].startswith(".") or not keep(words):
+            continue
+        nets = []
+        for w in words[1:]:
+            if re.fullmatch(r"WBLB?\d+", w):
+                w = "VSS"
+            elif re.fullmatch(r"VVDD\d+", w):
+                w = "VDD"
+            nets.append(w)
+        if words[0].startswith("C") and nets[0] == nets[1]:
+            continue
+        out.append(" ".join([words[0]] + nets))
+    return out
+
+
+def front_netlist():
+    """lw_rf16x16 without the array's other rows and the column write blocks: lw_ctrl, lw_sleep,
+    lw_decoder and the 16 lw_colread, with the word lines, RBLs and replica loaded as in lw_array
+    and the 16 cells of the farthest word on its RWL. In a read CKW, WREN and FLT stay still, so
+    the column write blocks are left out; their wires' loads are inside lw_ctrl."""
+    text = (ROOT / "netlist" / "lw_rf16x16.sp").read_text()
+    lines = ["* lw_model_front: written by benches/model_access.py for one run"]
+    for stmt in statements(text):
+        words = stmt.split()
+        if words[0].lower() == ".subckt":
+            lines.append(" ".join([".subckt", "lw_model_front"] + words[2:]))
+        elif words[0].upper() == "XARR" or words[0].upper().startswith("XCW"):
+            continue
+        else:
+            lines.append(stmt)
+        if words[0].lower() == ".subckt":
+            lines += array_part(lambda ws: not ws[0].startswith("XC") or ws[0].startswith(f"XC{FAR}_"))
+    return "\n".join(lines) + "\n"
+
+
+def column_netlist():
+    """Column 0 of lw_array at top level with its lw_colread: 16 cells, the RBL wire loads, and
+    every word line but the farthest read word line held low."""
+    def keep(ws):
+        if ws[0].startswith("XC"):
+            return ws[0].endswith(f"_{COLUMN}")
+        return any(n == f"RBL{COLUMN}" for n in ws[1:3])
+    lines = array_part(keep)
+    body = []
+    for stmt in lines:
+        words = stmt.split()
+        nets = ["vss" if (re.fullmatch(r"[RW]WL\d+", n) and n != f"RWL{FAR}") else n.lower()
+                for n in words[1:]]
+        body.append(" ".join([words[0].lower()] + nets))
+    body.append(f"xcr rbl{COLUMN} pchb qle q vdd vss lw_colread")
+    body.append("cq q vss 20f")
+    return "\n".join(body) + "\n"
+
+
+def run_spice(folder, name, text):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "fatal" in result.stdout.lower():
+        raise BenchError(f"ngspice {name} failed (exit {result.returncode}), see {name}.log")
+    return result.stdout
+
+
+def measures(out, names, deck):
+    found = {}
+    for m in re.finditer(rf"^MEAS (\w+) ({NUMBER})\s*$", out, re.M):
+        found[m.group(1)] = float(m.group(2))
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise BenchError(f"{deck}: no value for {', '.join(missing)}")
+    return found
+
+
+def echo(names):
+    return "\n".join(f"echo MEAS {n} $&{n}" for n in names)
+
+
+def head(env):
+    return (f"* {env['corner']}\n.include {env['header']}\n.include {env['netlist']}\n"
+            f".include {STDCELLS}\n")
+
+
+def front(folder, env):
+    """CLK to WLEN and WLEN to the far RWL, awake (read at 30 ns) and at the wake edge (90 ns)."""
+    v50 = env["vdd"] / 2
+    names = ["t_ctrl", "t_dec", "t_ctrl_wake", "t_dec_wake", "q_read", "q_idle"]
+    # a cycle's charge from 5 ns before its rising edge to 5 ns before the next, or to SLEEP rising
+    meas = ["meas tran q_read integ i(vdd) from=25n to=45n",
+            "meas tran q_idle integ i(vdd) from=45n to=60.9n"]
+    for tag, after in (("", 25e-9), ("_wake", 85e-9)):
+        meas.append(f"meas tran t_ctrl{tag} trig v(clk) val={v50} rise=1 td={after} "
+                    f"targ v(xdut.wlen) val={v50} rise=1 td={after}")
+        meas.append(f"meas tran t_dec{tag} trig v(xdut.wlen) val={v50} rise=1 td={after} "
+                    f"targ v(xdut.rwl{FAR}) val={v50} rise=1 td={after}")
+    ic = " ".join(f"v(xdut.xc{FAR}_{c}.s)=0 v(xdut.xc{FAR}_{c}.sb)={{vdd}}" for c in range(16))
+    (folder / "front_netlist.sp").write_text(front_netlist())
+    text = (f"model_access front-end block run\n{head(env)}"
+            ".include benches/stim/model_front.sp\n"
+            f".include {folder / 'front_netlist.sp'}\n"
+            ".include benches/harness.sp\n"
+            "XDUT clk a0 a1 a2 a3 we en d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 sleep\n"
+            "+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd 0 lw_model_front\n"
+            f".ic {ic}\n"
+            ".option method=gear reltol=1e-4\n"
+            f".save v(clk) v(xdut.wlen) v(xdut.rwl{FAR}) v(xdut.vvddd) v(xdut.vgndd) i(vdd)\n"
+            ".tran 0.1n {tstop} 0 {tmax} uic\n"
+            ".control\nrun\n" + "\n".join(meas) + "\n" + echo(names) + "\n.endc\n.end\n")
+    out = run_spice(folder, "front", text)
+    return measures(out, names, "front")
+
+
+def column_dc(folder, env):
+    """Sense trip (RWL low) and the read stack's net current into RBL (RWL high), RBL swept."""
+    vdd = env["vdd"]
+    forced = []
+    for r in range(16):
+        s, sb = (vdd, 0) if r == FAR else (0, vdd)
+        forced.append(f"VS{r} xc{r}_{COLUMN}.s 0 {s}\nVSB{r} xc{r}_{COLUMN}.sb 0 {sb}")
+    text = (f"model_access column DC\n{head(env)}{column_netlist()}"
+            f"VDD vdd 0 {vdd}\nVSS vss 0 0\nVPCHB pchb 0 {vdd}\nVQLE qle 0 {vdd}\n"
+            f"VRWL rwl{FAR} 0 0\nVRBL rbl{COLUMN} 0 {vdd}\n" + "\n".join(forced) + "\n"
+            ".control\n"
+            f"dc vrbl 0 {vdd} 1m\n"
+            f"meas dc v_trip when v(xcr.so)={vdd / 2} fall=1\n"
+            + echo(["v_trip"]) + "\n"
+            f"alter vrwl dc={vdd}\n"
+            f"dc vrbl 0 {vdd} 1m\n"
+            "wrdata iread.txt -i(vrbl)\n.endc\n.end\n")
+    out = run_spice(folder, "column_dc", text)
+    v_trip = measures(out, ["v_trip"], "column_dc")["v_trip"]
+    rows = []
+    for line in (folder / "iread.txt").read_text().split("\n"):
+        parts = line.split()
+        if len(parts) >= 2:
+            rows.append((float(parts[0]), float(parts[1])))
+    return v_trip, effective_current(rows, v_trip, vdd)
+
+
+def effective_current(rows, v_low, v_high):
+    """The constant current that discharges a fixed capacitance from v_high to v_low in the same
+    time as the swept current I(V): (v_high - v_low) / integral of dV / I(V)."""
+    points = sorted((v, i) for v, i in rows if v_low <= v <= v_high)
+    if len(points) < 3:
+        raise BenchError("too few points of the read current between the trip and VDD")
+    if any(i <= 0 for _v, i in points):
+        raise BenchError("the read current does not discharge RBL over the whole swing")
+    integral = sum((v1 - v0) * (1 / i0 + 1 / i1) / 2
+                   for (v0, i0), (v1, i1) in zip(points, points[1:]))
+    return (points[-1][0] - points[0][0]) / integral
+
+
+def column_tran(folder, env, v_trip):
+    """RBL capacitance from the charge of a ramp up and down between the trip and VDD (their
+    difference cancels the keeper's and the cells' DC current), then a read of the farthest word:
+    RBL at the trip to SO, and SO to Q."""
+    vdd = env["vdd"]
+    v50 = vdd / 2
+    cells = " ".join(
+        f"v(xc{r}_{COLUMN}.s)={vdd if r == FAR else 0} v(xc{r}_{COLUMN}.sb)={0 if r == FAR else vdd}"
+        for r in range(16))
+    ramp = 2e-9
+    cap = (f"model_access RBL capacitance\n{head(env)}{column_netlist()}"
+           f"VDD vdd 0 {vdd}\nVSS vss 0 0\nVPCHB pchb 0 {vdd}\nVQLE qle 0 {vdd}\nVRWL rwl{FAR} 0 0\n"
+           f"VRBL rbl{COLUMN} 0 pwl(0 {vdd} 1n {vdd} {1e-9 + ramp} {v_trip} {2e-9 + ramp} {v_trip} "
+           f"{2e-9 + 2 * ramp} {vdd} {4e-9 + 2 * ramp} {vdd})\n.ic {cells}\n"
+           ".option method=gear reltol=1e-4\n"
+           f".tran 10p {4e-9 + 2 * ramp} 0 20p uic\n"
+           ".control\nrun\n"
+           f"meas tran q_down integ i(vrbl) from=1n to={1e-9 + ramp}\n"
+           f"meas tran q_up integ i(vrbl) from={2e-9 + ramp} to={2e-9 + 2 * ramp}\n"
+           + echo(["q_down", "q_up"]) + "\n.endc\n.end\n")
+    charge = measures(run_spice(folder, "column_cap", cap), ["q_down", "q_up"], "column_cap")
+    # i(vrbl) flows from the node into the source: the source takes charge as RBL falls
+    c_rbl = (charge["q_down"] - charge["q_up"]) / (2 * (vdd - v_trip))
+
+    names = ["t_rbl_sim", "t_sense", "t_out"]
+    # the buffers start from 0 V (uic) and glitch high: the read's edges are taken after 2.9 ns
+    after = 2.9e-9
+    read = (f"model_access column read\n{head(env)}{column_netlist()}"
+            f"VDD vdd 0 {vdd}\nVSS vss 0 0\nVBUF vbuf 0 {vdd}\n"
+            f"VUP up 0 pwl(0 0 2n 0 2.1n {vdd})\nVUQ uq 0 pwl(0 0 2.5n 0 2.6n {vdd})\n"
+            f"VUR ur 0 pwl(0 0 3n 0 3.1n {vdd})\n"
+            "XBP pchb up vbuf 0 sg13g2_buf_2\nXBQ qle uq vbuf 0 sg13g2_buf_2\n"
+            f"XBR rwl{FAR} ur vbuf 0 sg13g2_buf_2\n"
+            f".ic {cells} v(rbl{COLUMN})={vdd}\n"
+            ".option method=gear reltol=1e-4\n"
+            ".tran 10p 40n 0 20p uic\n"
+            ".control\nrun\n"
+            f"meas tran t_rbl_sim trig v(rwl{FAR}) val={v50} rise=1 td={after} "
+            f"targ v(rbl{COLUMN}) val={v_trip} fall=1 td={after}\n"
+            f"meas tran t_sense trig v(rbl{COLUMN}) val={v_trip} fall=1 td={after} "
+            f"targ v(xcr.so) val={v50} rise=1 td={after}\n"
+            f"meas tran t_out trig v(xcr.so) val={v50} rise=1 td={after} "
+            f"targ v(q) val={v50} rise=1 td={after}\n"
+            + echo(names) + "\n.endc\n.end\n")
+    timing = measures(run_spice(folder, "column_read", read), names, "column_read")
+    return c_rbl, timing
+
+
+def leakage(folder, env):
+    """Each block's supply current asleep. Cells, column circuits and the decoder on its switches
+    from an operating point, each latch steered to each of its states (the mean of the two is
+    taken); lw_ctrl from a short transient into sleep, since its registers need their clock.
+    An operating point left the cells at their metastable point even with .nodeset, so each latch
+    node is tied by a 0 V source to its block's own supply or to VSS: the current that then flows
+    from the supply into a node held at 1 is the leakage its pull-up would carry."""
+    vdd = env["vdd"]
+    dc = [f"model_access leakage, operating point\n{head(env)}",
+          f"VSS vss 0 0\nVHI hi 0 {vdd}\nVDEC vdec 0 {vdd}"]
+    states = []
+    for bit in (0, 1):
+        s, sb = (vdd, 0) if bit else (0, vdd)
+        dc.append(f"VCELL{bit} vcell{bit} 0 {vdd}\nVCR{bit} vcr{bit} 0 {vdd}\nVCW{bit} vcw{bit} 0 {vdd}")
+        # cell holding its bit: RBL precharged, word lines and write bit lines low
+        dc.append(f"xc{bit} vss vss vss vss vcell{bit} vcell{bit} vcell{bit} vss lw_cell9t")
+        # column read: precharge on, latch closed on Q
+        dc.append(f"xr{bit} rbl{bit} vss vss q{bit} vcr{bit} vss lw_colread")
+        # column write: clock low, D at the register's bit, bit lines parked
+        dc.append(f"xw{bit} {'hi' if bit else 'vss'} vss vss vss wbl{bit} wblb{bit} vvdd{bit} "
+                  f"vcw{bit} vss lw_colwrite")
+        for k, (node, supply) in enumerate(((f"xc{bit}.s", "vcell"), (f"xc{bit}.sb", "vcell"),
+                                             (f"q{bit}", "vcr"), (f"xw{bit}.s", "vcw"))):
+            level = bit if k != 1 else 1 - bit
+            dc.append(f"VTIE{bit}_{k} {node} {supply + str(bit) if level else 'vss'} 0")
+            states.append((node, level))
+    rails = " ".join(f"rwl{r}" for r in range(16)) + " " + " ".join(f"wwl{r}" for r in range(16))
+    dc.append(f"xdec vss vss vss vss vss vss vss hi vvddd vgndd {rails} repl vdec vss lw_decoder")
+    dc.append("xslp vss vvddd vgndd vdec vss lw_sleep")
+    lets = ["let i_dec = -i(vdec)"]
+    for bit in (0, 1):
+        for name, source in (("cell", "vcell"), ("cr", "vcr"), ("cw", "vcw")):
+            lets.append(f"let i_{name}{bit} = -i({source}{bit})")
+    lets += [f"let s_{k} = v({node})" for k, (node, _bit) in enumerate(states)]
+    names = [line.split()[1] for line in lets]
+    dc.append(".control\nop\n" + "\n".join(lets) + "\n" + echo(names) + "\n.endc\n.end\n")
+    found = measures(run_spice(folder, "leak_dc", "\n".join(dc)), names, "leak_dc")
+    for k, (node, bit) in enumerate(states):
+        if (found[f"s_{k}"] > vdd / 2) != bool(bit):
+            raise BenchError(f"leak_dc: {node} did not hold {bit} in the operating point")
+
+    # lw_ctrl: two idle cycles, then SLEEP with CLK low, as the SLEEP contract has it
+    inputs = " ".join(f"p_{n}" for n in ("a0", "a1", "a2", "a3", "we", "en"))
+    ctrl = (f"model_access leakage of lw_ctrl\n{head(env)}"
+            f"VCTRL vctrl 0 {vdd}\nVBUF vbuf 0 {vdd}\nVLOW low 0 0\n"
+            f"VUCLK uclk 0 pwl(0 0 9.95n 0 10.05n {vdd} 19.95n {vdd} 20.05n 0 29.95n 0 30.05n {vdd} "
+            f"39.95n {vdd} 40.05n 0)\n"
+            f"VUSLEEP usleep 0 pwl(0 0 45n 0 45.1n {vdd})\n"
+            "XBCLK clk uclk vbuf 0 sg13g2_buf_2\nXBSLEEP sleep usleep vbuf 0 sg13g2_buf_2\n"
+            + "".join(f"XB{n} {n} low vbuf 0 sg13g2_buf_2\n" for n in inputs.split())
+            + f"XCTRL clk {inputs} sleep low aq0 aq1 aq2 aq3 ckw pchb wlen rden wren flt qle slp slpb "
+            "vctrl 0 lw_ctrl\n"
+            ".option method=gear reltol=1e-4\n"
+            ".tran 0.1n 1u 0 10n uic\n"
+            ".control\nrun\nmeas tran i_ctrl avg i(vctrl) from=0.8u to=1u\n"
+            "let i_ctrl_asleep = -i_ctrl\n" + echo(["i_ctrl_asleep"]) + "\n.endc\n.end\n")
+    found.update(measures(run_spice(folder, "leak_ctrl", ctrl), ["i_ctrl_asleep"], "leak_ctrl"))
+    return found
+
+
+def transistor(folder, env):
+    """The read_access bench's deck on the same cells: the transistors' access time."""
+    deck = (ROOT / "benches" / "read_access.sp").read_text().split("\n", 1)[1]
+    text = f"model_access transistor read access\n{head(env)}{deck}"
+    run_spice(folder, "transistor", text)
+    figures = post.FIGURES["read_access"](post.load_waves(folder / "waves.txt"),
+                                         post.load_meta("read_access"))
+    return figures["t_access_ns"], figures["read_ok"]
+
+
+def model_params(p):
+    keys = [("VDD_V", p["vdd"]), ("T_CTRL_NS", p["t_ctrl"] * 1e9), ("T_DEC_NS", p["t_dec"] * 1e9),
+            ("C_RBL_FF", p["c_rbl"] * 1e15), ("V_TRIP_V", p["v_trip"]),
+            ("I_READ_UA", p["i_read"] * 1e6), ("T_SENSE_NS", p["t_sense"] * 1e9),
+            ("T_OUT_NS", p["t_out"] * 1e9), ("T_RAIL_NS", p["t_rail"] * 1e9),
+            ("I_CELL_NA", (p["i_cell0"] + p["i_cell1"]) / 2 * 1e9),
+            ("I_COLREAD_NA", (p["i_cr0"] + p["i_cr1"]) / 2 * 1e9),
+            ("I_COLWRITE_NA", (p["i_cw0"] + p["i_cw1"]) / 2 * 1e9),
+            ("I_CTRL_NA", p["i_ctrl_asleep"] * 1e9), ("I_DECODER_NA", p["i_dec"] * 1e9),
+            ("C_READ_FF", -p["q_read"] / p["vdd"] * 1e15), ("C_IDLE_FF", -p["q_idle"] / p["vdd"] * 1e15)]
+    body = ", ".join(f".{k}({v:.6g})" for k, v in keys)
+    return f"// written by benches/model_access.py at {p['corner']}\n`define LW_MODEL_PARAMS {body}\n"
+
+
+def vectors():
+    """The read_access sequence for the model's testbench: the slot count, the measured read's CLK
+    rising time and expected word, then one slot a line (kind, address, data)."""
+    meta = post.load_meta("read_access")
+    reads = {r["slot"]: r for r in meta["reads"]}
+    writes = {w["slot"]: w for w in meta["writes"]}
+    lines = []
+    for i, slot in enumerate(meta["slots"]):
+        entry = reads.get(i) or writes.get(i) or {"addr": 0, "data": 0}
+        kind = {"read": 1, "write": 2}.get(slot["kind"], 0)
+        lines.append(f"{kind} {entry['addr']} {entry['data']}")
+    measure = next(r for r in meta["reads"] if r["tag"] == "measure")
+    return (f"{len(lines)} {measure['rise'] * 1e9:.4f} {measure['expect']}\n"
+            + "\n".join(lines) + "\n")
+
+
+def run_model(folder):
+    (folder / "vectors.txt").write_text(vectors())
+    build = subprocess.run(["iverilog", "-g2012", "-o", "model.vvp", "-I", str(folder),
+                            str(ROOT / "rtl" / "lw_rf16x16_model.sv"),
+                            str(ROOT / "benches" / "model_access_tb.sv")],
+                           cwd=folder, capture_output=True, text=True)
+    if build.returncode != 0:
+        raise BenchError("iverilog: " + build.stderr.strip())
+    sim = subprocess.run(["vvp", "-n", "model.vvp"], cwd=folder, capture_output=True, text=True)
+    (folder / "model.log").write_text(sim.stdout + sim.stderr)
+    figures = {}
+    for name in ("t_model_ns", "t_wake_model_ns", "i_standby_model_na", "e_read_model_pj"):
+        found = re.search(rf"^{name} = ({NUMBER})$", sim.stdout, re.M)
+        if found:
+            figures[name] = float(found.group(1))
+    if sim.returncode != 0 or len(figures) != 4 or "ERROR" in sim.stdout:
+        raise BenchError("model run failed, see model.log")
+    return figures
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    env = {"corner": os.environ["SIGNOFF_CORNER"], "vdd": float(os.environ["SIGNOFF_VDD"]),
+           "header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"]}
+    try:
+        p = {"corner": env["corner"], "vdd": env["vdd"]}
+        p.update(front(folder, env))
+        p["t_rail"] = max(0.0, p["t_ctrl_wake"] + p["t_dec_wake"] - p["t_ctrl"] - p["t_dec"])
+        p["v_trip"], p["i_read"] = column_dc(folder, env)
+        p["c_rbl"], timing = column_tran(folder, env, p["v_trip"])
+        p.update(timing)
+        p.update(leakage(folder, env))
+        (folder / "model_params.svh").write_text(model_params(p))
+        (folder / "model_params.json").write_text(json.dumps(p, indent=1) + "\n")
+        model = run_model(folder)
+        for name, scale, unit in (("t_ctrl", 1e9, "ns"), ("t_dec", 1e9, "ns"), ("t_rail", 1e9, "ns"),
+                                  ("c_rbl", 1e15, "ff"), ("v_trip", 1, "v"), ("i_read", 1e6, "ua"),
+                                  ("t_sense", 1e9, "ns"), ("t_out", 1e9, "ns"),
+                                  ("t_rbl_sim", 1e9, "ns")):
+            print(f"{name}_{unit} = {p[name] * scale:.6g}")
+        for name, value in model.items():
+            print(f"{name} = {value:.6g}")
+        t_model = model["t_model_ns"]
+        if os.environ.get("MODEL_ACCESS_BLOCKS_ONLY"):
+            return 0
+        t_transistor, read_ok = transistor(folder, env)
+        print(f"t_transistor_ns = {t_transistor:.6g}")
+        print(f"transistor_read_ok = {read_ok}")
+        print(f"error_pct = {abs(t_model - t_transistor) / t_transistor * 100:.6g}")
+    except (BenchError, post.Missing, OSError, KeyError, ValueError) as err:
+        print(f"model_access: {err}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,136 @@
+"""Tests of the macro's model (rtl/lw_rf16x16_model.sv) and of the model bench's own measurements
+(benches/model_access.py)."""
+import json
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import model_access  # noqa: E402
+
+
+# ---------------------------------------------------------------- the model in Icarus
+
+@pytest.fixture(scope="module")
+def contract_lines(tmp_path_factory):
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is not on the path")
+    folder = tmp_path_factory.mktemp("model")
+    subprocess.run(["iverilog", "-g2012", "-o", str(folder / "tb.vvp"),
+                    str(ROOT / "rtl" / "lw_rf16x16_model.sv"),
+                    str(ROOT / "tests" / "cases" / "model_contract_tb.sv")], check=True)
+    out = subprocess.run(["vvp", "-n", str(folder / "tb.vvp")], check=True, capture_output=True,
+                         text=True).stdout
+    return {line.split()[0]: line.split()[1:] for line in out.splitlines()
+            if line and not line.startswith(" ") and not line.startswith("/")}
+
+
+def test_read_comes_at_the_sum_of_the_block_terms(contract_lines):
+    # 1.0 + 0.5 + 20 fF x (1.2 - 0.8) V / 10 uA + 0.3 + 0.2
+    assert contract_lines["read"] == ["1234", "2.800"]
+
+
+def test_wake_read_counts_from_sleep_falling_and_adds_the_rails(contract_lines):
+    # SLEEP falls 0.3 ns after CLK rising: 0.3 + 2.8 + 0.4
+    assert contract_lines["wake"] == ["beef", "3.500"]
+
+
+@pytest.mark.parametrize("case", ["rise_after_access", "rise_clk_high", "late_fall"])
+def test_each_break_of_the_sleep_contract_makes_q_unknown(contract_lines, case):
+    assert contract_lines[case] == ["xxxx"]
+
+
+def test_the_data_survive_a_contract_break_and_read_again(contract_lines):
+    assert contract_lines["read_again"] == ["1234"]
+    assert contract_lines["read_after"] == ["beef"]
+
+
+# ---------------------------------------------------------------- the bench's measurements
+
+def test_effective_current_of_a_constant_current_is_that_current():
+    rows = [(v / 100, 5e-6) for v in range(0, 121)]
+    assert model_access.effective_current(rows, 0.8, 1.2) == pytest.approx(5e-6)
+
+
+def test_effective_current_of_a_linear_current_is_its_log_mean():
+    # I = g V: t / C = ln(v_high / v_low) / g, so I_eff = (v_high - v_low) g / ln(v_high / v_low)
+    g = 1e-5
+    rows = [(v / 1000, g * v / 1000) for v in range(0, 1201)]
+    expect = (1.2 - 0.6) * g / __import__("math").log(1.2 / 0.6)
+    assert model_access.effective_current(rows, 0.6, 1.2) == pytest.approx(expect, rel=1e-4)
+
+
+def test_effective_current_takes_only_the_swing_between_trip_and_vdd():
+    low_outside = [(0.1, 1e-9), (0.2, 1e-9)] + [(0.8 + k / 100, 4e-6) for k in range(41)]
+    assert model_access.effective_current(low_outside, 0.8, 1.2) == pytest.approx(4e-6)
+
+
+def test_a_current_that_does_not_discharge_fails():
+    rows = [(0.8 + k / 100, 4e-6 if k != 20 else -1e-7) for k in range(41)]
+    with pytest.raises(model_access.BenchError):
+        model_access.effective_current(rows, 0.8, 1.2)
+
+
+def test_too_few_points_fail():
+    with pytest.raises(model_access.BenchError):
+        model_access.effective_current([(0.9, 1e-6), (1.2, 1e-6)], 0.8, 1.2)
+
+
+def test_measures_reads_every_name_and_fails_on_a_missing_one():
+    out = "noise\nMEAS t_ctrl 9.75098E-10\nMEAS t_dec 2.01767e-10\nMEAS q_read\n"
+    found = model_access.measures(out, ["t_ctrl", "t_dec"], "front")
+    assert found == {"t_ctrl": pytest.approx(9.75098e-10), "t_dec": pytest.approx(2.01767e-10)}
+    with pytest.raises(model_access.BenchError):
+        model_access.measures(out, ["t_ctrl", "q_read"], "front")
+
+
+def test_front_netlist_keeps_the_read_path_and_the_far_row_only():
+    text = model_access.front_netlist()
+    names = [line.split()[0] for line in text.splitlines() if line and not line.startswith("*")]
+    assert ".subckt" in names and names.count(".ends") == 1
+    assert {"XCTRL", "XSLP", "XDEC"} <= set(names)
+    assert sum(n.startswith("XCR") for n in names) == 16
+    assert not any(n.startswith("XCW") or n == "XARR" for n in names)
+    cells = [n for n in names if n.startswith("XC") and "_" in n]
+    assert sorted(cells) == sorted(f"XC15_{c}" for c in range(16))
+    assert "CRWL15" in names and "XREPL" in names
+    assert not any(line.startswith("C") and line.split()[1] == line.split()[2]
+                   for line in text.splitlines() if line.startswith("C"))
+
+
+def test_column_netlist_is_column_0_with_its_rbl_loads():
+    text = model_access.column_netlist()
+    lines = text.splitlines()
+    cells = [line for line in lines if line.startswith("xc") and "lw_cell9t" in line]
+    assert len(cells) == 16 and all(line.split()[0].endswith("_0") for line in cells)
+    # every word line but the read word line of word 15 is held low
+    assert all(line.split()[4] == ("rwl15" if line.startswith("xc15_") else "vss") for line in cells)
+    assert {line.split()[0] for line in lines if line.startswith("c")} >= {"crbl0", "crblv0", "crblw0"}
+
+
+def test_vectors_follow_the_read_access_sequence():
+    text = model_access.vectors().splitlines()
+    meta = json.loads((ROOT / "benches" / "stim" / "read_access.json").read_text())
+    count, rise, expect = text[0].split()
+    assert int(count) == len(meta["slots"]) == len(text) - 1
+    measure = next(r for r in meta["reads"] if r["tag"] == "measure")
+    assert float(rise) == pytest.approx(measure["rise"] * 1e9)
+    assert int(expect) == measure["expect"]
+    kinds = [int(line.split()[0]) for line in text[1:]]
+    assert kinds == [{"read": 1, "write": 2}.get(s["kind"], 0) for s in meta["slots"]]
+
+
+def test_model_params_scale_to_the_model_units():
+    p = {"corner": "tt", "vdd": 1.2, "t_ctrl": 1e-9, "t_dec": 2e-10, "c_rbl": 1.8e-14,
+         "v_trip": 0.83, "i_read": 4.3e-5, "t_sense": 2.5e-10, "t_out": 1.5e-10, "t_rail": 1.4e-10,
+         "i_cell0": 4e-11, "i_cell1": 6e-11, "i_cr0": 2e-10, "i_cr1": 3e-10, "i_cw0": 1e-10,
+         "i_cw1": 3e-10, "i_ctrl_asleep": 4.6e-9, "i_dec": 2.4e-9, "q_read": -7.2e-13,
+         "q_idle": -6e-13}
+    text = model_access.model_params(p)
+    for item in (".T_CTRL_NS(1)", ".C_RBL_FF(18)", ".I_READ_UA(43)", ".I_CELL_NA(0.05)",
+                 ".I_COLREAD_NA(0.25)", ".I_COLWRITE_NA(0.2)", ".C_READ_FF(600)", ".C_IDLE_FF(500)"):
+        assert item in text

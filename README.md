@@ -12,8 +12,10 @@ skewed-inverter sense, floating-VDD write assist and sleep switches, with the co
 macro needs to run. The decoder and the sleep switches are drawn with the kit's KLayout PCells
 (`layout/`), pass DRC and LVS in their own configurations, and every macro bench simulates their
 extraction; the array, the column circuits and the control stay schematic with their wire loads.
-The corners, the cell under mismatch and the crossings of the ranges are run. The model, the
-sequencer and the datasheet are not built yet (`signoff/pending`).
+The corners, the cell under mismatch and the crossings of the ranges are run. For the SoC that
+integrates it, the macro has a real-number SystemVerilog model whose terms come from block
+simulations at each corner (`rtl/lw_rf16x16_model.sv`), a sleep-and-wake sequencer taken through
+the kit's OpenROAD flow (`rtl/lw_seq.sv`), and a datasheet (`doc/datasheet.md`).
 
 The macro has no feedback amplifier and no self-biased block, so no stability or start-up run
 applies to it.

@@ -228,3 +228,35 @@ The standby bench held its time step to 100 ns through 300 us of sleep (DR-8). W
 the PWL edges of the inputs still set the steps of the awake phases, and at tt the bench gave
 the same figures to four digits (24.717 nA, 25.653 nA with CLK running, the block currents and
 both earlier windows) in 6,825 Newton iterations for 12,214 (TMAX 500 ns: 7,421).
+
+## wake_edges stopped at ss_cold on the damped trapezoid
+- Seen: with the DR-3 row taken at ss_cold and ff_hot as well as tt, wake_edges at ss_cold (the
+  trapezoid damped by xmu 0.4, reltol 1e-3, as the checkerboard) stopped with a time step too
+  small at 100.68 ns, 0.6 ns after the CLK falling edge that ends the first wake read, with the
+  CLK pin named (`signoff sim signoff/lazywake.toml wake_edges --corner ss_cold`). ff_hot ran
+  through (0 errors in 27 reads, 459 CPU-s).
+- Attempts, each the whole bench in a copy of that run folder with its `.option` line changed:
+  the same formula with itl4 40 stopped at the same time; gear at reltol 1e-3 ran through
+  (0 errors in 27 reads, 23,391 iterations, 615 CPU-s), and gear with itl4 40 gave the same
+  23,391 iterations, so itl4 is left out. Gear at tt and ff_hot: 0 errors in 27 reads, 21,708
+  and 20,550 iterations, 581 and 539 CPU-s, against 562 and 459 s on the trapezoid.
+- Fix: wake_edges runs on gear at reltol 1e-3, as before the trapezoid. This is the margin that
+  the note above could not state: the damped trapezoid serves the checkerboard and alias, and not
+  this bench at ss_cold.
+
+## The planted read-stack fault of the model
+- Seen: the row model_read needs a bit-cell slip that takes the model's read at ss_cold past
+  8 ns. With M9 and M7 at L = 1.3 um for 0.13 um, the column's DC read current at ss_cold fell
+  only from 9.16 to 5.46 uA (M8 at 1.3 um: 6.96 uA; all three: 5.02 uA), which leaves the model
+  near 5.6 ns: the stack's series devices and body effect, not one device, set the current.
+- Attempts, each the model bench's column runs at ss_cold on a patched copy: M9 and M7 at 13 um
+  (0.88 uA in DC, but in the read transient the cell lost its stored 1 in the first nanosecond
+  from 0 V, so the block run had no read to measure); M8 at 13 um (1.09 uA in DC, but RBL settled
+  at 0.674 V against a trip of 0.638 V, where the keeper, its gate pulled below VSS by the
+  sense's coupling, holds the cell's current); M9 and M7 at 4 um and 7 um (no read in the block
+  run either); M8 at 7 um (RBL to the trip 5.2 ns and the sense 16.7 ns, so the read
+  no longer completes within a cycle).
+- Fix: the planted fault is M8 at L = 4 um, the smallest of these slips that takes the model
+  past 8 ns and still leaves a read to measure: the model reads 9.94 ns at ss_cold (RWL 0.74 ns,
+  read current 3.21 uA, sense 4.80 ns) and the transistors 10.84 ns (read right), so the row
+  model_read fails and the model stays within 8.3 % of the transistors under the fault.

@@ -1,0 +1,260 @@
+# lw_rf16x16: 16 x 16 register file for always-sleeping PMICs (IHP SG13G2)
+
+lw_rf16x16 is a 256-bit register file (16 words of 16 bits) for the trim words and state of a
+power-management chip. It keeps its data through sleep at full VDD, cuts its decoder and
+word-line chain off in standby with a zigzag super-cut-off scheme, and reads a word in the same
+cycle that releases sleep. It is built from sg13_lv MOS only, runs from one supply of 0.9 to
+1.32 V at 50 MHz, and draws about 25 nA asleep at 1.2 V and 27 C.
+
+The macro comes with two views for the SoC: a real-number SystemVerilog model
+(`rtl/lw_rf16x16_model.sv`) and a sleep-and-wake sequencer (`rtl/lw_seq.sv`) that keeps the
+SLEEP contract for the chip's logic. Every figure on this page names the run that made it and
+says whether it comes from transistors (schematic or extracted layout) or from the model.
+
+## Symbol and pins
+
+```
+              +----------------------+
+   CLK   ---->|                      |
+   A[3:0] --->|                      |
+   WE    ---->|     lw_rf16x16       |----> Q[15:0]
+   EN    ---->|     16 x 16          |
+   D[15:0] -->|                      |
+   SLEEP ---->|                      |
+              +----------+-----------+
+                    VDD  |  VSS
+```
+
+| pin | direction | function |
+|---|---|---|
+| CLK | input | clock, 50 MHz, 50 % duty; an access starts at its rising edge |
+| A[3:0] | input | word address, registered at CLK rising |
+| WE | input | 1 = write, 0 = read, registered at CLK rising |
+| EN | input | 1 = access in this cycle, 0 = idle cycle |
+| D[15:0] | input | write data, registered at CLK rising |
+| SLEEP | input | 1 = standby: data held, decoder cut off, accesses ignored |
+| Q[15:0] | output | read data; holds the last word read, through sleep too; never floats |
+| VDD, VSS | supply | one supply, 0.9 to 1.32 V |
+
+D = 1 stores a 1, and a read of that bit gives Q = 1. Q is undefined from power-up until the
+first read.
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| VDD | 0.9 | 1.2 | 1.32 | V |
+| junction temperature | -40 | 27 | 125 | C |
+| CLK frequency (fixed) | | 50 | | MHz |
+| CLK duty cycle | | 50 | | % |
+| input edge (10 to 90 %) at the pins, as characterised | | about 0.1 | | ns |
+| load on each Q | | 20 | | fF |
+
+The characterisation drives every input through a kit `sg13g2_buf_2` on VDD, from 100 ps edges,
+and loads each Q with 20 fF.
+
+## Modes
+
+| mode | SLEEP | what the macro does | current |
+|---|---|---|---|
+| active | 0 | one read or write a cycle when EN = 1; an idle cycle when EN = 0 | 84.8 uW at tt in alternating reads and writes |
+| standby | 1 | data held at full VDD; decoder and word-line chain cut off; the read bitlines held precharged; Q holds | 24.7 nA at tt |
+| wake | falls | the decoder's virtual rails recover; a read issued at that CLK edge completes in the same cycle | |
+
+CLK may run or stop in standby: the macro gates its own clock with SLEEP. With CLK running at
+50 MHz in standby the current at tt rises by 0.94 nA (the standby bench of the run in the
+electrical table).
+
+## The SLEEP contract
+
+The macro gates its clock with SLEEP (the internal clock is CLK and not SLEEP), so SLEEP must
+only move where it cannot cut a clock pulse short:
+
+1. SLEEP rises only while CLK is low, in a cycle that was issued with EN = 0 (no access under
+   way). The usual entry is one idle cycle, then SLEEP rising at the next CLK falling edge.
+2. SLEEP falls only while CLK is low, or within 0.5 ns after the CLK rising edge that issues the
+   first access after sleep (the wake-up case). Never later in the high phase.
+3. Input setup and hold count from the later of CLK rising and SLEEP falling.
+
+An access or a SLEEP edge that breaks the contract can half-capture the input registers, so
+the model drives Q to X for it. The sequencer `lw_seq` keeps the contract by construction: it
+drops SLEEP at the CLK falling edge that presents the held access, and raises it at a falling
+edge after an idle cycle.
+
+## Timing diagrams
+
+Read of word 5 (the word line lives in the high phase; Q follows the sense while its latch is
+open, so Q can move between CLK rising and t_access in every read, also when the new word
+equals the old one):
+
+```
+CLK      ____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\__________________/‾‾‾‾‾‾‾‾‾
+A,WE,EN  XXX| A=5, WE=0, EN=1   |XX next inputs XXXXXXXXXXXXX
+            |<- setup, hold ->|   (inputs change at CLK falling)
+Q        ===old word===XXXXXXXXXX=====word 5 =====================
+                      |<-t_ctrl  |<- t_access
+                      latch opens: Q may move, valid after t_access
+```
+
+Write of word 9 (Q does not move in a write):
+
+```
+CLK      ____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\__________________/‾‾‾‾‾‾‾‾‾
+A,WE,EN  XXX| A=9, WE=1, EN=1   |XXXXXXXXXXXXXXXXXXXXXXXXXXX
+D        XXX| data              |XXXXXXXXXXXXXXXXXXXXXXXXXXX
+Q        ====================== unchanged =======================
+```
+
+Sleep entry (one idle cycle, then SLEEP rising with CLK low):
+
+```
+CLK      ____/‾‾‾‾‾‾‾‾‾\_________/‾‾‾‾‾‾‾‾‾\_________  (may stop or run)
+EN       ‾‾‾‾\____________________________________________
+SLEEP    _______________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+              idle cycle issued ^ rises at CLK falling
+Q        ====================== holds =======================
+```
+
+Wake read (SLEEP falls in the low phase, or at most 0.5 ns after the rising edge that issues
+the read; the read completes in that cycle):
+
+```
+CLK      _______________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______
+SLEEP    ‾‾‾‾‾‾‾‾‾‾‾‾‾‾\__________ (or up to 0.5 ns after CLK rising)
+A,WE,EN  XXXXXXXXXXXXXX| A, WE=0, EN=1    |XXXXXXXXXXXXX
+Q        ===old word==================XXXX=====new word=====
+                                |<- t_wake  ->|
+```
+
+## Timing parameters
+
+| parameter | symbol | value | condition and source |
+|---|---|---|---|
+| read access, CLK rising to Q valid, farthest word, every bit changing | t_access | 5.41 ns max | ss_cold, transistors with the extracted decoder and switches |
+| read access at typical | t_access | 1.78 ns | tt, transistors (model_access) |
+| wake read, later of CLK rising and SLEEP falling to Q valid | t_wake | 5.80 ns max | ss_cold, transistors, rails starting at the worst sleep bound |
+| Q starts to move after CLK rising (latch opens) | t_ctrl | 0.84 ns min | ff_hot, model block run (CLK to WLEN) |
+| Q valid window | | t_access to the next read's CLK rising + t_ctrl | Q holds through writes, idle cycles and sleep |
+| input setup to CLK rising | t_su | 10 ns as characterised | every bench changes A, WE, EN, D at CLK falling |
+| input hold after CLK rising | t_h | 10 ns as characterised | the same |
+| SLEEP falling after the CLK rising edge that wakes | | 0.5 ns max | the SLEEP contract, run at tt, ss_cold and ff_hot (wake_edges) |
+
+The input registers' own setup and hold were not searched: the macro is characterised with
+inputs that change at CLK falling, which is what `lw_seq` drives. A controller that changes them
+closer to CLK rising must be characterised first.
+
+Access time is taken from CLK rising (50 %) to the last 50 % crossing of any Q bit before the
+next CLK rising edge, on the farthest word, with every bit changing (Q preset by a read of the
+inverse word), and Q checked steady at the end of the cycle.
+
+## Electrical characteristics
+
+The full table of every row of the specification at every corner where it was run is in
+[electrical.md](electrical.md), written by `doc/electrical.py` from the values of the sign-off
+run named in its first line. Its `from` column says what made each figure: transistors with the
+decoder and sleep switches extracted (every macro bench), the schematic of one cell or one column
+(the mismatch benches), the model, or the RTL and the OpenROAD flow. Rows with mismatch give
+mean - 3 sigma and mean + 3 sigma of 100 fixed-seed samples.
+
+Corners:
+
+| corner | process | VDD | temperature | resistors, capacitors |
+|---|---|---|---|---|
+| tt | typical | 1.2 V | 27 C | typical |
+| ss_cold | slow | 0.9 V | -40 C | worst case |
+| ff_hot | fast | 1.32 V | 125 C | best case |
+| sf_cold | slow NMOS, fast PMOS | 0.9 V | -40 C | typical |
+| fs_hot | fast NMOS, slow PMOS | 0.9 V | 125 C | typical |
+
+## Model
+
+`rtl/lw_rf16x16_model.sv` has the macro's ports and reads like its equations:
+
+    t_access = t_ctrl + t_dec + C_rbl (VDD - V_trip) / I_read + t_sense + t_out
+    t_wake   = t_access + t_rail
+    I_standby = 256 I_cell + 16 (I_colread + I_colwrite) + I_ctrl + I_decoder
+    E_read   = (C_read + ones x C_rbl) VDD^2
+
+Each term comes from a short block simulation at the same corner (`benches/model_access.py`):
+CLK to WLEN and WLEN to the far RWL from lw_ctrl, lw_sleep and lw_decoder with the word lines,
+RBLs and PCHB loaded as in the macro; the sense trip and the read stack's current against RBL
+from a DC sweep of one column; C_rbl from the charge of an RBL ramp; the sense and output delays
+from a read of that column; the standby terms from each block's leakage asleep; t_rail from the
+same front-end run woken from the worst sleep bound. No fit constant is taken. The defaults of
+the model's parameters are the tt figures; the bench passes each corner's own.
+
+The model drives Q to X from the latch opening to t_access in every read, for an access that
+breaks the SLEEP contract, for an unknown EN, WE or address at an issuing edge (which also makes
+every word unknown), and for a read of a word never written. Write energy is not in the model.
+
+Model against transistors, read access of the farthest word (`model_access`, every corner):
+
+| corner | model (ns) | transistors (ns) | error |
+|---|---|---|---|
+| tt | 1.739 | 1.781 | 2.3 % |
+| ss_cold | 5.225 | 5.406 | 3.4 % |
+| ff_hot | 1.394 | 1.407 | 0.9 % |
+| sf_cold | 3.908 | 4.033 | 3.1 % |
+| fs_hot | 3.316 | 3.398 | 2.4 % |
+
+These come from `signoff sim signoff/lazywake.toml model_access --corner C` on 2026-12-24; the
+electrical table holds the same row from the sign-off run.
+
+## Sequencer
+
+`lw_seq` stands between the PMIC's register port and the macro. Its outputs to the macro are
+registered on CLK falling, which gives the macro half a cycle of setup and of hold.
+
+| side | port | direction | meaning |
+|---|---|---|---|
+| system | clk | input | the macro's CLK |
+| system | rst_n | input | synchronous reset, low for at least two cycles: puts the macro to sleep through an idle cycle |
+| system | sleep_req | input | the PMIC wants standby |
+| system | req_valid, req_we, req_addr[3:0], req_wdata[15:0] | input | one access a cycle, held while req_ready = 0 |
+| system | req_ready | output | 1 except in reset, also while the macro sleeps |
+| system | rsp_valid, rsp_rdata[15:0] | output | read data, one cycle after the issuing edge; rsp_rdata holds between responses |
+| macro | SLEEP, EN, WE, A[3:0], D[15:0] | output | driven from CLK falling |
+| macro | Q[15:0] | input | captured at the CLK rising edge after the issuing one |
+
+A request while the macro sleeps drops SLEEP at the next CLK falling edge, which also presents
+the access; the next rising edge accepts and issues it, as when awake, so a read that wakes the
+macro costs no extra cycle. Sleep entry needs sleep_req with no request at a falling edge: one
+idle cycle is issued, and SLEEP rises at the falling edge after it. Only a request wakes the
+macro; dropping sleep_req alone leaves it asleep.
+
+The sequencer through the kit's OpenROAD flow (`benches/sequencer_flow.sh`, slow 1.08 V 125 C
+and fast 1.32 V -40 C Liberty, 5 % derate, routed): 313 cells (42 registers), a core of
+97.4 um x 94.5 um, worst setup slack 1.158 ns and worst hold slack 0.182 ns, no routing
+violation (`signoff sim /tmp/flow/scratch.toml sequencer_flow`, 2026-12-24). The kit has no
+standard-cell Liberty below 1.08 V, so the sequencer is not timed at 0.9 V.
+
+## Changes from the reference architecture
+
+The macro carries "A 100MHz to 1GHz, 0.35V to 1.5V Supply 256 x 64 SRAM Block using Symmetrized
+9T SRAM Cell with Controlled Read" (VLSI Design 2008) to this process, with these changes:
+
+- The body-bias symmetrizing loop is left out: it needs an isolated p-well for the cell NMOS.
+- The replica-bitline frequency scaling is left out: a PMIC runs at a fixed clock.
+- Every device is sg13_lv MOS: the design keeps a single threshold.
+- The NMOS sleep device gates the NAND stacks themselves, since every decoder stage whose sleep
+  output is 1 is a NAND here.
+- The merged PMOS header is a long-channel device (224 um at L 0.35 um), because at minimum
+  length no width met both the 80 % leakage cut and the 2.5 % delay loss.
+- The sense inverter's NMOS sits on a diode-connected NMOS, so the trip stays at 0.65 VDD or more
+  at every corner (a plain skewed inverter could not reach 0.6 VDD at ss_cold).
+
+## What is not characterised
+
+- Input capacitance of each pin and the input registers' own setup and hold times.
+- Write energy (the model gives read and idle-cycle energy only) and active power at corners
+  other than tt.
+- Noise: ngspice has no periodic noise analysis, and no noise figure is given.
+- The array, the column circuits and the control as drawn layout: they are schematic with
+  estimated wire loads; only the decoder and the sleep switches are drawn and extracted.
+- Retention below 0.9 V, supply ramps other than the 1 us power-up of the standby bench, and
+  ageing.
+- The sequencer at 0.9 V (no Liberty there), and its gate-level simulation.
+- Two crossings of the ranges where the decoder's sleep-switch rows miss (listed in
+  `signoff/pending`): the delay loss on the switches is 2.54 to 2.91 % against 2.5 % at slow,
+  0.9 V, 125 C and at fast silicon with 0.9 V, 125 C or 1.32 V, -40 C; the leakage cut is 35 %
+  against 80 % at slow, 0.9 V, 125 C.
