@@ -3,6 +3,7 @@
 import json
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -14,6 +15,8 @@ import post  # noqa: E402
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 FAR = 15
 COLUMN = 0
+# the read_access measurement with its two words preset (benches/stimulus.py, model_read)
+SEQUENCE = "model_read"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -299,12 +302,17 @@ def leakage(folder, env):
 
 
 def transistor(folder, env):
-    """The read_access bench's deck on the same cells: the transistors' access time."""
+    """The read_access bench's deck and measurement on the same cells, with the words that it
+    writes preset: the transistors' access time."""
     deck = (ROOT / "benches" / "read_access.sp").read_text().split("\n", 1)[1]
+    stim = ".include benches/stim/read_access.sp"
+    if stim not in deck:
+        raise BenchError("benches/read_access.sp no longer includes its stimulus as expected")
+    deck = deck.replace(stim, f".include benches/stim/{SEQUENCE}.sp")
     text = f"model_access transistor read access\n{head(env)}{deck}"
     run_spice(folder, "transistor", text)
     figures = post.FIGURES["read_access"](post.load_waves(folder / "waves.txt"),
-                                         post.load_meta("read_access"))
+                                         post.load_meta(SEQUENCE))
     return figures["t_access_ns"], figures["read_ok"]
 
 
@@ -323,9 +331,11 @@ def model_params(p):
 
 
 def vectors():
-    """The read_access sequence for the model's testbench: the slot count, the measured read's CLK
-    rising time and expected word, then one slot a line (kind, address, data)."""
-    meta = post.load_meta("read_access")
+    """The transistors' sequence for the model's testbench: the slot count, the measured read's
+    CLK rising time and expected word and the count of preset words; then each preset word
+    (address, data), which the testbench loads as the deck's .ic does; then one slot a line
+    (kind, address, data)."""
+    meta = post.load_meta(SEQUENCE)
     reads = {r["slot"]: r for r in meta["reads"]}
     writes = {w["slot"]: w for w in meta["writes"]}
     lines = []
@@ -334,8 +344,9 @@ def vectors():
         kind = {"read": 1, "write": 2}.get(slot["kind"], 0)
         lines.append(f"{kind} {entry['addr']} {entry['data']}")
     measure = next(r for r in meta["reads"] if r["tag"] == "measure")
-    return (f"{len(lines)} {measure['rise'] * 1e9:.4f} {measure['expect']}\n"
-            + "\n".join(lines) + "\n")
+    preset = [f"{w} {d}" for w, d in meta["ic_words"].items()]
+    return (f"{len(lines)} {measure['rise'] * 1e9:.4f} {measure['expect']} {len(preset)}\n"
+            + "".join(f"{line}\n" for line in preset + lines))
 
 
 def run_model(folder):
@@ -390,6 +401,9 @@ def main():
     except (BenchError, post.Missing, OSError, KeyError, ValueError) as err:
         print(f"model_access: {err}", file=sys.stderr)
         return 1
+    finally:
+        used = resource.getrusage(resource.RUSAGE_CHILDREN)
+        (folder / "cpu.txt").write_text(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}\n")
     return 0
 
 

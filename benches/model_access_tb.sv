@@ -1,5 +1,5 @@
 `timescale 1ns/1ps
-// model_access testbench: the read_access sequence on the model, written by benches/model_access.py
+// model_access testbench: the transistors' read sequence on the model (vectors.txt from benches/model_access.py)
 `include "model_params.svh"
 
 module model_access_tb;
@@ -10,7 +10,7 @@ module model_access_tb;
   logic [15:0] d = 0;
   wire [15:0] q;
   realtime t_measure, t_last;
-  int slots, kind, addr, data, expect_word, fd, status;
+  int slots, presets, kind, addr, data, expect_word, fd, status;
   int errors = 0;
 
   lw_rf16x16_model #(`LW_MODEL_PARAMS) dut (.CLK(clk), .A(a), .WE(we), .EN(en), .D(d),
@@ -26,8 +26,14 @@ module model_access_tb;
       $display("ERROR: no vectors.txt");
       $finish;
     end
-    status = $fscanf(fd, "%d %f %d\n", slots, t_measure, expect_word);
-    if (status != 3) errors++;
+    status = $fscanf(fd, "%d %f %d %d\n", slots, t_measure, expect_word, presets);
+    if (status != 4) errors++;
+    // words the deck presets by .ic
+    for (int i = 0; i < presets; i++) begin
+      status = $fscanf(fd, "%d %d\n", addr, data);
+      if (status != 2) errors++;
+      dut.mem[addr] = data;
+    end
     for (int i = 0; i < slots; i++) begin
       status = $fscanf(fd, "%d %d %d\n", kind, addr, data);
       if (status != 3) errors++;

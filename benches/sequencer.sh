@@ -4,6 +4,15 @@ set -euo pipefail
 
 run_dir=${SIGNOFF_DIR:-build/sequencer}
 mkdir -p "$run_dir"
+
+# CPU seconds of the programs this bench runs, for doc/runtimes.py
+cpu_file() {
+  times > "$run_dir/times.txt"
+  tail -n 1 "$run_dir/times.txt" | awk '{ n = 0; for (i = 1; i <= 2; i++) { split($i, t, "m");
+    sub("s", "", t[2]); n += t[1] * 60 + t[2] }; printf "cpu_s = %.1f\n", n }' > "$run_dir/cpu.txt"
+}
+trap cpu_file EXIT
+
 sources=(rtl/lw_seq.sv rtl/lw_rf16x16_model.sv benches/sequencer_tb.sv)
 
 if ! iverilog -g2012 -s sequencer_tb -o "$run_dir/sequencer_tb.vvp" "${sources[@]}" \

@@ -4,6 +4,15 @@ set -euo pipefail
 
 root=$PWD
 out=${SIGNOFF_DIR:?SIGNOFF_DIR must name the run folder}
+
+# CPU seconds of the programs this bench runs, for doc/runtimes.py
+cpu_file() {
+  times > "$out/times.txt"
+  tail -n 1 "$out/times.txt" | awk '{ n = 0; for (i = 1; i <= 2; i++) { split($i, t, "m");
+    sub("s", "", t[2]); n += t[1] * 60 + t[2] }; printf "cpu_s = %.1f\n", n }' > "$out/cpu.txt"
+}
+trap cpu_file EXIT
+
 flow_home=${FLOW_HOME:-/opt/orfs/flow}
 results=$out/orfs/results/ihp-sg13g2/lw_seq/base
 reports=$out/orfs/reports/ihp-sg13g2/lw_seq/base

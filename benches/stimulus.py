@@ -104,6 +104,17 @@ def wake():
     return Bench("wake", slots, ic_words=words)
 
 
+def model_read():
+    """The read_access measurement for the model bench: words 0 and 15 hold their inverse data by
+    .ic instead of by the two writes, so the transistors run 80 ns instead of 120."""
+    far = WORDS - 1
+    inv = (~ACCESS_WORD) & MASK
+    slots = [idle("settle"), read(0, inv, "preset"), read(far, ACCESS_WORD, "measure"), idle("end")]
+    words = {w: 0 for w in range(WORDS)}
+    words[0], words[far] = inv, ACCESS_WORD
+    return Bench("model_read", slots, ic_words=words)
+
+
 def model_front():
     """The model's front-end block run (benches/model_access.py): a read of the farthest word
     awake, then the wake read of the same word as in the wake bench, rails held at the worst
@@ -210,7 +221,7 @@ def active_power():
 
 
 BENCHES = [checkerboard, read_access, wake, wake_edges, standby, active_power, alias,
-           model_front]
+           model_read, model_front]
 
 # ---------------------------------------------------------------- writing
 
@@ -326,6 +337,7 @@ def deck_text(bench):
              for s, (start, _rise) in zip(bench.slots, rows)]
     return "\n".join(lines) + "\n", {"bench": bench.name, "tstop": tend, "period": PERIOD,
                                      "ramp": bench.ramp or 0.0,
+                                     "ic_words": {str(w): d for w, d in sorted(bench.ic_words.items())},
                                      "reads": reads, "writes": writes, "slots": slots}
 
 

@@ -43,9 +43,10 @@ of its limit or a check that would pass a broken design; *low* is cost or run ti
      - high
      - SLEEP falls only while CLK is low or within 0.5 ns of the rising edge that issues the
        first access; setup and hold count from the later of the two.
-     - ``wake_edges`` (row ``wake_edges``) at tt, read-back of the eight words a half-captured
-       address can reach; the sequencer's bench asserts the window (pending, with the
-       sequencer).
+     - ``wake_edges`` (row ``wake_edges``) at tt, ss_cold and ff_hot, read-back of the eight
+       words a half-captured address can reach; the sequencer's bench checks at the macro's pins
+       that SLEEP rises and falls only with CLK low, and its planted fault (SLEEP released at the
+       issuing rising edge) must fail it.
    * - DR-4
      - Q preset by writes, or a read that leaves RBL high, let the access and wake benches time
        the Q latch opening instead of the read.
@@ -129,4 +130,6 @@ of its limit or a check that would pass a broken design; *low* is cost or run ti
      - high
      - req_ready stays 1 in sleep; the falling edge that drops SLEEP presents the access and the
        next rising edge accepts and issues it.
-     - Pending: the sequencer's self-checking bench.
+     - The sequencer's self-checking bench (``sequencer``, row ``sequencer_bench``) pairs every
+       response with one accepted read, across 314 wakes of which 176 issue a read at the wake
+       edge.

@@ -4,10 +4,11 @@
     python3 doc/runtimes.py [RUN_ROOT]    (default build/signoff/lazywake)
 
 Every run.log under RUN_ROOT counts (BENCH/CORNER/run.log, as `signoff run` and `signoff sim`
-leave them, faults and mismatch samples included). The samples of a corner share one line, with
-their sum. The simulated time is the stop time of the bench's stimulus (benches/stim/BENCH.json).
-A run whose log has no analysis time is listed under the table, and the total is then a lower
-bound.
+leave them, faults and mismatch samples included), and every cpu.txt that a command bench writes
+beside its command.log (`cpu_s = N`, the CPU seconds of the programs it ran). The samples of a
+corner share one line, with their sum. The simulated time is the stop time of the bench's
+stimulus (benches/stim/BENCH.json). A run whose log has no analysis time is listed under the
+table, and the total is then a lower bound.
 """
 import json
 import re
@@ -16,7 +17,7 @@ from collections import defaultdict
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-FIELDS = {"cpu_s": r"Total analysis time \(seconds\) = ([0-9.eE+-]+)",
+FIELDS = {"cpu_s": r"(?:Total analysis time \(seconds\)|^cpu_s) = ([0-9.eE+-]+)",
           "steps": r"Transient timepoints = ([0-9]+)",
           "iterations": r"Transient iterations = ([0-9]+)"}
 SAMPLE = re.compile(r"_sample_[0-9]+$")
@@ -25,7 +26,7 @@ SAMPLE = re.compile(r"_sample_[0-9]+$")
 def parse_log(text):
     out = {}
     for key, pattern in FIELDS.items():
-        found = re.findall(pattern, text)
+        found = re.findall(pattern, text, re.M)
         if found:
             out[key] = float(found[0]) if key == "cpu_s" else int(found[0])
     return out
@@ -41,7 +42,9 @@ def rows(run_root):
     above BENCH/CORNER (empty for the benches, a fault's own folder for its reruns)."""
     run_root = Path(run_root)
     lines = defaultdict(lambda: {"runs": 0, "sums": defaultdict(float), "missing": []})
-    for log in sorted(run_root.rglob("run.log")):
+    logs = list(run_root.rglob("run.log"))
+    logs += [c for c in run_root.rglob("cpu.txt") if not (c.parent / "run.log").exists()]
+    for log in sorted(logs):
         rel = log.parent.relative_to(run_root)
         if len(rel.parts) < 2:
             continue

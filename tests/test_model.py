@@ -112,16 +112,28 @@ def test_column_netlist_is_column_0_with_its_rbl_loads():
     assert {line.split()[0] for line in lines if line.startswith("c")} >= {"crbl0", "crblv0", "crblw0"}
 
 
-def test_vectors_follow_the_read_access_sequence():
+def test_vectors_follow_the_transistors_sequence_with_its_preset_words():
     text = model_access.vectors().splitlines()
-    meta = json.loads((ROOT / "benches" / "stim" / "read_access.json").read_text())
-    count, rise, expect = text[0].split()
-    assert int(count) == len(meta["slots"]) == len(text) - 1
+    meta = json.loads((ROOT / "benches" / "stim" / f"{model_access.SEQUENCE}.json").read_text())
+    count, rise, expect, presets = text[0].split()
+    assert int(presets) == len(meta["ic_words"]) == 16
+    assert text[1:17] == [f"{w} {d}" for w, d in meta["ic_words"].items()]
+    assert int(count) == len(meta["slots"]) == len(text) - 17
     measure = next(r for r in meta["reads"] if r["tag"] == "measure")
     assert float(rise) == pytest.approx(measure["rise"] * 1e9)
     assert int(expect) == measure["expect"]
-    kinds = [int(line.split()[0]) for line in text[1:]]
+    kinds = [int(line.split()[0]) for line in text[17:]]
     assert kinds == [{"read": 1, "write": 2}.get(s["kind"], 0) for s in meta["slots"]]
+
+
+def test_the_model_sequence_is_the_read_access_measurement_with_its_writes_preset():
+    def load(name):
+        return json.loads((ROOT / "benches" / "stim" / f"{name}.json").read_text())
+    full, short = load("read_access"), load(model_access.SEQUENCE)
+    measured = [next(r for r in m["reads"] if r["tag"] == t) for m in (full, short) for t in ("preset", "measure")]
+    assert [(r["addr"], r["expect"]) for r in measured[:2]] == [(r["addr"], r["expect"]) for r in measured[2:]]
+    written = {w["addr"]: w["data"] for w in full["writes"]}
+    assert all(short["ic_words"][str(a)] == d for a, d in written.items())
 
 
 def test_model_params_scale_to_the_model_units():

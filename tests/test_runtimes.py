@@ -55,3 +55,17 @@ def test_a_run_without_analysis_time_makes_the_total_a_bound(tmp_path):
 def test_an_empty_folder_fails(tmp_path):
     with pytest.raises(SystemExit):
         runtimes.table(tmp_path)
+
+
+def test_a_command_bench_counts_by_its_cpu_file(tmp_path):
+    (tmp_path / "spec/model_access/tt").mkdir(parents=True)
+    (tmp_path / "spec/model_access/tt/command.log").write_text("t_model_ns = 1.7\n")
+    (tmp_path / "spec/model_access/tt/cpu.txt").write_text("cpu_s = 294.2\n")
+    put(tmp_path, "spec/read_access/ss_cold")
+    text = runtimes.table(tmp_path)
+    assert "| model_access | tt | 1 | - | - | - | 294.2 |" in text
+    assert "Total CPU: 397 s (6.6 min) over 2 runs." in text
+
+
+def test_a_cpu_line_must_start_its_line():
+    assert runtimes.parse_log("note: cpu_s = 5\n") == {}

@@ -170,6 +170,10 @@ Recorded attempts, each a checkerboard run on a copy of the tree with one `.opti
   540 ns (tt), each with a time step too small at the CLK input, on a clock edge that switches
   the whole control block at once.
 - Kept then: gear at reltol 1e-3; the damped trapezoid below replaced it.
+- On the damped trapezoid (xmu 0.4, reltol 1e-3), whole runs in copies of the ss_cold and
+  sf_cold run folders of the clean-clone CI run of commit 2522e85: trtol 12 and 20, and chgtol
+  4e-14 and 1e-13, each stopped with a time step too small between 41 and 91 ns, on the CLK
+  buffer's inner node or the CLK pin.
 
 ## The ss_cold checkerboard stopped at 1080.7 ns
 - Seen: in the clean-clone CI run of commit 2d009f3 the checkerboard at ss_cold (gear, reltol
