@@ -21,10 +21,15 @@ netlist:
 stimulus:
 	$(PYTHON) benches/stimulus.py
 
-# drawn blocks: each layout/lw_*.py writes build/gds/<its name>.gds with the kit's PCells
+# drawn blocks: each layout/lw_*.py writes build/gds/<its name>.gds with the kit's PCells.
+# The kit's PCell library writes its preprocessed modules to fixed files under /tmp and deletes
+# them, so two KLayout runs at once break each other (the planted faults rebuild the layout in
+# parallel): every run takes the same lock.
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+PCELL_LOCK = /tmp/sg13g2_pycell_lib.lock
 layout:
-	for script in layout/lw_*.py; do KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -t -r $$script || exit 1; done
+	for script in layout/lw_*.py; do \
+	  KLAYOUT_PATH=$(KLAYOUT_PATH) flock $(PCELL_LOCK) klayout -zz -t -r $$script || exit 1; done
 
 # layout pictures for the documents (after make layout)
 layout-img:

@@ -42,7 +42,8 @@ def rows(run_root):
     above BENCH/CORNER (empty for the benches, a fault's own folder for its reruns)."""
     run_root = Path(run_root)
     lines = defaultdict(lambda: {"runs": 0, "sums": defaultdict(float), "missing": []})
-    logs = list(run_root.rglob("run.log"))
+    # a deck's run.log lies beside its run.sp; a fault's own run.log (signoff's) is no run
+    logs = [log for log in run_root.rglob("run.log") if (log.parent / "run.sp").exists()]
     logs += [c for c in run_root.rglob("cpu.txt") if not (c.parent / "run.log").exists()]
     for log in sorted(logs):
         rel = log.parent.relative_to(run_root)

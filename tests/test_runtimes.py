@@ -16,6 +16,7 @@ Total analysis time (seconds) = 102.884
 
 def put(root, rel, text=LOG):
     (root / rel).mkdir(parents=True)
+    (root / rel / "run.sp").write_text("deck\n")
     (root / rel / "run.log").write_text(text)
 
 
@@ -69,3 +70,12 @@ def test_a_command_bench_counts_by_its_cpu_file(tmp_path):
 
 def test_a_cpu_line_must_start_its_line():
     assert runtimes.parse_log("note: cpu_s = 5\n") == {}
+
+
+def test_a_faults_own_log_is_no_run(tmp_path):
+    (tmp_path / "faults/sleep_header_off").mkdir(parents=True)
+    (tmp_path / "faults/sleep_header_off/run.log").write_text("SIGNOFF FAIL\n")
+    put(tmp_path, "faults/sleep_header_off/run/spec/wake/ss_cold")
+    text = runtimes.table(tmp_path)
+    assert "| faults/sleep_header_off/run: wake | ss_cold | 1 |" in text
+    assert "over 1 runs." in text

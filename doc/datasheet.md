@@ -166,6 +166,35 @@ Corners:
 | sf_cold | slow NMOS, fast PMOS | 0.9 V | -40 C | typical |
 | fs_hot | fast NMOS, slow PMOS | 0.9 V | 125 C | typical |
 
+## Curves
+
+Read access and wake of the model over VDD at each process corner and temperature, with the
+transistor figures on top (`make model-sweep`, 60 block runs of `model_access` on 2026-12-24;
+the tables are in [sweeps/access.md](sweeps/access.md)). The slowest point of the sweep is the
+ss_cold corner itself, 5.23 ns for the model.
+
+![model read access and wake](img/model_access.png)
+
+Standby current of the model over temperature, each process at its corner's supply, with the
+transistor figures of the standby bench on top ([sweeps/standby.md](sweeps/standby.md)). The
+model sums each block's leakage asleep; it reads 10 % above the transistors at tt and 5 % above
+them at ff_hot.
+
+![model standby current](img/model_standby.png)
+
+Hold butterflies of the bit cell at 0.9 V under mismatch, 100 fixed-seed samples each, worst
+sample in colour (the hold_snm runs of the clean-clone CI run of commit 2522e85):
+
+![hold butterflies at ss_cold](img/butterflies_ss_cold.png)
+![hold butterflies at fs_hot](img/butterflies_fs_hot.png)
+
+The drawn decoder (the 16 row cells and the replica row, with the address gates, predecoders
+and enable drivers) and the sleep switches (the 224 um header and the 60 um footer), from
+`make layout-img`:
+
+![decoder layout](img/lw_decoder.png)
+![sleep switch layout](img/lw_sleep.png)
+
 ## Model
 
 `rtl/lw_rf16x16_model.sv` has the macro's ports and reads like its equations:

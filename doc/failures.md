@@ -264,3 +264,13 @@ both earlier windows) in 6,825 Newton iterations for 12,214 (TMAX 500 ns: 7,421)
   past 8 ns and still leaves a read to measure: the model reads 9.94 ns at ss_cold (RWL 0.74 ns,
   read current 3.21 uA, sense 4.80 ns) and the transistors 10.84 ns (read right), so the row
   model_read fails and the model stays within 8.3 % of the transistors under the fault.
+
+## Two layout builds at once broke each other
+- Seen: in the clean-clone CI run of commit b3d5370 the fault sleep_header_off stopped in its
+  build (`make layout`): the kit's PCell library raised FileNotFoundError for
+  /tmp/via_stack_code_pre.py. With four faults, the two that rebuild the layout started
+  together; the library writes each preprocessed module to a fixed file under /tmp, imports it
+  and deletes it, so one run deleted the other's file.
+- Fix: `make layout` runs each KLayout script under `flock` on one lock file, so KLayout runs
+  of the project never overlap. Two `make layout` started at once in two copies then both
+  passed.
