@@ -8,7 +8,7 @@ CONFIG = signoff/lazywake.toml
 CONFIGS = signoff/decoder.toml signoff/sleep.toml signoff/lazywake.toml
 
 .PHONY: setup sim test pytest signoff netlist stimulus runtimes layout layout-img crossings \
-	model-sweep electrical
+	model-sweep electrical datasheet-img
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -83,3 +83,9 @@ model-sweep: layout
 # the datasheet's electrical table from the last sign-off run (RUN names it, e.g. RUN="CI run of commit abc1234")
 electrical:
 	$(PYTHON) doc/electrical.py build/signoff/lazywake/spec/values.csv "$(RUN)" doc/electrical.md
+
+# hold butterflies under mismatch, from the last sign-off run's hold_snm samples
+HOLD_SNM = build/signoff/lazywake/spec/hold_snm
+datasheet-img:
+	for corner in ss_cold fs_hot; do \
+	  $(PYTHON) doc/plots.py butterflies $(HOLD_SNM) $$corner doc/img/butterflies_$$corner.png || exit 1; done

@@ -120,10 +120,12 @@ of its limit or a check that would pass a broken design; *low* is cost or run ti
      - low
      - The DR-6 fault aims at a short alias bench; the function benches run on a damped
        trapezoid (xmu 0.4), 15 to 24 % fewer iterations than gear; standby sleeps with TMAX
-       1 us; faults, model and flow are counted in the sum. The checkerboard still takes 1,071
-       to 1,221 CPU-s a corner against its 900 (``signoff/pending``).
-     - The README's run-time table with every bench and fault, and their sum: 160.3
-       CPU-minutes for the whole clean-clone CI run of commit 3f84d89.
+       1 us; faults, model and flow are counted in the sum; the model bench reads the
+       transistors on the read_access measurement with its two writes preset (80 ns for 120).
+       The checkerboard still takes 892 to 1,038 CPU-s a corner against its 900
+       (``signoff/pending``).
+     - The README's run-time table with every bench and fault, and their sum: 173.7
+       CPU-minutes for the whole clean-clone CI run of commit 3bb1c0a.
    * - DR-14
      - With req_ready = 0 in sleep, a read that wakes the macro was answered before it was
        accepted and could be issued twice.

@@ -71,3 +71,23 @@ def test_unknown_row_fails(tmp_path):
 def test_every_row_of_the_configuration_has_a_source():
     for name, spec in electrical.rows().items():
         assert spec["figure"].split(".")[0] in electrical.SOURCES, name
+
+
+def test_every_sample_rows_share_one_line_with_their_span(tmp_path):
+    specs = {"write_ok": {"figure": "write_cell.write_ok", "min": 1, "about": "Write"}}
+    values = electrical.read_values(write_csv(tmp_path / "v.csv", [
+        "write_ok,sf_cold sample 1,1,,schematic", "write_ok,sf_cold sample 2,0,,schematic",
+        "write_ok,ss_cold sample 1,1,,schematic"]))
+    lines = electrical.table(values, "run", specs).splitlines()[4:]
+    assert len(lines) == 2
+    assert "| sf_cold, every sample | 0 to 1 (2 samples) |" in lines[0] and lines[0].endswith("| unmet |")
+    assert "| ss_cold, every sample | 1 |" in lines[1] and lines[1].endswith("| met |")
+
+
+@pytest.mark.parametrize("order", [(371.45, 419.4), (419.4, 371.45)])
+def test_a_statistic_gives_both_ends_on_one_line(tmp_path, order):
+    values = electrical.read_values(write_csv(tmp_path / "v.csv", [
+        f'hold_snm,"ss_cold, 3sigma of 100 samples",{v},mV,schematic' for v in order]))
+    lines = electrical.table(values, "run", SPECS).splitlines()[4:]
+    assert len(lines) == 1
+    assert "| 371.45 (mean - 3 sigma), 419.4 (mean + 3 sigma) | mV |" in lines[0]

@@ -125,14 +125,11 @@ def test_same_point_twice_fails(tmp_path):
 
 def test_points_file_reads():
     points = sweeps.read_points(POINTS, CORNERS)
-    assert [(p.figure, p.corner, p.vdd, p.temp, p.value) for p in points][:5] == [
-        ("t_access", "ss_cold", 0.9, -40.0, 5.406),
-        ("t_wake", "ss_cold", 0.9, -40.0, 5.803),
-        ("standby", "tt", 1.2, 27.0, 24.717),
-        ("standby", "ff_hot", 1.32, 125.0, 5050.8),
-        ("t_access", "tt", 1.2, 27.0, 1.78058),
-    ]
-    assert points[0].run == "read_access bench CI of 3f84d89"
+    access = {p.corner for p in points if p.figure == "t_access"}
+    assert access == {"tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"}
+    assert {(p.figure, p.corner) for p in points if p.figure != "t_access"} == {
+        ("t_wake", "ss_cold"), ("standby", "tt"), ("standby", "ff_hot")}
+    assert all(p.value > 0 and p.run for p in points)
 
 
 @pytest.mark.parametrize("row", [

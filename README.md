@@ -55,8 +55,8 @@ timing contract between the blocks are in `doc/interfaces.md`.
 ## Results
 
 Figures of the sign-off run `make test` through `bash .ci/run` on a clean clone with an empty
-HOME, 2026-12-23, commit 3f84d89 (`signoff run` on `signoff/decoder.toml`, `signoff/sleep.toml`
-and `signoff/lazywake.toml`, 8 jobs). The decoder and the sleep switches are simulated from
+HOME, 2026-12-24, commit 3bb1c0a (`signoff run` on `signoff/decoder.toml`, `signoff/sleep.toml`
+and `signoff/lazywake.toml`, 8 jobs). All three end `SIGNOFF PASS`. The decoder and the sleep switches are simulated from
 their extraction in every macro bench; the array, the column circuits and the control from
 their schematics with wire loads. The tool's table labels each row 'met on the schematic'
 because those other blocks are schematic; read access, wake and the rest are taken with the
@@ -71,13 +71,18 @@ extracted decoder and switches. Mismatch: 100 fixed-seed samples a corner.
 | hold_snm | hold SNM at 0.9 V, mean - 3 sigma | `hold_snm.snm_mv` | >= 120 mV | ss_cold, sf_cold, fs_hot | worst 278.6 mV (fs_hot): met |
 | standby | standby current, whole macro | `standby.i_standby_na` | <= 250 nA | tt | 24.72 nA: met |
 | active_power | alternating reads and writes, 50 MHz | `active_power.p_active_uw` | <= 200 uW | tt | 84.79 uW (1.70 pJ a cycle): met |
-| model_access | model against transistors | `model_access.error_pct` | <= 15 % | every corner | no model yet: pending |
+| model_access | model against transistors, read access | `model_access.error_pct` | <= 15 % | every corner | 2.31 (tt), 3.36 (ss_cold), 0.93 (ff_hot), 3.06 (sf_cold), 2.43 % (fs_hot): met |
 | standby_hot (stretch) | standby current, fast, 1.32 V, 125 C | `standby.i_standby_na` | <= 12 uA | ff_hot | 5.05 uA: met |
-| sequencer rows (5) | sequencer bench, reset, setup, hold, routing | `sequencer.*`, `sequencer_flow.*` | locked | tt | no sequencer yet: pending |
+| sequencer_bench | failures of the sequencer's self-checking bench around the model | `sequencer.failures` | 0 | tt (no corner) | 0: met |
+| sequencer_reset | outputs unknown after reset | `sequencer.unknown_outputs` | 0 | tt (no corner) | 0: met |
+| sequencer_setup | worst setup slack, slow and fast, 5 % derate | `sequencer_flow.setup_slack_ns` | >= 0 ns | tt (the flow's own corners) | 1.158 ns: met |
+| sequencer_hold | worst hold slack, slow and fast, 5 % derate | `sequencer_flow.hold_slack_ns` | >= 0 ns | tt (the flow's own corners) | 0.182 ns: met |
+| sequencer_routed | violations after detailed routing | `sequencer_flow.violations` | 0 | tt (no corner) | 0: met |
+| model_read (project) | the model's own read access, farthest word | `model_access.t_model_ns` | <= 8 ns | ss_cold | 5.225 ns: met |
 | alias (project) | write word 8, write word 0 inverted, read both (DR-6) | `alias.wrong_bits` | 0 bits | tt | 0: met |
 | sleep_cut (project) | decoder leakage asleep against idle and awake | `decoder_sleep.cut_pct` | >= 80 % | tt, ff_hot | 87.40 % (tt), 85.23 % (ff_hot): met |
 | sleep_loss (project) | decoder delay on the switches against ideal rails | `decoder_sleep.loss_pct` | <= 2.5 % | ss_cold | 2.265 %: met |
-| wake_edges (project) | SLEEP falling 5 ns before, at, 0.5 ns after the edge, read-back after each (DR-3) | `wake_edges.errors` | 0 bits | tt | 0 in 27 reads: met |
+| wake_edges (project) | SLEEP falling 5 ns before, at, 0.5 ns after the edge, read-back after each (DR-3) | `wake_edges.errors` | 0 bits | tt, ss_cold, ff_hot | 0 in 27 reads at each: met |
 | write_flip (project) | far WWL at VDD/2 to the cell flipping, mean + 3 sigma (DR-2) | `write_cell.t_flip_ns` | <= 8.9 ns | sf_cold, ss_cold, fs_hot | worst 0.231 ns (ss_cold): met |
 | write_every_sample (project) | written cell and half-selected cell right in every sample | `write_cell.write_ok` | 1 in every sample | sf_cold, ss_cold, fs_hot | 1: met |
 | read_sense (project) | RWL to SO, mean + 3 sigma | `read_column.t_read_ns` | <= 2.5 ns | ss_cold | 2.391 ns: met |
@@ -96,6 +101,8 @@ Figures printed beside the rows by the same run:
 | standby | ff_hot | 5050.8 nA in both windows; by block: array 2428, decoder with switches 410, column circuits 1405, control 808 nA; CLK running 5061.7 nA (share 10.9 nA); power-up 5008 nA, lowest RBL 1.320 V, after the discharging read 1.320 V |
 | decoder_sleep | tt, ff_hot, ss_cold | decoder current idle 0.685, 2779, 19.16 nA and asleep 0.0878, 410.3, 2.41 nA; at ss_cold RWL15 0.6735 ns against 0.6632 ns on ideal rails, WWL15 0.7451 against 0.7286 ns |
 | hold_snm | ss_cold, sf_cold, fs_hot | mean and sigma of the 100 samples (benches/snm.py's figures in each sample's post.log): ss_cold 395.4 and 8.0 mV, sf_cold 394.7 and 5.4 mV, fs_hot 305.0 and 8.8 mV |
+| model_access | each | model and transistors 1.739 and 1.780 ns (tt), 5.225 and 5.407 (ss_cold), 1.394 and 1.407 (ff_hot), 3.908 and 4.031 (sf_cold), 3.316 and 3.399 ns (fs_hot); at ss_cold the terms are t_ctrl 2.286, t_dec 0.661, RBL 17.94 fF x (0.9 - 0.638) V / 9.16 uA = 0.513, t_sense 1.302 and t_out 0.463 ns; model wake 5.617 ns (ss_cold), model standby 27.29 nA (tt) and 5305 nA (ff_hot) |
+| sequencer | - | 8,000 cycles from seed 1071: 314 wakes (176 with a read at the wake edge), 310 sleep entries, 1,672 reads and 1,404 writes, 3 resets in mid-run |
 
 Plots (`doc/plots.py`, from runs named in each caption):
 
@@ -110,11 +117,21 @@ Plots (`doc/plots.py`, from runs named in each caption):
 *Hold butterfly of mismatch sample 1 at ss_cold:
 `signoff sim signoff/lazywake.toml hold_snm --corner ss_cold`, 2026-12-23.*
 
-The rows' figures are those of that run's `spec/table.md` (build/signoff/NAME/spec/). Rows and
-limits are the specification's (`signoff/lazywake.limits.toml`, locked; `signoff lock` passes);
-project rows carry their reasons in `signoff/lazywake.toml`. The macro's run ends `SIGNOFF OPEN`:
-everything that fails stands in `signoff/pending` with its reason (the model and sequencer rows,
-whose views are not built yet); `decoder.toml` and `sleep.toml` end `SIGNOFF PASS`.
+The model's read access and wake over VDD and temperature with the transistor figures on top,
+and its standby current over temperature (`make model-sweep`, 2026-12-24; tables in
+`doc/sweeps/`). The datasheet has these with the hold butterflies under mismatch.
+
+![Model read access and wake](doc/img/model_access.png)
+
+The rows' figures are those of that run's `spec/table.md` (build/signoff/NAME/spec/), and
+`doc/electrical.md` lists every figure of every corner. Rows and limits are the specification's
+(`signoff/lazywake.limits.toml`, locked; `signoff lock` passes); project rows carry their
+reasons in `signoff/lazywake.toml`. Every row of the three configurations is met and the four
+planted faults of the macro (sleep header off, decoder A[3] stuck high, the cell's read access
+device at L = 4 um, SLEEP released at the issuing edge) and the decoder's layout fault are caught,
+so each run ends `SIGNOFF PASS`. `signoff/pending` still lists the project's own open items: two
+crossings of the ranges where the sleep switches miss a project row, and the checkerboard's
+run time against the plan's 15 CPU-minutes a corner.
 
 ## Changes from the reference architecture
 
@@ -221,50 +238,65 @@ issues the held access and must fail the bench.
 ## Bench run times (design review DR-8)
 
 From the logs of the sign-off run above (`python3 doc/runtimes.py build/signoff/lazywake` in the
-clone after `make test`): runs, simulated time, accepted time steps, Newton iterations and
-ngspice's analysis time in CPU seconds, one thread a run, 8 runs at once on 8 cores; the
-mismatch samples of a corner share one line with their sum. The two planted faults rerun one
-short bench each on a patched copy (the `faults/...` lines). hold_snm is two DC sweeps a sample
-(300 samples in all) and prints no analysis time. The standby sleep phases run with CLK low and
+clone after `make test`): runs, simulated time, accepted time steps, Newton iterations and CPU
+seconds, one thread a run, 8 runs at once on 8 cores; the mismatch samples of a corner share one
+line with their sum. For a deck the CPU is ngspice's analysis time; for a command bench
+(model_access, sequencer, sequencer_flow) it is the CPU time of every program the bench ran
+(its `cpu.txt`), and the simulated time is not given. The four planted faults rerun one bench
+each on a patched copy (the `faults/...` lines). hold_snm is two DC sweeps a sample (300
+samples in all) and prints no analysis time. The standby sleep phases run with CLK low and
 TMAX 1 us.
 
 | bench | corner | runs | simulated (us) | time steps | iterations | CPU (s) |
 |---|---|---|---|---|---|---|
-| faults/decoder_a3_stuck_high/run: alias | tt | 1 | 0.120 | 1104 | 3912 | 109.7 |
-| faults/sleep_header_off/run: wake | ss_cold | 1 | 0.120 | 1900 | 6739 | 190.4 |
-| active_power | tt | 1 | 0.240 | 2196 | 8445 | 261.9 |
-| alias | tt | 1 | 0.120 | 1095 | 3889 | 121.4 |
-| checkerboard | ff_hot | 1 | 1.340 | 7590 | 35239 | 1071.3 |
-| checkerboard | fs_hot | 1 | 1.340 | 7353 | 36618 | 1139.7 |
-| checkerboard | sf_cold | 1 | 1.340 | 7443 | 40370 | 1219.8 |
-| checkerboard | ss_cold | 1 | 1.340 | 7322 | 40397 | 1220.9 |
-| checkerboard | tt | 1 | 1.340 | 7843 | 37133 | 1135.7 |
-| decoder_sleep | ff_hot | 1 | - | 1992 | 4707 | 50.2 |
-| decoder_sleep | ss_cold | 1 | - | 1957 | 4666 | 55.6 |
-| decoder_sleep | tt | 1 | - | 2011 | 4832 | 50.3 |
+| faults/cell_read_access_long/run: model_access | ss_cold | 1 | - | - | - | 195.8 |
+| faults/decoder_a3_stuck_high/run: alias | tt | 1 | 0.120 | 1104 | 3912 | 100.4 |
+| faults/sequencer_sleep_at_issue/run: sequencer | tt | 1 | - | - | - | 0.2 |
+| faults/sleep_header_off/run: wake | ss_cold | 1 | 0.120 | 1900 | 6739 | 171.5 |
+| active_power | tt | 1 | 0.240 | 2196 | 8445 | 216.3 |
+| alias | tt | 1 | 0.120 | 1095 | 3889 | 102.2 |
+| checkerboard | ff_hot | 1 | 1.340 | 7590 | 35239 | 892.3 |
+| checkerboard | fs_hot | 1 | 1.340 | 7353 | 36618 | 928.1 |
+| checkerboard | sf_cold | 1 | 1.340 | 7443 | 40370 | 1028.1 |
+| checkerboard | ss_cold | 1 | 1.340 | 7322 | 40397 | 1038.4 |
+| checkerboard | tt | 1 | 1.340 | 7843 | 37133 | 949.5 |
+| decoder_sleep | ff_hot | 1 | - | 1992 | 4707 | 36.7 |
+| decoder_sleep | ss_cold | 1 | - | 1957 | 4666 | 37.9 |
+| decoder_sleep | tt | 1 | - | 2011 | 4832 | 38.0 |
 | hold_snm | fs_hot | 100 | - | - | - | - |
 | hold_snm | sf_cold | 100 | - | - | - | - |
 | hold_snm | ss_cold | 100 | - | - | - | - |
-| read_access | ss_cold | 1 | 0.120 | 2399 | 8900 | 278.3 |
-| read_column | ff_hot | 100 | - | 40949 | 118710 | 175.6 |
-| read_column | ss_cold | 100 | - | 34518 | 103748 | 149.2 |
-| standby | ff_hot | 1 | 300.320 | 1853 | 6870 | 226.3 |
-| standby | tt | 1 | 300.320 | 1820 | 6825 | 240.2 |
-| wake | ss_cold | 1 | 0.120 | 1930 | 6931 | 213.8 |
-| wake_edges | tt | 1 | 0.760 | 4033 | 18092 | 562.1 |
-| write_cell | fs_hot | 100 | - | 35933 | 119053 | 121.0 |
-| write_cell | sf_cold | 100 | - | 37172 | 128959 | 144.3 |
-| write_cell | ss_cold | 100 | - | 34957 | 122109 | 133.7 |
+| model_access | ff_hot | 1 | - | - | - | 203.2 |
+| model_access | fs_hot | 1 | - | - | - | 182.8 |
+| model_access | sf_cold | 1 | - | - | - | 196.4 |
+| model_access | ss_cold | 1 | - | - | - | 216.3 |
+| model_access | tt | 1 | - | - | - | 209.4 |
+| read_access | ss_cold | 1 | 0.120 | 2399 | 8900 | 230.3 |
+| read_column | ff_hot | 100 | - | 40949 | 118710 | 136.4 |
+| read_column | ss_cold | 100 | - | 34518 | 103748 | 124.7 |
+| sequencer | tt | 1 | - | - | - | 0.2 |
+| sequencer_flow | tt | 1 | - | - | - | 55.9 |
+| standby | ff_hot | 1 | 300.320 | 1853 | 6870 | 187.1 |
+| standby | tt | 1 | 300.320 | 1820 | 6825 | 190.3 |
+| wake | ss_cold | 1 | 0.120 | 1930 | 6931 | 175.6 |
+| wake_edges | ff_hot | 1 | 0.760 | 5177 | 20550 | 500.8 |
+| wake_edges | ss_cold | 1 | 0.760 | 5014 | 23391 | 578.4 |
+| wake_edges | tt | 1 | 0.760 | 5265 | 21708 | 545.0 |
+| write_cell | fs_hot | 100 | - | 35933 | 119053 | 100.7 |
+| write_cell | sf_cold | 100 | - | 37172 | 128959 | 106.3 |
+| write_cell | ss_cold | 100 | - | 34957 | 122109 | 103.1 |
 
-Sum of the analysis times above: 8,872 CPU-s (147.9 CPU-minutes). `signoff/decoder.toml` adds
-16.5 s (its decoder bench at ss_cold) and `signoff/sleep.toml` a transient that prints no
-analysis time. The whole CI run (`bash .ci/run`, measured with `/usr/bin/time -v`) took 24 min
-47 s on 8 cores and 9,528 CPU-s of user time plus 91 s of system time, 160.3 CPU-minutes in all:
-the benches, both faults, the layouts, the extractions, DRC and LVS of the two drawn blocks, the
-post scripts and the Python tests. That is inside the 180 CPU-minutes of the run-time budget,
-with the model and the sequencer's flow still to come. The checkerboard takes 1,071 to 1,221
-CPU-s a corner, over the plan's 900 (15 CPU-minutes); doc/failures.md records the tolerance
-attempts.
+Sum of the CPU times above: 9,778 CPU-s (163.0 CPU-minutes). `signoff/decoder.toml` adds
+15.4 s (its decoder bench at ss_cold) and `signoff/sleep.toml` a transient that prints no
+analysis time. The whole CI run (`bash .ci/run`, measured with `/usr/bin/time -v`) took 27 min
+38 s on 8 cores and 10,332 CPU-s of user time plus 88 s of system time, 173.7 CPU-minutes in
+all: the benches, the model, the sequencer's bench and flow, the four faults, the layouts, the
+extractions, DRC and LVS of the two drawn blocks, the post scripts and the Python tests. That is
+inside the 180 CPU-minutes of the run-time budget, with 6 minutes to spare. The CPU time of a
+run varies by about 10 % from one CI run to the next on this machine (the checkerboard took 942
+to 1,064 CPU-s a corner in the run of commit b3d5370 and 892 to 1,038 in this one), so the
+margin is thin. The checkerboard stays over the plan's 900 CPU-s a corner except at ff_hot;
+doc/failures.md records the tolerance attempts.
 
 ## Files
 

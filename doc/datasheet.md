@@ -50,7 +50,7 @@ first read.
 | input edge (10 to 90 %) at the pins, as characterised | | about 0.1 | | ns |
 | load on each Q | | 20 | | fF |
 
-The characterisation drives every input through a kit `sg13g2_buf_2` on VDD, from 100 ps edges,
+The characterisation drives every input through a kit `sg13g2_buf_2` on its own supply at VDD, from 100 ps edges,
 and loads each Q with 20 fF.
 
 ## Modes
@@ -130,10 +130,10 @@ Q        ===old word==================XXXX=====new word=====
 
 | parameter | symbol | value | condition and source |
 |---|---|---|---|
-| read access, CLK rising to Q valid, farthest word, every bit changing | t_access | 5.41 ns max | ss_cold, transistors with the extracted decoder and switches |
-| read access at typical | t_access | 1.78 ns | tt, transistors (model_access) |
+| read access, CLK rising to Q valid, farthest word, every bit changing | t_access | 5.41 ns max | ss_cold, transistors with the extracted decoder and switches (read_access, CI run of commit 3bb1c0a) |
+| read access at typical | t_access | 1.78 ns | tt, transistors (model_access in the same run) |
 | wake read, later of CLK rising and SLEEP falling to Q valid | t_wake | 5.80 ns max | ss_cold, transistors, rails starting at the worst sleep bound |
-| Q starts to move after CLK rising (latch opens) | t_ctrl | 0.84 ns min | ff_hot, model block run (CLK to WLEN) |
+| Q starts to move after CLK rising (latch opens) | t_ctrl | 0.84 ns min | ff_hot, model_access's block run (CLK to WLEN) in the CI run of commit 3bb1c0a |
 | Q valid window | | t_access to the next read's CLK rising + t_ctrl | Q holds through writes, idle cycles and sleep |
 | input setup to CLK rising | t_su | 10 ns as characterised | every bench changes A, WE, EN, D at CLK falling |
 | input hold after CLK rising | t_h | 10 ns as characterised | the same |
@@ -216,18 +216,21 @@ The model drives Q to X from the latch opening to t_access in every read, for an
 breaks the SLEEP contract, for an unknown EN, WE or address at an issuing edge (which also makes
 every word unknown), and for a read of a word never written. Write energy is not in the model.
 
-Model against transistors, read access of the farthest word (`model_access`, every corner):
+Model against transistors, read access of the farthest word (`model_access` at every corner in
+the clean-clone CI run of commit 3bb1c0a; the transistors read the same measurement as the
+read_access bench, with the two words that it writes preset):
 
-| corner | model (ns) | transistors (ns) | error |
-|---|---|---|---|
-| tt | 1.739 | 1.781 | 2.3 % |
-| ss_cold | 5.225 | 5.406 | 3.4 % |
-| ff_hot | 1.394 | 1.407 | 0.9 % |
-| sf_cold | 3.908 | 4.033 | 3.1 % |
-| fs_hot | 3.316 | 3.398 | 2.4 % |
+| corner | model (ns) | transistors (ns) | error | model wake (ns) | model standby (nA) |
+|---|---|---|---|---|---|
+| tt | 1.739 | 1.780 | 2.3 % | 1.876 | 27.29 |
+| ss_cold | 5.225 | 5.407 | 3.4 % | 5.617 | 0.70 |
+| ff_hot | 1.394 | 1.407 | 0.9 % | 1.486 | 5305 |
+| sf_cold | 3.908 | 4.031 | 3.1 % | 4.151 | 2.57 |
+| fs_hot | 3.316 | 3.399 | 2.4 % | 3.603 | 1135 |
 
-These come from `signoff sim signoff/lazywake.toml model_access --corner C` on 2026-12-24; the
-electrical table holds the same row from the sign-off run.
+The model is 1 to 3.4 % fast at every corner. Its wake at ss_cold is 5.62 ns against the wake
+bench's 5.80 ns on transistors (3.2 % fast), and its standby at tt and ff_hot is 10 % and 5 %
+above the standby bench (24.72 and 5051 nA).
 
 ## Sequencer
 
@@ -252,10 +255,12 @@ idle cycle is issued, and SLEEP rises at the falling edge after it. Only a reque
 macro; dropping sleep_req alone leaves it asleep.
 
 The sequencer through the kit's OpenROAD flow (`benches/sequencer_flow.sh`, slow 1.08 V 125 C
-and fast 1.32 V -40 C Liberty, 5 % derate, routed): 313 cells (42 registers), a core of
-97.4 um x 94.5 um, worst setup slack 1.158 ns and worst hold slack 0.182 ns, no routing
-violation (`signoff sim /tmp/flow/scratch.toml sequencer_flow`, 2026-12-24). The kit has no
-standard-cell Liberty below 1.08 V, so the sequencer is not timed at 0.9 V.
+and fast 1.32 V -40 C Liberty, 5 % derate, routed): worst setup slack 1.158 ns and worst hold
+slack 0.182 ns, no routing violation (clean-clone CI run of commit 3bb1c0a). The same flow, run
+alone on the same RTL, placed 313 cells (42 registers) in a core of 97.4 um x 94.5 um. The kit
+has no standard-cell Liberty below 1.08 V, so the sequencer is not timed at 0.9 V. Its bench
+ran 8,000 cycles with 314 wakes (176 of them issuing a read at the wake edge) and 1,672 reads
+with no failure, and no output was unknown after reset.
 
 ## Changes from the reference architecture
 
