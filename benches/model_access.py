@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Command bench model_access: the model's parameters from block runs, the model in Icarus, and the transistor read access, at one corner."""
+"""Command bench model_access: block runs, the model in Icarus and the transistor read, at one corner."""
 import json
 import os
 import re
