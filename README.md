@@ -293,9 +293,11 @@ analysis time. The whole CI run (`bash .ci/run`, measured with `/usr/bin/time -v
 all: the benches, the model, the sequencer's bench and flow, the four faults, the layouts, the
 extractions, DRC and LVS of the two drawn blocks, the post scripts and the Python tests. That is
 inside the 180 CPU-minutes of the run-time budget, with 6 minutes to spare. The CPU time of a
-run varies by about 10 % from one CI run to the next on this machine (the checkerboard took 942
-to 1,064 CPU-s a corner in the run of commit b3d5370 and 892 to 1,038 in this one), so the
-margin is thin. The checkerboard stays over the plan's 900 CPU-s a corner except at ff_hot;
+run varies by up to 10 % from one CI run to the next on this machine with the same iterations
+(the checkerboard took 942 to 1,064 CPU-s a corner in the run of commit b3d5370 and 892 to 1,038
+in this one), so the margin is thin: the clean-clone CI run of commit 9dc7087, which changes a
+docstring and the documents only, gave the same figures and SIGNOFF PASS three times in 28 min
+24 s and 10,686 + 93 CPU-s, 179.6 CPU-minutes, inside the budget by 0.4 minutes. The checkerboard stays over the plan's 900 CPU-s a corner except at ff_hot;
 doc/failures.md records the tolerance attempts.
 
 ## Files
