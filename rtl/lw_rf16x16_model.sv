@@ -16,7 +16,7 @@ module lw_rf16x16_model #(
   parameter real T_SENSE_NS = 0.2534,    // RBL at the trip to SO
   parameter real T_OUT_NS = 0.1506,      // SO to Q into 20 fF, through the latch
   // wake
-  parameter real T_RAIL_NS = 0.1364,     // lateness of the decoder path when SLEEP falls at the edge
+  parameter real T_RAIL_NS = 0.1364,     // CLK to far RWL later when SLEEP falls at the edge
   // standby, from each block's leakage asleep
   parameter real I_CELL_NA = 0.05129,
   parameter real I_COLREAD_NA = 0.2022,
@@ -64,15 +64,27 @@ module lw_rf16x16_model #(
 
   initial for (int w = 0; w < 16; w++) mem[w] = 'x;
 
-  // Q updates that a later access or a contract break has overtaken are dropped
-  task automatic settle(input logic [15:0] value, input real delay_ns, input int unsigned g);
-    fork
-      begin
-        #(delay_ns);
-        if (g == generation) q = value;
-      end
-    join_none
-  endtask
+  // the read in flight: Q goes unknown as the latch opens and takes the word at the access time.
+  // A contract break or an unknown access moves generation on, which drops the pending updates.
+  event read_started;
+  logic [15:0] read_word;
+  real read_valid_ns;
+
+  always @(read_started) begin : latch_opens
+    int unsigned g;
+    g = generation;
+    #(T_CTRL_NS);
+    if (g == generation) q = 'x;
+  end
+
+  always @(read_started) begin : data_valid
+    int unsigned g;
+    logic [15:0] word;
+    g = generation;
+    word = read_word;
+    #(read_valid_ns);
+    if (g == generation) q = word;
+  end
 
   task automatic break_contract(input string why);
     generation++;
@@ -97,8 +109,9 @@ module lw_rf16x16_model #(
       late_ns = T_RAIL_NS - (t_issue - t_sleep_fall);
       if (late_ns < 0.0) late_ns = 0.0;
       generation++;
-      settle('x, T_CTRL_NS, generation);
-      settle(mem[A], T_ACCESS_NS + late_ns, generation);
+      read_word = mem[A];
+      read_valid_ns = T_ACCESS_NS + late_ns;
+      -> read_started;
       energy_pj += e_read_pj(mem[A]);
     end
   endtask

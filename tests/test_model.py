@@ -44,6 +44,12 @@ def test_each_break_of_the_sleep_contract_makes_q_unknown(contract_lines, case):
     assert contract_lines[case] == ["xxxx"]
 
 
+def test_q_is_unknown_from_the_latch_opening_to_the_access_time(contract_lines):
+    assert contract_lines["before_open"] == ["beef"]
+    assert contract_lines["window"] == ["xxxx"]
+    assert contract_lines["valid"] == ["1234"]
+
+
 def test_the_data_survive_a_contract_break_and_read_again(contract_lines):
     assert contract_lines["read_again"] == ["1234"]
     assert contract_lines["read_after"] == ["beef"]

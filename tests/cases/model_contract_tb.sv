@@ -56,6 +56,13 @@ module model_contract_tb;
     #8 clk = 0;
     cycle(1, 0, 4, 0);
     $display("read_after %h", q);
+    // the latch opens at T_CTRL (1.0 ns): Q is unknown until the access time (2.8 ns)
+    en = 1; we = 0; a = 3;
+    #10 clk = 1;
+    #0.9 $display("before_open %h", q);
+    #0.2 $display("window %h", q);
+    #1.8 $display("valid %h", q);
+    #7.1 clk = 0;
     $finish;
   end
 endmodule

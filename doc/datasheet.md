@@ -209,7 +209,10 @@ CLK to WLEN and WLEN to the far RWL from lw_ctrl, lw_sleep and lw_decoder with t
 RBLs and PCHB loaded as in the macro; the sense trip and the read stack's current against RBL
 from a DC sweep of one column; C_rbl from the charge of an RBL ramp; the sense and output delays
 from a read of that column; the standby terms from each block's leakage asleep; t_rail from the
-same front-end run woken from the worst sleep bound. No fit constant is taken. The defaults of
+same front-end run woken from the worst sleep bound: the lateness of CLK to the far RWL at the
+wake edge. At ss_cold that is 0.39 ns, and nearly all of it lies in lw_ctrl (CLK to WLEN 2.68
+against 2.29 ns awake): the rails are back about 1 ns before WLEN rises, and WLEN to the far RWL
+is 0.657 against 0.661 ns. No fit constant is taken. The defaults of
 the model's parameters are the tt figures; the bench passes each corner's own.
 
 The model drives Q to X from the latch opening to t_access in every read, for an access that

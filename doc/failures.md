@@ -274,3 +274,26 @@ both earlier windows) in 6,825 Newton iterations for 12,214 (TMAX 500 ns: 7,421)
 - Fix: `make layout` runs each KLayout script under `flock` on one lock file, so KLayout runs
   of the project never overlap. Two `make layout` started at once in two copies then both
   passed.
+
+## The model's Q did not go unknown while its latch was open
+- Seen: in a review trace of the model alone (a write, then reads of two words), Q went from the
+  old word straight to the new one at the access time; the X from the latch opening (t_ctrl) to
+  the access time never appeared. Each read scheduled both updates from one automatic task with
+  fork and join_none, and under Icarus both forked threads saw the task's last arguments, so
+  both applied the word at the access time.
+- Fix: two always blocks, one for the latch opening and one for the data, started by one event
+  with the read's word and time in module variables; tests/test_model.py now checks Q before the
+  latch opens, in the window and after the access time. The model's access time (5.225 ns at
+  ss_cold), the sequencer bench (0 failures) and its planted fault (315 failures) came out as
+  before.
+
+## The model bench's first block runs
+- Seen: the column read first gave 3.29 ns from RWL to the trip at tt where the waves showed
+  0.2 ns: the kit buffers start from 0 V (uic) and their outputs glitch to 0.65 V in the first
+  5 ps (RWL at tt), so the first RWL crossing was that glitch. The leakage operating point left the bit cells at their
+  metastable point (S and SB at 0.52 V, 7 uA a cell at tt) even with .nodeset, and with 1 GOhm
+  steering resistors.
+- Fix: the column read takes its edges after 2.9 ns, after the glitch and before RWL rises; each
+  latch node of the leakage run is tied by a 0 V source to its block's supply or to VSS, so the
+  supply also carries what the node's pull-up would (tt: 51 pA a cell, against 11.14 nA for the
+  array of 256 in the standby bench).
