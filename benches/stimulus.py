@@ -105,8 +105,9 @@ def wake():
 
 
 def model_read():
-    """The read_access measurement for the model bench: words 0 and 15 hold their inverse data by
-    .ic instead of by the two writes, so the transistors run 80 ns instead of 120."""
+    """The read_access measurement for the model bench: words 0 and 15 hold the data that
+    read_access writes into them, by .ic instead of by the two writes, so the transistors run
+    80 ns instead of 120."""
     far = WORDS - 1
     inv = (~ACCESS_WORD) & MASK
     slots = [idle("settle"), read(0, inv, "preset"), read(far, ACCESS_WORD, "measure"), idle("end")]

@@ -125,8 +125,9 @@ of its limit or a check that would pass a broken design; *low* is cost or run ti
        The checkerboard still takes 892 to 1,038 CPU-s a corner against its 900
        (``signoff/pending``).
      - The README's run-time table with every bench and fault, and their sum: 173.7
-       CPU-minutes for the whole clean-clone CI run of commit 3bb1c0a, and 179.6 for the same
-       figures in the run of commit 9dc7087 (the margin is thin).
+       CPU-minutes for the whole clean-clone CI run of commit 3bb1c0a, 179.6 and 180.02 for the
+       same figures in the runs of commits 9dc7087 and 5fe3e31: at the budget, listed in
+       ``signoff/pending``.
    * - DR-14
      - With req_ready = 0 in sleep, a read that wakes the macro was answered before it was
        accepted and could be issued twice.

@@ -130,8 +130,9 @@ reasons in `signoff/lazywake.toml`. Every row of the three configurations is met
 planted faults of the macro (sleep header off, decoder A[3] stuck high, the cell's read access
 device at L = 4 um, SLEEP released at the issuing edge) and the decoder's layout fault are caught,
 so each run ends `SIGNOFF PASS`. `signoff/pending` still lists the project's own open items: two
-crossings of the ranges where the sleep switches miss a project row, and the checkerboard's
-run time against the plan's 15 CPU-minutes a corner.
+crossings of the ranges where the sleep switches miss a project row, the checkerboard's run
+time against the plan's 15 CPU-minutes a corner, and the whole CI run's CPU time, which stands
+at the 180 CPU-minutes of the budget.
 
 ## Changes from the reference architecture
 
@@ -292,12 +293,15 @@ analysis time. The whole CI run (`bash .ci/run`, measured with `/usr/bin/time -v
 38 s on 8 cores and 10,332 CPU-s of user time plus 88 s of system time, 173.7 CPU-minutes in
 all: the benches, the model, the sequencer's bench and flow, the four faults, the layouts, the
 extractions, DRC and LVS of the two drawn blocks, the post scripts and the Python tests. That is
-inside the 180 CPU-minutes of the run-time budget, with 6 minutes to spare. The CPU time of a
+inside the 180 CPU-minutes of the run-time budget in this run. The CPU time of a
 run varies by up to 10 % from one CI run to the next on this machine with the same iterations
 (the checkerboard took 942 to 1,064 CPU-s a corner in the run of commit b3d5370 and 892 to 1,038
 in this one), so the margin is thin: the clean-clone CI run of commit 9dc7087, which changes a
 docstring and the documents only, gave the same figures and SIGNOFF PASS three times in 28 min
-24 s and 10,686 + 93 CPU-s, 179.6 CPU-minutes, inside the budget by 0.4 minutes. The checkerboard stays over the plan's 900 CPU-s a corner except at ff_hot;
+24 s and 10,686 + 93 CPU-s, 179.6 CPU-minutes, inside the budget by 0.4 minutes; the run of
+commit 5fe3e31 (the review's model fix), again with the same figures, took 28 min 58 s and
+10,709 + 92 CPU-s, 180.02 CPU-minutes, over it by 1 CPU-second. The whole run therefore stands
+at the budget, not inside it, and `signoff/pending` lists it (ci_run_time). The checkerboard stays over the plan's 900 CPU-s a corner except at ff_hot;
 doc/failures.md records the tolerance attempts.
 
 ## Files
