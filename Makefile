@@ -36,7 +36,7 @@ layout-img:
 	$(PYTHON) layout/render.py build/gds/lw_decoder.gds doc/img/lw_decoder.png 200
 	$(PYTHON) layout/render.py build/gds/lw_sleep.gds doc/img/lw_sleep.png 900
 
-sim: setup
+sim: setup layout
 	signoff sim $(CONFIG) checkerboard --corner tt
 
 pytest: setup

@@ -17,7 +17,8 @@ XM5 S  WWL WBL  VSS sg13_lv_nmos w=0.30u l=0.13u as=0.06p ad=0.06p ps=1.0u pd=1.
 XM6 SB WWL WBLB VSS sg13_lv_nmos w=0.30u l=0.13u as=0.06p ad=0.06p ps=1.0u pd=1.0u
 * read access: narrow, so 16 drains add little RBL capacitance; it sets the read current
 XM8 RBL RWL RX VSS sg13_lv_nmos w=0.20u l=0.13u as=0.03p ad=0.05p ps=0.6u pd=0.9u
-* read stack: wide, so the series stack costs little read current; three off devices in hold cut RBL leakage
+* read stack: wide, so the series stack costs little read current. A stored 0 leaves three off
+* devices between RBL and VSS; a stored 1, the case that leaks into a high RBL, leaves M8 alone
 XM9 RX S RY VSS sg13_lv_nmos w=0.40u l=0.13u as=0.04p ad=0.03p ps=0.6u pd=0.6u
 XM7 RY S VSS VSS sg13_lv_nmos w=0.40u l=0.13u as=0.06p ad=0.04p ps=1.1u pd=0.6u
 .ends lw_cell9t

@@ -55,7 +55,7 @@ XMFNpc fltn WREN VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.348p ad=0.348p ps=2.98
 XMFNna fltn replb mfn_x1 VSS sg13_lv_nmos w=1.6u l=0.13u as=0.464p ad=0.464p ps=3.78u pd=3.78u
 XMFNnb mfn_x1 repldn mfn_x2 VSS sg13_lv_nmos w=1.6u l=0.13u as=0.464p ad=0.464p ps=3.78u pd=3.78u
 XMFNnc mfn_x2 WREN VSS VSS sg13_lv_nmos w=1.6u l=0.13u as=0.464p ad=0.464p ps=3.78u pd=3.78u
-XMFOp FLT fltn VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ FLT: 16 header gates (32 fF) + 20 fF wire
+XMFOp FLT fltn VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ FLT: 16 header gates (22 fF by gate charge at tt) + 20 fF wire
 XMFOn FLT fltn VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 .ends lw_ctrl_float
 
@@ -164,7 +164,7 @@ XMPCpa pch pulse_n VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.348p ad=0.348p ps=2.
 XMPCpb pch holdb VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u
 XMPCna pch pulse_n mpc_x VSS sg13_lv_nmos w=1.2u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u
 XMPCnb mpc_x holdb VSS VSS sg13_lv_nmos w=1.2u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u
-XMPBp PCHB pch VDD VDD sg13_lv_pmos w=4.5u l=0.13u as=1.305p ad=1.305p ps=9.58u pd=9.58u  $ PCHB: 16 precharge gates (24 fF) + 20 fF wire; wide PMOS: a sharp end of precharge before WLEN
+XMPBp PCHB pch VDD VDD sg13_lv_pmos w=4.5u l=0.13u as=1.305p ad=1.305p ps=9.58u pd=9.58u  $ PCHB: 16 precharge gates (23 fF by gate charge at tt) + 20 fF wire; wide PMOS: a sharp end of precharge before WLEN
 XMPBn PCHB pch VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.58u pd=3.58u
 * ---- WLEN = CKI and ckd and PCHB: rises only once PCHB is back high after its driver; falls with CKI
 XMWLpa wlenn CKI VDD VDD sg13_lv_pmos w=0.8u l=0.13u as=0.232p ad=0.232p ps=2.18u pd=2.18u  $ small NAND3: one inverter load
@@ -189,7 +189,7 @@ XMQP3 qleb QLE qlp1 VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u
 XMQP4 qleb SLPB qlp1 VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
 XMQP5 qlp2 CKN qlp1 VDD sg13_lv_pmos w=2.4u l=0.13u as=0.696p ad=0.696p ps=5.38u pd=5.38u  $ closing path at CLK rising
 XMQP6 qleb ckd qlp2 VDD sg13_lv_pmos w=2.4u l=0.13u as=0.696p ad=0.696p ps=5.38u pd=5.38u
-XMQOp QLE qleb VDD VDD sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u  $ QLE: 16 latch enables (32 fF) + 20 fF wire; wide NMOS for a fast close
+XMQOp QLE qleb VDD VDD sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u  $ QLE: 16 latch enables (26 fF by gate charge at tt) + 20 fF wire; wide NMOS for a fast close
 XMQOn QLE qleb VSS VSS sg13_lv_nmos w=2.4u l=0.13u as=0.696p ad=0.696p ps=5.38u pd=5.38u
 * ---- float window
 XFLT REPL WREN FLT VDD VSS lw_ctrl_float

@@ -5,8 +5,9 @@
 * Both gates are driven here from SLPB, so lw_ctrl's SLPB sees only these drivers' inputs.
 .subckt lw_sleep SLPB VVDDd VGNDd VDD VSS
 * header gate driver, on true VDD and VSS (it must work while the rails are cut)
-* NMOS: pulls the header gate (about 0.9 pF) down at wake within 0.3 ns at ss_cold; two in series
-* because in sleep it holds off the whole of VDD, and the stack cuts its leakage
+* NMOS: pulls the header gate (about 0.9 pF) down at wake, to VDD/2 in 0.46 ns and to 0.05 VDD in
+* 1.62 ns at ss_cold (sleep_rails); two in series because in sleep it holds off the whole of VDD,
+* and the stack cuts its leakage
 XDN1 HG  SLPB hgn VSS sg13_lv_nmos w=8.0u l=0.13u ng=2 as=1.2p ad=0.6p ps=10.4u pd=4.3u
 XDN2 hgn SLPB VSS VSS sg13_lv_nmos w=8.0u l=0.13u ng=2 as=1.2p ad=0.6p ps=10.4u pd=4.3u
 * PMOS: turns the header off on entering sleep, not timed (SLEEP rises with CLK low)
