@@ -8,7 +8,7 @@ CONFIG = signoff/lazywake.toml
 CONFIGS = signoff/decoder.toml signoff/sleep.toml signoff/lazywake.toml
 
 .PHONY: setup sim test pytest signoff netlist stimulus runtimes layout layout-img crossings \
-	model-sweep electrical datasheet-img
+	model-sweep electrical datasheet-img traffic
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -67,6 +67,10 @@ crossings: layout
 	$(PYTHON) doc/crossings.py build/crossings
 
 test: pytest signoff
+
+# random reads, writes and idle cycles at every corner, outside CI: no row names the bench
+traffic: layout
+	signoff sim $(CONFIG) traffic --corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j 2 --out build/traffic
 
 # the model over VDD and temperature at each process corner, outside CI: block runs only (the
 # transistor read is left out), then the committed tables doc/sweeps/*.md and the datasheet's curves.

@@ -17,10 +17,11 @@ lazywake-regfile checkerboard: march order at 50 MHz, 64 cycles (figures by benc
 .include benches/macro_tran.sp
 * Sense trip: one more column read block, alone, precharge off and latch transparent, with its
 * RBL ramped by a source from VDD to 0 V over the whole transient (under 1 mV/ns): the RBL
-* voltage where its Q last rises through VDD/2. This slow-ramp trip came within 0.01 VDD of a
-* DC sweep at tt and fs_hot (first whole sign-off run, 2026-12-23) and reads lower at ss_cold
-* (0.53 VDD), where the sense output moves slowly near its DC trip. (The DC sweep of the whole
-* deck did not converge at ss_cold: doc/failures.md.)
+* voltage where its Q last rises through VDD/2. This slow-ramp trip is the macro's sense trip, one
+* figure a corner: it takes the latch input's own threshold on SO into account, so at ss_cold,
+* where SO rises slowly near its DC trip, it reads below the DC sweep of SO alone that
+* read_column and model_access use. (The DC sweep of the whole deck did not converge at
+* ss_cold: doc/failures.md.)
 VTRIP rbl_trip 0 pwl(0 {vdd} {tstop} 0)
 XTRIP rbl_trip vdd vdd q_trip vdd 0 lw_colread
 .save v(rbl_trip) v(q_trip)

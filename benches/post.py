@@ -206,6 +206,28 @@ def first_access(meta):
     return min(starts)
 
 
+def qle_pchb_margin(waves, meta, vdd):
+    """Least time from QLE falling to PCHB falling, both through VDD/2, at the CLK rising edge
+    that closes each read's Q latch (the edge after the read). Negative: the precharge started
+    while the latch was still open."""
+    t = waves["time"]
+    qle = vec(waves, "v(xdut.qle)")
+    pchb = vec(waves, "v(xdut.pchb)")
+    least = None
+    for entry in meta["reads"]:
+        edge = pin_edge(waves, "clk", vdd / 2, entry["rise"] + meta["period"] - 1e-9, 1)
+        stop = edge + meta["period"] / 2
+        closed = first_crossing(t, qle, vdd / 2, edge, stop, direction=-1)
+        started = first_crossing(t, pchb, vdd / 2, edge, stop, direction=-1)
+        if closed is None or started is None:
+            raise Missing(f"QLE or PCHB did not fall after the CLK edge at {edge:.4g} s")
+        gap = started - closed
+        least = gap if least is None else min(least, gap)
+    if least is None:
+        raise Missing("the stimulus has no read")
+    return least
+
+
 def rbl_high_min(waves, meta, vdd):
     """Lowest RBL of a column that must stay high (stored 0), from the end of the precharge pulse
     to the end of the cycle, over all reads (DR-7)."""
@@ -266,6 +288,7 @@ def post_checkerboard(waves, meta):
     return {"bits_ok": ok, "q_hold_errors": hold,
             "wl_overlap_ns": wl_overlap(waves, meta, vdd) * 1e9,
             "pch_rwl_overlap_ns": pch_rwl_overlap(waves, vdd, first_access(meta)) * 1e9,
+            "qle_pchb_margin_ps": qle_pchb_margin(waves, meta, vdd) * 1e12,
             "rbl_high_min_v": rbl_high_min(waves, meta, vdd),
             "wbl_read_max_v": wbl_read_rise(waves, meta)}
 
@@ -302,6 +325,10 @@ def post_alias(waves, meta):
     for entry, got in read_results(waves, meta, vdd):
         wrong += bin(got ^ entry["expect"]).count("1")
     return {"wrong_bits": wrong}
+
+
+def post_traffic(waves, meta):
+    return {**post_alias(waves, meta), "reads": len(meta["reads"])}
 
 
 def branch_current(waves, source):
@@ -410,7 +437,7 @@ def post_active_power(waves, meta):
 
 FIGURES = {"checkerboard": post_checkerboard, "read_access": post_read_access,
            "wake": post_wake, "wake_edges": post_wake_edges, "standby": post_standby,
-           "active_power": post_active_power, "alias": post_alias}
+           "active_power": post_active_power, "alias": post_alias, "traffic": post_traffic}
 
 
 def main(argv):

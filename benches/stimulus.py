@@ -9,6 +9,7 @@ lines) and benches/stim/BENCH.json (slot times and the data each read must retur
 post scripts read. The generated files say so in their first line; a test checks they are current.
 """
 import json
+import random
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -134,7 +135,11 @@ def edge_words():
     return {w: ((w * 0x1111) ^ 0xA5A5) & MASK for w in range(WORDS)}
 
 
-WAKE_WORD = 7
+# Edge words 7 and 8 are each other's inverse. The write data differs from every edge word in
+# 8 bits.
+WAKE_READS = (7, 8)
+WAKE_OLD, WAKE_NEW = 14, 15
+WAKE_DATA = 0xAAAA
 
 
 def reachable(old, new):
@@ -143,25 +148,45 @@ def reachable(old, new):
     return sorted({w for w in range(WORDS) if (w & ~(old | new)) == 0 and (w & old & new) == (old & new)})
 
 
+def waking(slot, offset):
+    """`slot` issued at the CLK rising edge that SLEEP falls `offset` after."""
+    slot.sleep = 1
+    slot.sleep_fall = offset
+    slot.tag = f"wake{offset * 1e9:+.1f}ns"
+    return slot
+
+
+def sleep_entry(addr):
+    """An idle cycle that keeps `addr` in the address registers, then SLEEP rises with CLK low."""
+    return [Slot("idle", addr, tag="before_sleep"), Slot("sleep", clock=False, sleep=1, tag="enter")]
+
+
 def wake_edges():
-    """Three wakes, SLEEP falling 5 ns before, at and 0.5 ns after the CLK rising edge that issues
-    a read of word 7, each after a sleep entered by the rule (CLK low, after an idle cycle, which
-    leaves address 0 in the registers) with CLK running in sleep for a cycle. A runt clock at the
-    wake can leave each input register at its old or its new value, so a spurious write can only
-    land in a word whose address takes each bit from 0 or from 7: words 0 to 7 are read back."""
+    """SLEEP falls 5 ns before and at the CLK rising edges that issue reads of words 7 and 8, then
+    0.5 ns after the edge that issues a write to word 15. A runt clock at a wake can leave each
+    input register at its old value.
+
+    Each read wake follows a read of the other word, which holds the inverse data, so every bit of
+    Q and every address register changes. A read wake cannot write and needs no read-back.
+
+    The write wake follows a write of the inverse data to word 14, which loads the column D
+    registers and leaves address 14 in the address registers. A runt clock can then write a mix of
+    old and new data, to word 14 or 15, or give a read or an idle cycle in place of the write.
+    Words 14 and 15 are read back."""
     words = edge_words()
-    slots = [idle("settle")]
-    for n, offset in enumerate((-5e-9, 0.0, 0.5e-9)):
-        slots.append(idle(f"before_sleep{n}"))
-        slots.append(Slot("sleep", clock=False, sleep=1, tag="enter"))
-        slots.append(Slot("sleep", sleep=1, tag="asleep_clocked"))
-        first = read(WAKE_WORD, words[WAKE_WORD], f"wake{offset * 1e9:+.1f}ns")
-        first.sleep = 1
-        first.sleep_fall = offset
-        slots.append(first)
-        for w in reachable(0, WAKE_WORD):
-            slots.append(read(w, words[w], f"readback{n}"))
-    slots.append(idle("end"))
+    first, second = WAKE_READS
+    inverse = ~WAKE_DATA & MASK
+    slots = [idle("settle"), read(second, words[second], "preset")]
+    slots += sleep_entry(second) + [waking(read(first, words[first]), -5e-9)]
+    slots += sleep_entry(first) + [waking(read(second, words[second]), 0.0)]
+    slots += [write(WAKE_OLD, inverse, "load_d")] + sleep_entry(WAKE_OLD)
+    # A clocked sleep cycle presenting a write to word 14: the clock gate must ignore it.
+    slots.append(Slot("write", WAKE_OLD, WAKE_DATA, sleep=1, tag="ignored"))
+    slots.append(waking(write(WAKE_NEW, WAKE_DATA), 0.5e-9))
+    after = {**words, WAKE_OLD: inverse, WAKE_NEW: WAKE_DATA}
+    slots += [read(w, after[w], "readback") for w in reachable(WAKE_OLD, WAKE_NEW)]
+    # Half a cycle: the last read's Q is judged just before the next CLK edge.
+    slots.append(Slot("idle", clock=False, length=HALF, tag="end"))
     return Bench("wake_edges", slots, ic_words=words)
 
 
@@ -221,8 +246,34 @@ def active_power():
     return Bench("active_power", slots, ic_words={0: zeros, 1: ones, 2: zeros, 3: ones})
 
 
+
+TRAFFIC_SEED = 1213
+TRAFFIC_CYCLES = 30
+
+
+def traffic():
+    """Random reads, writes and idle cycles from a fixed seed, as a system around the macro issues
+    them, with a random address and data in every cycle (idle ones too). The words start from
+    edge_words(), so every read has a known answer."""
+    rng = random.Random(TRAFFIC_SEED)
+    words = edge_words()
+    held = dict(words)
+    slots = [idle("settle")]
+    for _ in range(TRAFFIC_CYCLES):
+        draw = rng.random()
+        addr, data = rng.randrange(WORDS), rng.getrandbits(BITS)
+        if draw < 0.4:
+            slots.append(read(addr, held[addr]))
+        elif draw < 0.8:
+            held[addr] = data
+            slots.append(write(addr, data))
+        else:
+            slots.append(Slot("idle", addr, data))
+    slots.append(idle("end"))
+    return Bench("traffic", slots, ic_words=words)
+
 BENCHES = [checkerboard, read_access, wake, wake_edges, standby, active_power, alias,
-           model_read, model_front]
+           model_read, model_front, traffic]
 
 # ---------------------------------------------------------------- writing
 
@@ -312,6 +363,28 @@ def startup_points():
     return f"VSTART u_start 0 pwl({body})\nRSTART u_start 0 1e9"
 
 
+JOIN = "_"
+
+
+def cell_node(instance, word, bit, node):
+    """A storage node of cell (word, bit) in lw_array's extraction, which is flat: the cell's
+    instance and node names are joined by an underscore (xc3_4.s becomes xc3_4_s)."""
+    return f"{instance}.xc{word}_{bit}{JOIN}{node}"
+
+
+def array_read_ic():
+    """.ic lines of the array_read bench: word 15 holds 1 in every column, the other words 0,
+    and every RBL starts precharged."""
+    lines = ["* Generated by benches/stimulus.py (make stimulus) for the bench array_read; "
+             "do not edit by hand."]
+    for w in range(WORDS):
+        s, sb = ("{vdd}", "0") if w == WORDS - 1 else ("0", "{vdd}")
+        lines += [f".ic v({cell_node('xarr', w, b, 's')})={s} v({cell_node('xarr', w, b, 'sb')})={sb}"
+                  for b in range(BITS)]
+    lines += [f".ic v(rbl{b})={{vdd}}" for b in range(BITS)]
+    return "\n".join(lines) + "\n"
+
+
 def deck_text(bench):
     waves, reads, writes, tend = build(bench)
     lines = [f"* Generated by benches/stimulus.py (make stimulus) for the bench {bench.name}; "
@@ -325,7 +398,8 @@ def deck_text(bench):
         for b in range(BITS):
             bit = (data >> b) & 1
             s, sb = ("{vdd}", "0") if bit else ("0", "{vdd}")
-            ic.append(f"v(xdut.xarr.xc{w}_{b}.s)={s} v(xdut.xarr.xc{w}_{b}.sb)={sb}")
+            ic.append(f"v({cell_node('xdut.xarr', w, b, 's')})={s} "
+                      f"v({cell_node('xdut.xarr', w, b, 'sb')})={sb}")
     for chunk in ic:
         lines.append(f".ic {chunk}")
     vdd_from, t_ramp = (RAMP_FROM, bench.ramp) if bench.ramp else (1, 1e-9)
@@ -344,6 +418,7 @@ def deck_text(bench):
 
 def write_all(folder):
     folder.mkdir(parents=True, exist_ok=True)
+    (folder / "array_read.sp").write_text(array_read_ic())
     for make in BENCHES:
         bench = make()
         text, meta = deck_text(bench)

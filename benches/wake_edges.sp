@@ -1,7 +1,8 @@
 lazywake-regfile wake_edges: SLEEP falling 5 ns before, at and 0.5 ns after CLK rising (post.py)
-* Each wake issues a read at that CLK edge and is followed by a read-back of every word that a
-* runt clock could have written (words 0 to 7), whose distinct data are stored by .ic; between
-* the wakes the macro sleeps with CLK running. Prints the wrong bits over all reads (DR-3).
+* The first two wakes issue reads of two words that hold inverse data, so every bit of Q moves.
+* The last issues a write to word 15 after a clocked sleep cycle that presents a write to word 14.
+* Words 14 and 15, all that a half-captured address can reach, are then read back. Prints the
+* wrong bits over every read (DR-3).
 .include benches/stim/wake_edges.sp
 * Function bench on gear at reltol 1e-3: the damped trapezoid of the checkerboard stopped at
 * ss_cold with a time step too small at 100.7 ns (doc/failures.md).

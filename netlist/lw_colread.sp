@@ -1,11 +1,11 @@
 * lw_colread: read column circuit of lazywake-regfile, one per column (sg13_lv MOS only).
-* RBL precharge (PCHB active low), weak keeper gated by SO, skewed sense RBL -> SO with trip
-* >= 0.6 VDD, and a static Q latch on VDD: transparent while QLE = 1 (Q = SO = stored bit),
+* RBL precharge (PCHB active low), weak keeper gated by SO, skewed sense RBL -> SO with its
+* trip above VDD/2, and a static Q latch on VDD: transparent while QLE = 1 (Q = SO = stored bit),
 * holding while QLE = 0. QLEB is made here from QLE.
 * Sense: a plain skewed inverter cannot reach 0.6 VDD at ss_cold (the lv PMOS at |Vgs| = 0.36 V
 * carries ~2 nA/um against ~0.7 uA of even a 0.15/2 um NMOS), so the sense NMOS has its source on
-* a diode-connected NMOS: it conducts only above about two NMOS Vgs, which puts the trip at 0.65 VDD
-* (fs_hot) to 0.78 VDD (ff_hot). While QLE = 1, SO's low level is a soft 0 (0.05 to 0.22 V), which the
+* a diode-connected NMOS: it conducts only above about two NMOS Vgs, which lifts the trip above
+* VDD/2 at every corner (the checkerboard prints it). While QLE = 1, SO's low level is a soft 0 (0.05 to 0.22 V), which the
 * keeper and the latch input read as 0; while QLE = 0 a reset NMOS holds SO at a hard 0.
 * Ports: RBL PCHB QLE Q VDD VSS
 .subckt lw_colread RBL PCHB QLE Q VDD VSS

@@ -107,6 +107,40 @@ def test_pch_rwl_overlap_measures_the_shared_time():
     assert post.pch_rwl_overlap(waves, VDD, t_from=29e-9) == pytest.approx(1e-9, abs=0.05e-9)
 
 
+def latch_waves(closes, starts):
+    """CLK rising at 50 and 70 ns; QLE and PCHB falling at the given times after each edge."""
+    waves = {"time": T, "v(clk)": step(50e-9, 0, VDD, 0.05e-9) - step(60e-9, 0, VDD, 0.05e-9)
+             + step(70e-9, 0, VDD, 0.05e-9)}
+    qle = np.zeros_like(T)
+    pchb = np.full_like(T, VDD)
+    for edge, close, start in zip((50e-9, 70e-9), closes, starts):
+        qle += step(edge - 5e-9, 0, VDD) - step(edge + close, 0, VDD, 0.05e-9)
+        pchb -= step(edge + start, 0, VDD, 0.05e-9) - step(edge + start + 1e-9, 0, VDD, 0.05e-9)
+    waves["v(xdut.qle)"] = qle
+    waves["v(xdut.pchb)"] = pchb
+    return waves
+
+
+def test_qle_pchb_margin_takes_the_least_over_reads():
+    reads = [{"slot": 1, "rise": 30e-9, "expect": 0, "addr": 0},
+             {"slot": 2, "rise": 50e-9, "expect": 0, "addr": 1}]
+    meta = {"period": PERIOD, "reads": reads, "writes": []}
+    waves = latch_waves(closes=(0.10e-9, 0.12e-9), starts=(0.40e-9, 0.16e-9))
+    assert post.qle_pchb_margin(waves, meta, VDD) == pytest.approx(40e-12, abs=1e-12)
+    # the precharge first: negative
+    waves = latch_waves(closes=(0.30e-9, 0.10e-9), starts=(0.20e-9, 0.40e-9))
+    assert post.qle_pchb_margin(waves, meta, VDD) == pytest.approx(-100e-12, abs=1e-12)
+
+
+def test_qle_pchb_margin_needs_the_latch_to_close():
+    meta = {"period": PERIOD, "reads": [{"slot": 1, "rise": 30e-9, "expect": 0, "addr": 0}],
+            "writes": []}
+    waves = latch_waves(closes=(0.10e-9, 0.10e-9), starts=(0.40e-9, 0.40e-9))
+    waves["v(xdut.qle)"] = np.zeros_like(T)
+    with pytest.raises(post.Missing):
+        post.qle_pchb_margin(waves, meta, VDD)
+
+
 def write_line_waves():
     waves = {"time": T}
     for line in ("wbl", "wblb"):
@@ -260,6 +294,29 @@ def test_alias_bench_aliases_rows_0_and_8():
     assert [(k, a) for k, a, _ in slots[2:]] == [("read", 0), ("read", 8)]
 
 
+def test_traffic_reads_expect_the_last_write():
+    bench = stimulus.traffic()
+    held = dict(bench.ic_words)
+    kinds = set()
+    for slot in bench.slots[1:-1]:
+        kinds.add(slot.kind)
+        if slot.kind == "write":
+            held[slot.addr] = slot.data
+        elif slot.kind == "read":
+            assert slot.expect == held[slot.addr]
+    assert kinds == {"read", "write", "idle"}
+    assert sum(s.kind == "read" for s in bench.slots) >= 10
+    # a read of a word written earlier in the run
+    written = {s.addr for s in bench.slots if s.kind == "write"}
+    assert any(s.kind == "read" and s.addr in written for s in bench.slots)
+
+
+def test_traffic_counts_wrong_bits_and_reads():
+    waves = waves_with_q([(0, 0x0000), (33e-9, 0x5AA5)])
+    meta = meta_one_read(0x5AA4)
+    assert post.post_traffic(waves, meta) == {"wrong_bits": 1, "reads": 1}
+
+
 def test_reachable_words_take_each_bit_from_old_or_new():
     assert stimulus.reachable(0, 7) == list(range(8))
     assert stimulus.reachable(7, 0) == list(range(8))
@@ -267,10 +324,71 @@ def test_reachable_words_take_each_bit_from_old_or_new():
     assert stimulus.reachable(8, 9) == [8, 9]
 
 
+def wakes(slots):
+    return [(i, s) for i, s in enumerate(slots) if s.sleep_fall is not None]
+
+
+def issued(slot):
+    """The slot's access reaches the registers: it is clocked awake or wakes the macro."""
+    return slot.clock and (slot.sleep == 0 or slot.sleep_fall is not None)
+
+
+def held(slots, i):
+    """The slot whose inputs the registers hold when slot i is issued."""
+    return next(s for s in reversed(slots[:i]) if issued(s))
+
+
+def test_wake_edges_wakes_a_read_a_read_and_a_write():
+    got = [(s.kind, s.sleep_fall) for _, s in wakes(stimulus.wake_edges().slots)]
+    assert got == [("read", -5e-9), ("read", 0.0), ("write", 0.5e-9)]
+
+
+def test_wake_edges_enters_sleep_by_the_rule():
+    slots = stimulus.wake_edges().slots
+    for i, s in enumerate(slots):
+        if s.kind == "sleep":
+            assert not s.clock and slots[i - 1].kind == "idle" and slots[i - 1].sleep == 0
+
+
+def test_wake_edges_read_wakes_change_every_bit_of_q_and_address():
+    slots = stimulus.wake_edges().slots
+    for i, s in wakes(slots):
+        if s.kind != "read":
+            continue
+        before = [r for r in slots[:i] if r.kind == "read" and issued(r)][-1]
+        assert before.expect == ~s.expect & 0xFFFF
+        assert held(slots, i).addr ^ s.addr == 0xF
+
+
+def test_wake_edges_write_differs_from_every_stored_word():
+    bench = stimulus.wake_edges()
+    stored = dict(bench.ic_words)
+    for i, s in enumerate(bench.slots):
+        if s.kind == "write" and issued(s):
+            if s.sleep_fall is not None:
+                assert all(bin(s.data ^ w).count("1") >= 8 for w in stored.values())
+                # the D registers hold the inverse: a half-captured D bit shows
+                last = [w for w in bench.slots[:i] if w.kind == "write" and issued(w)][-1]
+                assert last.data == ~s.data & 0xFFFF
+            stored[s.addr] = s.data
+
+
 def test_wake_edges_reads_back_every_reachable_word():
-    reads = [s for s in stimulus.wake_edges().slots if s.kind == "read"]
-    assert len(reads) == 3 * (1 + 8)
-    assert [s.addr for s in reads[1:9]] == list(range(8))
+    bench = stimulus.wake_edges()
+    slots = bench.slots
+    (i, wake), = [(i, s) for i, s in wakes(slots) if s.kind == "write"]
+    old = held(slots, i).addr
+    assert old != wake.addr
+    stored = dict(bench.ic_words)
+    for s in slots[:i + 1]:
+        if s.kind == "write" and issued(s):
+            stored[s.addr] = s.data
+    readback = {s.addr: s.expect for s in slots[i + 1:] if s.kind == "read"}
+    assert set(readback) == set(stimulus.reachable(old, wake.addr)) | {wake.addr}
+    assert all(readback[w] == stored[w] for w in readback)
+    # a write let through while asleep lands in a word read back, and shows there
+    ignored = [s for s in slots[:i] if s.kind == "write" and not issued(s)]
+    assert ignored and all(readback[s.addr] != s.data for s in ignored)
 
 
 def test_generated_stimulus_is_current(tmp_path):

@@ -277,8 +277,9 @@ The macro carries "A 100MHz to 1GHz, 0.35V to 1.5V Supply 256 x 64 SRAM Block us
   output is 1 is a NAND here.
 - The merged PMOS header is a long-channel device (224 um at L 0.35 um), because at minimum
   length no width met both the 80 % leakage cut and the 2.5 % delay loss.
-- The sense inverter's NMOS sits on a diode-connected NMOS, so the trip stays at 0.65 VDD or more
-  at every corner (a plain skewed inverter could not reach 0.6 VDD at ss_cold).
+- The sense inverter's NMOS sits on a diode-connected NMOS, so the trip stays above VDD/2 at
+  every corner (a plain skewed inverter stayed at 0.50 VDD at ss_cold). The trip of each corner
+  is the checkerboard's slow-ramp figure, given once in the README's results.
 
 ## What is not characterised
 

@@ -65,7 +65,9 @@ Each was met in the block's own unit bench while it was designed (those benches 
 in the repository); the fix is in the block's netlist, with its reason beside the devices.
 - lw_colread, sense trip: a plain skewed inverter stayed at 0.50 VDD at ss_cold even with a 4 um
   PMOS against a 0.15/2 um NMOS (the lv PMOS near its trip carries nA). Fix: the sense NMOS has
-  its source on a diode-connected NMOS; the whole run's slow-ramp trip is 0.53 to 0.73 VDD.
+  its source on a diode-connected NMOS, which lifts the trip above VDD/2 at every corner. The
+  checkerboard's slow-ramp trip at ss_cold is 0.54 VDD, below the plan's 0.6 VDD; the read
+  margin row (the lowest high RBL above the trip, 0.1 V) is what the read needs, and is met.
 - lw_colread, read after a discharging read: at ss_cold SO stayed high after precharge, so a
   following read of 0 returned 1 (the degenerated sense NMOS takes tens of ns). Fix: an SO reset
   NMOS holds SO at 0 whenever QLE = 0 (it also keeps the keeper on in sleep).
