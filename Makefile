@@ -5,10 +5,10 @@
 PYTHON ?= python3
 JOBS ?= 8
 CONFIG = signoff/lazywake.toml
-CONFIGS = signoff/decoder.toml signoff/sleep.toml signoff/lazywake.toml
+CONFIGS = signoff/decoder.toml signoff/sleep.toml signoff/array.toml signoff/lazywake.toml
 
 .PHONY: setup sim test pytest signoff netlist stimulus runtimes layout layout-img crossings \
-	model-sweep electrical datasheet-img traffic
+	model-sweep electrical datasheet-img traffic array-loads
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -31,15 +31,25 @@ layout:
 	for script in layout/lw_*.py; do \
 	  KLAYOUT_PATH=$(KLAYOUT_PATH) flock $(PCELL_LOCK) klayout -zz -t -r $$script || exit 1; done
 
+# the drawn array's wire loads for the benches that stand for a part of it (benches/array_loads.sp,
+# committed; tests/test_array_loads.py holds it to the extraction)
+array-loads: layout
+	signoff extract signoff/array.toml lw_array
+	$(PYTHON) benches/array_loads.py build/extracted/lw_array.spice benches/array_loads.sp
+
 # layout pictures for the documents (after make layout)
 layout-img:
 	$(PYTHON) layout/render.py build/gds/lw_decoder.gds doc/img/lw_decoder.png 200
 	$(PYTHON) layout/render.py build/gds/lw_sleep.gds doc/img/lw_sleep.png 900
+	$(PYTHON) layout/render.py build/gds/lw_array.gds doc/img/lw_array.png 600
+	$(PYTHON) layout/render.py build/gds/lw_array.gds doc/img/lw_cell9t.png 500 lw_array_bit
 
 sim: setup layout
 	signoff sim $(CONFIG) checkerboard --corner tt
 
-pytest: setup
+# the tests hold benches/array_loads.sp to the drawn array's extraction
+pytest: setup layout
+	signoff extract signoff/array.toml lw_array
 	$(PYTHON) -m pytest -q tests
 
 # every configuration runs, even after one fails; make fails if any did

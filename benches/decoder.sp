@@ -31,13 +31,15 @@ XDUT aq aq aq aq wlen rden wren slp vdd 0
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + repl vdd 0 lw_decoder
 
-* word-line loads as lw_array gives them: 16 read-access gates (W 0.20 um) and 8 fF on a read
-* word line, 32 write-access gates (W 0.30 um) and 8 fF on a write word line and on REPL
+* word-line loads as the drawn lw_array gives them (DR-15): 16 read-access gates (W 0.20 um) on a
+* read word line, 32 write-access gates (W 0.30 um) on a write word line and on REPL, and the
+* extracted wires
+.include benches/array_loads.sp
 .subckt lw_wl_load RWL WWL VSS
 XR VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.13u m=16
-CR RWL VSS 8f
+CR RWL VSS {c_rwl}
 XW VSS WWL VSS VSS sg13_lv_nmos w=0.30u l=0.13u m=32
-CW WWL VSS 8f
+CW WWL VSS {c_wwl}
 .ends lw_wl_load
 XL0 rwl0 wwl0 0 lw_wl_load
 XL1 rwl1 wwl1 0 lw_wl_load

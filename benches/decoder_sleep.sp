@@ -48,13 +48,15 @@ XREF aq aq aq aq wlen rden wren slp vddr 0
 + rwwl0 rwwl1 rwwl2 rwwl3 rwwl4 rwwl5 rwwl6 rwwl7 rwwl8 rwwl9 rwwl10 rwwl11 rwwl12 rwwl13 rwwl14 rwwl15
 + rrepl vddr 0 lw_decoder
 
-* word-line loads as lw_array gives them: 16 read-access gates (W 0.20 um) and 8 fF on a read word
-* line, 32 write-access gates (W 0.30 um) and 8 fF on a write word line and on REPL
+* word-line loads as the drawn lw_array gives them (DR-15): 16 read-access gates (W 0.20 um) on a
+* read word line, 32 write-access gates (W 0.30 um) on a write word line and on REPL, and the
+* extracted wires
+.include benches/array_loads.sp
 .subckt lw_wl_load RWL WWL VSS
 XR VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.13u m=16
-CR RWL VSS 8f
+CR RWL VSS {c_rwl}
 XW VSS WWL VSS VSS sg13_lv_nmos w=0.30u l=0.13u m=32
-CW WWL VSS 8f
+CW WWL VSS {c_wwl}
 .ends lw_wl_load
 XLd0 drwl0 dwwl0 0 lw_wl_load
 XLd1 drwl1 dwwl1 0 lw_wl_load

@@ -56,17 +56,17 @@ XC15 0 0 0 0 rbl vdd vdd 0 lw_cell9t
 .ic v(rbl)={vdd}
 
 * loads of the blocks left out
-* wire load: RBL to ground, and to its neighbour tracks VVDDc (at VDD in reads) and WBLB
-* (parked low)
-CRBL rbl 0 6f
-CRBLV rbl vdd 2f
-CRBLW rbl 0 2f
+* wire loads of the drawn array (DR-15): RBL to its own column's VVDDc (at VDD in reads), and the
+* rest (WBLB, the word lines and VSS beside it) to ground
+.include benches/array_loads.sp
+CRBL rbl 0 {c_rbl_rest}
+CRBLV rbl vdd {c_rbl_vvdd}
 * the other 15 read-access gates of each word, in the other columns
-XLRWL0 0 rwl0 0 0 sg13_lv_nmos w=0.20u l=0.13u m=15 as=0.03p ad=0.05p ps=0.6u pd=0.9u
-XLRWL1 0 rwl1 0 0 sg13_lv_nmos w=0.20u l=0.13u m=15 as=0.03p ad=0.05p ps=0.6u pd=0.9u
+XLRWL0 0 rwl0 0 0 sg13_lv_nmos w=0.20u l=0.13u m=15 as=0.053p ad=0.104p ps=0.7u pd=1.34u
+XLRWL1 0 rwl1 0 0 sg13_lv_nmos w=0.20u l=0.13u m=15 as=0.053p ad=0.104p ps=0.7u pd=1.34u
 * wire load: read word lines across the 16 columns
-CRWL0 rwl0 0 8f
-CRWL1 rwl1 0 8f
+CRWL0 rwl0 0 {c_rwl}
+CRWL1 rwl1 0 {c_rwl}
 * the other 15 columns' precharge gates and latch enables, with the wires across the columns
 CPCHB pchb 0 42f
 CQLE qle 0 50f

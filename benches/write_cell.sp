@@ -52,35 +52,34 @@ XHALF 0 wbl wblb 0 vdd vvddc vdd 0 lw_cell9t
 
 * loads of the blocks left out
 * the other 30 write-access gates of the word, as the replica's far-end load in lw_array
-XLWWL 0 wwl 0 0 sg13_lv_nmos w=0.30u l=0.13u m=30 as=0.06p ad=0.06p ps=1.0u pd=1.0u
-* wire load: word line across the 16 columns
-CWWL wwl 0 8f
+XLWWL 0 wwl 0 0 sg13_lv_nmos w=0.30u l=0.13u m=30 as=0.102p ad=0.075p ps=1.28u pd=0.8u
+* wire loads of the drawn array (DR-15), the coupling to the neighbour word line to ground
+.include benches/array_loads.sp
+CWWL wwl 0 {c_wwl}
 * the replica's far-end load in lw_array: 32 write-access gates
-XLREP 0 repl 0 0 sg13_lv_nmos w=0.30u l=0.13u m=32 as=0.06p ad=0.06p ps=1.0u pd=1.0u
-* wire load: replica row
-CREP repl 0 8f
+XLREP 0 repl 0 0 sg13_lv_nmos w=0.30u l=0.13u m=32 as=0.102p ad=0.075p ps=1.28u pd=0.8u
+CREP repl 0 {c_repl}
 * the WWE inputs of the other 15 row cells (write NAND3 top device and its PMOS)
 XLWWEN 0 wwe 0 0 sg13_lv_nmos w=1.00u l=0.13u m=15 as=0.15p ad=0.30p ps=1.3u pd=2.6u
 XLWWEP vdd wwe vdd vdd sg13_lv_pmos w=0.40u l=0.13u m=15 as=0.12p ad=0.12p ps=1.4u pd=1.4u
 * wire load: write enable line along the 16 rows
 CWWE wwe 0 8f
 * the other 14 cells of the column on WBL and WBLB: write-access drains, word lines low
-XLWBL wbl 0 0 0 sg13_lv_nmos w=0.30u l=0.13u m=14 as=0.06p ad=0.06p ps=1.0u pd=1.0u
-XLWBLB wblb 0 0 0 sg13_lv_nmos w=0.30u l=0.13u m=14 as=0.06p ad=0.06p ps=1.0u pd=1.0u
-* wire load: write bit lines
-CWBL wbl 0 8f
-CWBLB wblb 0 8f
+XLWBL wbl 0 0 0 sg13_lv_nmos w=0.30u l=0.13u m=14 as=0.075p ad=0.102p ps=0.8u pd=1.28u
+XLWBLB wblb 0 0 0 sg13_lv_nmos w=0.30u l=0.13u m=14 as=0.075p ad=0.102p ps=0.8u pd=1.28u
+CWBL wbl 0 {c_wbl}
+CWBLB wblb 0 {c_wblb}
 * the other 14 cells on VVDDc, each with one node high (hs) and one low: the on pull-up to the
 * high node, the off pull-up to the low node, the pull-downs and the read-stack gates on hs
-XLPON hs 0 vvddc vdd sg13_lv_pmos w=0.15u l=0.18u m=14 as=0.06p ad=0.04p ps=1.1u pd=0.7u
-XLPOFF 0 hs vvddc vdd sg13_lv_pmos w=0.15u l=0.18u m=14 as=0.06p ad=0.04p ps=1.1u pd=0.7u
-XLNOFF hs 0 0 0 sg13_lv_nmos w=0.30u l=0.18u m=14 as=0.08p ad=0.06p ps=1.2u pd=0.8u
-XLNON 0 hs 0 0 sg13_lv_nmos w=0.30u l=0.18u m=14 as=0.08p ad=0.06p ps=1.2u pd=0.8u
+XLPON hs 0 vvddc vdd sg13_lv_pmos w=0.15u l=0.18u m=14 as=0.0555p ad=0.1005p ps=0.74u pd=1.34u
+XLPOFF 0 hs vvddc vdd sg13_lv_pmos w=0.15u l=0.18u m=14 as=0.0555p ad=0.1005p ps=0.74u pd=1.34u
+XLNOFF hs 0 0 0 sg13_lv_nmos w=0.30u l=0.18u m=14 as=0.2252p ad=0.075p ps=1.98u pd=0.8u
+XLNON 0 hs 0 0 sg13_lv_nmos w=0.30u l=0.18u m=14 as=0.2252p ad=0.075p ps=1.98u pd=0.8u
 * half the cells hold S high: two read-stack gates each
-XLRD 0 hs 0 0 sg13_lv_nmos w=0.40u l=0.13u m=14 as=0.04p ad=0.03p ps=0.6u pd=0.6u
+XLRD 0 hs 0 0 sg13_lv_nmos w=0.40u l=0.13u m=14 as=0.036p ad=0.053p ps=0.58u pd=0.7u
 * wire load: VVDDc strap, and its coupling to the quiet RBL beside it
-CVVDD vvddc 0 6f
-CVRBL vvddc vdd 2f
+CVVDD vvddc 0 {c_vvdd_rest}
+CVRBL vvddc vdd {c_vvdd_rbl}
 * the other 15 header gates on FLT
 XLFLT vdd flt vdd vdd sg13_lv_pmos w=1.0u l=0.13u m=15 as=0.29p ad=0.29p ps=2.6u pd=2.6u
 * wire loads across the columns, with the other 15 columns' register clock and WRW inputs

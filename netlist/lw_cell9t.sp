@@ -4,21 +4,22 @@
 * M9 (gate S) from RX to RY, M7 (gate S) from RY to VSS. A stored 1 (S high) discharges RBL.
 * RX and RY float in hold, as in the reference cell (its read-buffer PMOS is left out).
 * Every device is its own instance (no m=), so mismatch draws each one separately.
+* Diffusion areas and perimeters are the drawn cell's (layout/lw_array.py, as Magic extracts it).
 * Ports: WWL WBL WBLB RWL RBL VVDD VDD VSS
 .subckt lw_cell9t WWL WBL WBLB RWL RBL VVDD VDD VSS
 * pull-ups: narrowest W, L above minimum for matching; weak so that WBL/WBLB win a write
-XM1 S  SB VVDD VDD sg13_lv_pmos w=0.15u l=0.18u as=0.06p ad=0.04p ps=1.1u pd=0.7u
-XM2 SB S  VVDD VDD sg13_lv_pmos w=0.15u l=0.18u as=0.06p ad=0.04p ps=1.1u pd=0.7u
+XM1 S  SB VVDD VDD sg13_lv_pmos w=0.15u l=0.18u as=0.0555p ad=0.1005p ps=0.74u pd=1.34u
+XM2 SB S  VVDD VDD sg13_lv_pmos w=0.15u l=0.18u as=0.0555p ad=0.1005p ps=0.74u pd=1.34u
 * pull-downs: 2x the pull-up W, L above minimum so that hold SNM keeps its 3-sigma margin at 0.9 V
-XM3 S  SB VSS VSS sg13_lv_nmos w=0.30u l=0.18u as=0.08p ad=0.06p ps=1.2u pd=0.8u
-XM4 SB S  VSS VSS sg13_lv_nmos w=0.30u l=0.18u as=0.08p ad=0.06p ps=1.2u pd=0.8u
+XM3 S  SB VSS VSS sg13_lv_nmos w=0.30u l=0.18u as=0.2252p ad=0.075p ps=1.98u pd=0.8u
+XM4 SB S  VSS VSS sg13_lv_nmos w=0.30u l=0.18u as=0.1501p ad=0.075p ps=1.32u pd=0.8u
 * write access: minimum L, W of the pull-down so a 0 on WBL/WBLB overpowers the floated pull-up
-XM5 S  WWL WBL  VSS sg13_lv_nmos w=0.30u l=0.13u as=0.06p ad=0.06p ps=1.0u pd=1.0u
-XM6 SB WWL WBLB VSS sg13_lv_nmos w=0.30u l=0.13u as=0.06p ad=0.06p ps=1.0u pd=1.0u
+XM5 S  WWL WBL  VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.075p ps=1.28u pd=0.8u
+XM6 SB WWL WBLB VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.075p ps=1.28u pd=0.8u
 * read access: narrow, so 16 drains add little RBL capacitance; it sets the read current
-XM8 RBL RWL RX VSS sg13_lv_nmos w=0.20u l=0.13u as=0.03p ad=0.05p ps=0.6u pd=0.9u
+XM8 RBL RWL RX VSS sg13_lv_nmos w=0.20u l=0.13u as=0.053p ad=0.104p ps=0.7u pd=1.34u
 * read stack: wide, so the series stack costs little read current. A stored 0 leaves three off
 * devices between RBL and VSS; a stored 1, the case that leaks into a high RBL, leaves M8 alone
-XM9 RX S RY VSS sg13_lv_nmos w=0.40u l=0.13u as=0.04p ad=0.03p ps=0.6u pd=0.6u
-XM7 RY S VSS VSS sg13_lv_nmos w=0.40u l=0.13u as=0.06p ad=0.04p ps=1.1u pd=0.6u
+XM9 RX S RY VSS sg13_lv_nmos w=0.40u l=0.13u as=0.036p ad=0.053p ps=0.58u pd=0.7u
+XM7 RY S VSS VSS sg13_lv_nmos w=0.40u l=0.13u as=0.1501p ad=0.036p ps=1.32u pd=0.58u
 .ends lw_cell9t
