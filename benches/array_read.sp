@@ -23,7 +23,7 @@ XARR 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl15
 .include benches/stim/array_read.sp
 
 .option method=gear reltol=1e-4
-.save v(rb) v(rwl15) v(rbl0)
+.save v(vdd) v(rb) v(rwl15) v(rbl0)
 .tran 10p 6n 0 20p uic
 .control
 run

@@ -34,35 +34,63 @@ def statements(text):
     return out
 
 
-def array_part(keep):
-    """Statements of lw_array whose nodes pass `keep`, with the column nets parked as outside a
-    write (WBL and WBLB low, VVDDc at VDD)."""
-    text = (ROOT / "netlist" / "lw_array.sp").read_text()
-    out = []
-    for stmt in statements(text):
+def extracted_array(netlist):
+    """Statements of the extracted lw_array in the run's netlist (signoff's, from the layout)."""
+    body, inside = [], False
+    for stmt in statements(Path(netlist).read_text()):
         words = stmt.split()
-        if words[0].startswith(".") or not keep(words):
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == "lw_array"
+        elif words[0].lower() == ".ends":
+            if inside:
+                return body
+        elif inside:
+            body.append(stmt)
+    raise BenchError(f"{netlist} holds no extracted lw_array")
+
+
+def array_part(netlist, keep, park):
+    """Devices of the extracted lw_array that `keep` keeps, and every wire capacitor, with the
+    nets that `park` names tied to VSS or VDD. Column nets are parked as outside a write (WBL
+    and WBLB low, VVDDc at VDD); names get an A so that they clash with no other instance's."""
+    out = []
+    for stmt in extracted_array(netlist):
+        words = stmt.split()
+        kind = words[0][0].upper()
+        if kind == "X" and not keep(words[1:5]):
             continue
+        if kind not in "XC":
+            raise BenchError(f"lw_array extraction: unexpected element {words[0]}")
+        ends = 5 if kind == "X" else 3
         nets = []
-        for w in words[1:]:
-            if re.fullmatch(r"WBLB?\d+", w):
+        for w in words[1:ends]:
+            if re.fullmatch(r"WBLB?\d+", w, re.I):
                 w = "VSS"
-            elif re.fullmatch(r"VVDD\d+", w):
+            elif re.fullmatch(r"VVDD\d+", w, re.I):
                 w = "VDD"
-            nets.append(w)
-        if words[0].startswith("C") and nets[0] == nets[1]:
+            nets.append(park(w))
+        if kind == "C" and nets[0] == nets[1]:
             continue
-        out.append(" ".join([words[0]] + nets))
+        out.append(" ".join([kind + "A" + words[0][1:]] + nets + words[ends:]))
     return out
 
 
-def front_netlist():
+def front_netlist(netlist):
     """lw_rf16x16 without the array's other rows and the column write blocks: lw_ctrl, lw_sleep,
-    lw_decoder and the 16 lw_colread, with the word lines, RBLs and replica loaded as in lw_array
-    and the 16 cells of the farthest word on its RWL. In a read CKW, WREN and FLT stay still, so
-    the column write blocks are left out; their wires' loads are inside lw_ctrl."""
+    lw_decoder and the 16 lw_colread, with the farthest word's 16 cells and the replica row as
+    drawn and every wire of the extracted array, the other rows' cell nodes tied to VSS. In a
+    read CKW, WREN and FLT stay still, so the column write blocks are left out; their wires'
+    loads are inside lw_ctrl."""
     text = (ROOT / "netlist" / "lw_rf16x16.sp").read_text()
     lines = ["* lw_model_front: written by benches/model_access.py for one run"]
+
+    def keep(nets):
+        return any(re.match(rf"xc{FAR}_\d+_", n, re.I) or n.lower().startswith("net_")
+                   or n.upper() == "REPL" for n in nets)
+
+    def park(net):
+        return "VSS" if re.match(r"xc\d+_\d+_", net, re.I) and not re.match(rf"xc{FAR}_", net, re.I) else net
+
     for stmt in statements(text):
         words = stmt.split()
         if words[0].lower() == ".subckt":
@@ -72,24 +100,28 @@ def front_netlist():
         else:
             lines.append(stmt)
         if words[0].lower() == ".subckt":
-            lines += array_part(lambda ws: not ws[0].startswith("XC") or ws[0].startswith(f"XC{FAR}_"))
+            lines += array_part(netlist, keep, park)
     return "\n".join(lines) + "\n"
 
 
-def column_netlist():
-    """Column 0 of lw_array at top level with its lw_colread: 16 cells, the RBL wire loads, and
-    every word line but the farthest read word line held low."""
-    def keep(ws):
-        if ws[0].startswith("XC"):
-            return ws[0].endswith(f"_{COLUMN}")
-        return any(n == f"RBL{COLUMN}" for n in ws[1:3])
-    lines = array_part(keep)
-    body = []
-    for stmt in lines:
-        words = stmt.split()
-        nets = ["vss" if (re.fullmatch(r"[RW]WL\d+", n) and n != f"RWL{FAR}") else n.lower()
-                for n in words[1:]]
-        body.append(" ".join([words[0].lower()] + nets))
+def column_netlist(netlist):
+    """Column 0 of the extracted lw_array at top level with its lw_colread: its 16 cells and the
+    wires on their nets, every other net held (word lines but the farthest read word line low,
+    other columns' nets low)."""
+    own = re.compile(rf"xc\d+_{COLUMN}_", re.I)
+
+    def keep(nets):
+        return any(own.match(n) for n in nets)
+
+    def park(net):
+        low = net.lower()
+        if own.match(net) or low in (f"rbl{COLUMN}", f"rwl{FAR}", "vdd", "vss"):
+            return low
+        return "vss"
+
+    body = [stmt.lower() for stmt in array_part(netlist, keep, park)]
+    body = [line for line in body if not line.startswith("c") or any(
+        own.match(n) or n == f"rbl{COLUMN}" for n in line.split()[1:3])]
     body.append(f"xcr rbl{COLUMN} pchb qle q vdd vss lw_colread")
     body.append("cq q vss 20f")
     return "\n".join(body) + "\n"
@@ -136,8 +168,8 @@ def front(folder, env):
                     f"targ v(xdut.wlen) val={v50} rise=1 td={after}")
         meas.append(f"meas tran t_dec{tag} trig v(xdut.wlen) val={v50} rise=1 td={after} "
                     f"targ v(xdut.rwl{FAR}) val={v50} rise=1 td={after}")
-    ic = " ".join(f"v(xdut.xc{FAR}_{c}.s)=0 v(xdut.xc{FAR}_{c}.sb)={{vdd}}" for c in range(16))
-    (folder / "front_netlist.sp").write_text(front_netlist())
+    ic = " ".join(f"v(xdut.xc{FAR}_{c}_s)=0 v(xdut.xc{FAR}_{c}_sb)={{vdd}}" for c in range(16))
+    (folder / "front_netlist.sp").write_text(front_netlist(env["netlist"]))
     text = (f"model_access front-end block run\n{head(env)}"
             ".include benches/stim/model_front.sp\n"
             f".include {folder / 'front_netlist.sp'}\n"
@@ -159,8 +191,8 @@ def column_dc(folder, env):
     forced = []
     for r in range(16):
         s, sb = (vdd, 0) if r == FAR else (0, vdd)
-        forced.append(f"VS{r} xc{r}_{COLUMN}.s 0 {s}\nVSB{r} xc{r}_{COLUMN}.sb 0 {sb}")
-    text = (f"model_access column DC\n{head(env)}{column_netlist()}"
+        forced.append(f"VS{r} xc{r}_{COLUMN}_s 0 {s}\nVSB{r} xc{r}_{COLUMN}_sb 0 {sb}")
+    text = (f"model_access column DC\n{head(env)}{column_netlist(env['netlist'])}"
             f"VDD vdd 0 {vdd}\nVSS vss 0 0\nVPCHB pchb 0 {vdd}\nVQLE qle 0 {vdd}\n"
             f"VRWL rwl{FAR} 0 0\nVRBL rbl{COLUMN} 0 {vdd}\n" + "\n".join(forced) + "\n"
             ".control\n"
@@ -200,10 +232,10 @@ def column_tran(folder, env, v_trip):
     vdd = env["vdd"]
     v50 = vdd / 2
     cells = " ".join(
-        f"v(xc{r}_{COLUMN}.s)={vdd if r == FAR else 0} v(xc{r}_{COLUMN}.sb)={0 if r == FAR else vdd}"
+        f"v(xc{r}_{COLUMN}_s)={vdd if r == FAR else 0} v(xc{r}_{COLUMN}_sb)={0 if r == FAR else vdd}"
         for r in range(16))
     ramp = 2e-9
-    cap = (f"model_access RBL capacitance\n{head(env)}{column_netlist()}"
+    cap = (f"model_access RBL capacitance\n{head(env)}{column_netlist(env['netlist'])}"
            f"VDD vdd 0 {vdd}\nVSS vss 0 0\nVPCHB pchb 0 {vdd}\nVQLE qle 0 {vdd}\nVRWL rwl{FAR} 0 0\n"
            f"VRBL rbl{COLUMN} 0 pwl(0 {vdd} 1n {vdd} {1e-9 + ramp} {v_trip} {2e-9 + ramp} {v_trip} "
            f"{2e-9 + 2 * ramp} {vdd} {4e-9 + 2 * ramp} {vdd})\n.ic {cells}\n"
@@ -220,7 +252,7 @@ def column_tran(folder, env, v_trip):
     names = ["t_rbl_sim", "t_sense", "t_out"]
     # the buffers start from 0 V (uic) and glitch high: the read's edges are taken after 2.9 ns
     after = 2.9e-9
-    read = (f"model_access column read\n{head(env)}{column_netlist()}"
+    read = (f"model_access column read\n{head(env)}{column_netlist(env['netlist'])}"
             f"VDD vdd 0 {vdd}\nVSS vss 0 0\nVBUF vbuf 0 {vdd}\n"
             f"VUP up 0 pwl(0 0 2n 0 2.1n {vdd})\nVUQ uq 0 pwl(0 0 2.5n 0 2.6n {vdd})\n"
             f"VUR ur 0 pwl(0 0 3n 0 3.1n {vdd})\n"
@@ -309,6 +341,13 @@ def transistor(folder, env):
     if stim not in deck:
         raise BenchError("benches/read_access.sp no longer includes its stimulus as expected")
     deck = deck.replace(stim, f".include benches/stim/{SEQUENCE}.sp")
+    # the array comes from the run's netlist, as drawn: macro_tran's schematic copy is left out
+    tran = ".include benches/macro_tran.sp"
+    own_array = ".include netlist/lw_array.sp\n"
+    macro = (ROOT / "benches" / "macro_tran.sp").read_text()
+    if tran not in deck or own_array not in macro:
+        raise BenchError("benches/read_access.sp or macro_tran.sp no longer include as expected")
+    deck = deck.replace(tran, macro.replace(own_array, ""))
     text = f"model_access transistor read access\n{head(env)}{deck}"
     run_spice(folder, "transistor", text)
     figures = post.FIGURES["read_access"](post.load_waves(folder / "waves.txt"),

@@ -9,7 +9,8 @@ OUT = "build/gds/lw_array.gds"
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "m1pin": (8, 2),
     "psd": (14, 0), "via1": (19, 0), "m2": (10, 0), "m2pin": (10, 2), "via2": (29, 0),
-    "m3": (30, 0), "m3pin": (30, 2), "nwell": (31, 0),
+    "m3": (30, 0), "m3pin": (30, 2), "nwell": (31, 0), "via3": (49, 0), "m4": (50, 0),
+    "m4pin": (50, 2),
 }
 
 # device lengths of lw_cell9t
@@ -25,8 +26,10 @@ HALF = 1.5              # cell axis to its left edge
 # M8's channel and the Activ step before it (0.23 from M9, Act.c) widen the right half
 WIDTH = 2 * HALF + 0.12 + L_READ - 0.13
 
-# x of the column tracks on Metal3, from the cell axis
+# x of the column tracks from the cell axis, and their metal. RBL runs on Metal4 over the gap between
+# VVDD and WBLB on Metal3: on Metal3 between them it carried 18.9 fF (doc/failures.md).
 TRACKS = {"WBL": -1.22, "VVDD": 0.0, "RBL": 0.61, "WBLB": 1.22}
+TRACK_METAL = {"WBL": "m3", "VVDD": "m3", "RBL": "m4", "WBLB": "m3"}
 
 # read stack along x from the VSS contact at the axis: M7, M9, M8, then the RBL contact
 M7_X = 0.22
@@ -131,14 +134,14 @@ def bit_cell():
     # contact, so the pull-down row needs no contact between its gates and S can cross under it
     r("activ", -0.12, 0.76, 0.12, 1.47)
 
-    # read stack: VSS | M7 | M9 | M8 | RBL, M7 and M9 wide, M8 narrow
-    r("activ", -0.15, 0.36, STEP_X, 0.76)
-    r("activ", STEP_X, 0.36, RBL_X, 0.56)
-    r("activ", RBL_X, 0.36, RBL_X + 0.30, 0.66)
+    # read stack: VSS | M7 | M9 | M8 | RBL, M7 and M9 0.48 wide, M8 0.38; their gates end 0.2 from
+    # those of the row mirrored below
+    r("activ", -0.15, 0.28, STEP_X, 0.76)
+    r("activ", STEP_X, 0.28, RBL_X + 0.30, 0.66)
     r("cont", -0.08, 0.48, 0.08, 0.64)
     r("m1", -0.08, -0.15, 0.08, 0.69)               # VSS
-    r("poly", M7_X, 0.18, M7_X + L_STACK, 1.0)
-    r("poly", M9_X, 0.18, M9_X + L_STACK, 1.0)
+    r("poly", M7_X, 0.10, M7_X + L_STACK, 1.0)
+    r("poly", M9_X, 0.10, M9_X + L_STACK, 1.0)
 
     # S reaches M7 and M9 on a poly bar from M4, contacted from the left strap
     r("poly", 0.19, 0.98, M9_X + L_STACK, 1.28)
@@ -146,14 +149,14 @@ def bit_cell():
     r("m1", -0.75, 1.05, 0.51, 1.21)
 
     # M8 and its RWL contact, set right of M9 so that the pad clears S's bar and M6's end
-    r("poly", M8_X, 0.18, M8_X + L_READ, 0.74)
+    r("poly", M8_X, 0.10, M8_X + L_READ, 0.74)
     r("poly", M8_X, 0.56, M8_X + 0.13, 0.77)
     r("poly", M8_X, 0.77, M8_X + 0.30, 1.07)
     r("cont", M8_X + 0.07, 0.84, M8_X + 0.23, 1.00)
     r("m1", M8_X - 0.05, 0.815, M8_X + 0.40, 1.025)
     r("via1", M8_X + 0.055, 0.825, M8_X + 0.245, 1.015)
 
-    # RBL contact, over to its track on Metal2
+    # RBL contact, over to its track on Metal2, then up to Metal4
     x = RBL_X + 0.15
     r("cont", x - 0.08, 0.43, x + 0.08, 0.59)
     r("m1", RBL_X - 0.16, 0.405, x + 0.145, 0.615)
@@ -161,7 +164,9 @@ def bit_cell():
     t = TRACKS["RBL"]
     r("m2", t - 0.145, 0.41, x + 0.145, 0.61)
     r("via2", t - 0.095, 0.415, t + 0.095, 0.605)
-    r("m3", t - 0.1, 0.365, t + 0.1, 0.655)
+    r("via3", t - 0.095, 0.415, t + 0.095, 0.605)
+    r("m3", t - 0.2, 0.31, t + 0.2, 0.71)         # 0.4 um square: the pads' least area (M3.d, M4.d)
+    r("m4", t - 0.2, 0.31, t + 0.2, 0.71)
     return cell
 
 
@@ -197,16 +202,19 @@ for r in range(ROWS + 1):
                     (False, True): pya.Trans.M0, (True, True): pya.Trans.R180}[mirror_x, mirror_y]
         top.insert(pya.CellInstArray(BIT.cell_index(), pya.Trans(rotation, um(x), um(y))))
 
-# column tracks on Metal3, cut between row 15 and the replica row
+# column tracks, cut between row 15 and the replica row
 CUT = ROWS * HEIGHT
-track_top = {"WBL": CUT - 1.475, "VVDD": CUT - 2.395, "RBL": CUT - 0.365, "WBLB": CUT - 1.475}
-replica_via = {"WBL": 1.765, "VVDD": 2.685, "RBL": 0.655, "WBLB": 1.765}
+track_top = {"WBL": CUT - 1.475, "VVDD": CUT - 2.395, "RBL": CUT - 0.31, "WBLB": CUT - 1.475}
+replica_via = {"WBL": 1.765, "VVDD": 2.685, "RBL": 0.71, "WBLB": 1.765}
 for c in range(COLUMNS):
     for net, dx in TRACKS.items():
         x = axis(c) + side(c) * dx
-        box(top, "m3", x - 0.1, -0.15, x + 0.1, track_top[net])
-        # the replica's own piece ties its track to VSS on the Metal2 strap along the cut
-        box(top, "m3", x - 0.1, CUT - 0.145, x + 0.1, CUT + replica_via[net])
+        box(top, TRACK_METAL[net], x - 0.1, -0.15, x + 0.1, track_top[net])
+        # the replica's own piece ties its pad to VSS on the Metal2 strap along the cut
+        if net == "RBL":   # clear of row 15's RBL pad (M3.b)
+            box(top, "m3", x - 0.145, CUT - 0.1, x + 0.145, CUT + replica_via[net])
+        else:
+            box(top, "m3", x - 0.1, CUT - 0.145, x + 0.1, CUT + replica_via[net])
         box(top, "via2", x - 0.095, CUT - 0.095, x + 0.095, CUT + 0.095)
 
 # supplies: VSS (Metal1 rails) and VDD (Metal2 rails) joined by Metal3 straps on the right
@@ -250,7 +258,7 @@ for r in range(ROWS + 1):
         label(top, "m2", f"RWL{r}", 0.1, at(0.92))
 for c in range(COLUMNS):
     for net, dx in TRACKS.items():
-        label(top, "m3", f"{net}{c}", axis(c) + side(c) * dx, 0.0)
+        label(top, TRACK_METAL[net], f"{net}{c}", axis(c) + side(c) * dx, 0.0)
 label(top, "m3", "VSS", X_VSS, -0.1)
 label(top, "m3", "VDD", X_VDD, -0.1)
 

@@ -11,15 +11,16 @@
 XM1 S  SB VVDD VDD sg13_lv_pmos w=0.15u l=0.18u as=0.0555p ad=0.1005p ps=0.74u pd=1.34u
 XM2 SB S  VVDD VDD sg13_lv_pmos w=0.15u l=0.18u as=0.0555p ad=0.1005p ps=0.74u pd=1.34u
 * pull-downs: 2x the pull-up W, L above minimum so that hold SNM keeps its 3-sigma margin at 0.9 V
-XM3 S  SB VSS VSS sg13_lv_nmos w=0.30u l=0.18u as=0.2252p ad=0.075p ps=1.98u pd=0.8u
-XM4 SB S  VSS VSS sg13_lv_nmos w=0.30u l=0.18u as=0.1501p ad=0.075p ps=1.32u pd=0.8u
+XM3 S  SB VSS VSS sg13_lv_nmos w=0.30u l=0.18u as=0.24p ad=0.075p ps=2.06u pd=0.8u
+XM4 SB S  VSS VSS sg13_lv_nmos w=0.30u l=0.18u as=0.16p ad=0.075p ps=1.37u pd=0.8u
 * write access: minimum L, W of the pull-down so a 0 on WBL/WBLB overpowers the floated pull-up
 XM5 S  WWL WBL  VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.075p ps=1.28u pd=0.8u
 XM6 SB WWL WBLB VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.075p ps=1.28u pd=0.8u
-* read access: narrow, so 16 drains add little RBL capacitance; it sets the read current
-XM8 RBL RWL RX VSS sg13_lv_nmos w=0.20u l=0.13u as=0.053p ad=0.104p ps=0.7u pd=1.34u
-* read stack: wide, so the series stack costs little read current. A stored 0 leaves three off
+* read access: it sets the read current; 0.38 um, since at 0.20 um read_sense missed at ss_cold on
+* the drawn RBL (doc/failures.md)
+XM8 RBL RWL RX VSS sg13_lv_nmos w=0.38u l=0.13u as=0.0685p ad=0.1406p ps=0.78u pd=1.5u
+* read stack: wider than M8, so the series stack costs little read current. A stored 0 leaves three off
 * devices between RBL and VSS; a stored 1, the case that leaks into a high RBL, leaves M8 alone
-XM9 RX S RY VSS sg13_lv_nmos w=0.40u l=0.13u as=0.036p ad=0.053p ps=0.58u pd=0.7u
-XM7 RY S VSS VSS sg13_lv_nmos w=0.40u l=0.13u as=0.1501p ad=0.036p ps=1.32u pd=0.58u
+XM9 RX S RY VSS sg13_lv_nmos w=0.48u l=0.13u as=0.0432p ad=0.0685p ps=0.66u pd=0.78u
+XM7 RY S VSS VSS sg13_lv_nmos w=0.48u l=0.13u as=0.16p ad=0.0432p ps=1.37u pd=0.66u
 .ends lw_cell9t
