@@ -134,23 +134,23 @@ XMWRnc mwr_x2 SLPB VSS VSS sg13_lv_nmos w=2.8u l=0.13u as=0.812p ad=0.812p ps=6.
 XMWEp WREN wrn VDD VDD sg13_lv_pmos w=7u l=0.13u as=2.03p ad=2.03p ps=14.58u pd=14.58u  $ WREN: 16 column WRW inputs (32 fF) + 20 fF wire + internal
 XMWEn WREN wrn VSS VSS sg13_lv_nmos w=3.5u l=0.13u as=1.015p ad=1.015p ps=7.58u pd=7.58u
 * ---- precharge pulse: pulse_n = not (CKI and not CKI delayed); chain of 5 long-L inverters
-*      sets the width (about 1 ns at ss_cold). Change L (or the stage count, kept odd) to move it.
-XMPD1p ckc1 CKI VDD VDD sg13_lv_pmos w=0.3u l=0.42u as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ pulse delay stage: long L sets the delay with few devices
-XMPD1n ckc1 CKI VSS VSS sg13_lv_nmos w=0.15u l=0.42u as=0.043p ad=0.043p ps=0.88u pd=0.88u
-XMPD2p ckc2 ckc1 VDD VDD sg13_lv_pmos w=0.3u l=0.42u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMPD2n ckc2 ckc1 VSS VSS sg13_lv_nmos w=0.15u l=0.42u as=0.043p ad=0.043p ps=0.88u pd=0.88u
-XMPD3p ckc3 ckc2 VDD VDD sg13_lv_pmos w=0.3u l=0.42u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMPD3n ckc3 ckc2 VSS VSS sg13_lv_nmos w=0.15u l=0.42u as=0.043p ad=0.043p ps=0.88u pd=0.88u
-XMPD4p ckc4 ckc3 VDD VDD sg13_lv_pmos w=0.3u l=0.42u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMPD4n ckc4 ckc3 VSS VSS sg13_lv_nmos w=0.15u l=0.42u as=0.043p ad=0.043p ps=0.88u pd=0.88u
-XMPD5p ckdn ckc4 VDD VDD sg13_lv_pmos w=0.3u l=0.42u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMPD5n ckdn ckc4 VSS VSS sg13_lv_nmos w=0.15u l=0.42u as=0.043p ad=0.043p ps=0.88u pd=0.88u
+*      sets the width (about 0.8 ns at ss_cold). Change L (or the stage count, kept odd) to move it.
+XMPD1p ckc1 CKI VDD VDD sg13_lv_pmos w=0.3u l=0.53u as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ pulse delay stage: long L sets the delay with few devices
+XMPD1n ckc1 CKI VSS VSS sg13_lv_nmos w=0.15u l=0.53u as=0.043p ad=0.043p ps=0.88u pd=0.88u
+XMPD2p ckc2 ckc1 VDD VDD sg13_lv_pmos w=0.3u l=0.53u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMPD2n ckc2 ckc1 VSS VSS sg13_lv_nmos w=0.15u l=0.53u as=0.043p ad=0.043p ps=0.88u pd=0.88u
+XMPD3p ckc3 ckc2 VDD VDD sg13_lv_pmos w=0.3u l=0.53u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMPD3n ckc3 ckc2 VSS VSS sg13_lv_nmos w=0.15u l=0.53u as=0.043p ad=0.043p ps=0.88u pd=0.88u
+XMPD4p ckc4 ckc3 VDD VDD sg13_lv_pmos w=0.3u l=0.53u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMPD4n ckc4 ckc3 VSS VSS sg13_lv_nmos w=0.15u l=0.53u as=0.043p ad=0.043p ps=0.88u pd=0.88u
+XMPD5p ckdn ckc4 VDD VDD sg13_lv_pmos w=0.3u l=0.53u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMPD5n ckdn ckc4 VSS VSS sg13_lv_nmos w=0.15u l=0.53u as=0.043p ad=0.043p ps=0.88u pd=0.88u
 XMPDDp ckd ckdn VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u  $ ckd = CKI delayed: arms WLEN and the QLE hold after the pulse
 XMPDDn ckd ckdn VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMPNpa pulse_n CKI VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u  $ pulse_n low for the pulse
+XMPNpa pulse_n CKI VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u  $ pulse_n low for the pulse; the narrow NMOS and pch's PMOS hold the precharge back until QLE has closed
 XMPNpb pulse_n ckdn VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
-XMPNna pulse_n CKI mpn_x VSS sg13_lv_nmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
-XMPNnb mpn_x ckdn VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
+XMPNna pulse_n CKI mpn_x VSS sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMPNnb mpn_x ckdn VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 * ---- sleep hold of the precharge: holdb = SLP delayed and inverted. It falls about 1 ns after SLP
 *      rises, so QLE closes first; at wake it rises about 1 ns after SLP falls, after the pulse has
 *      started, so PCHB has no glitch between the hold and the wake pulse. Static from power-up.
@@ -160,7 +160,7 @@ XMSD2p sld2 sld1 VDD VDD sg13_lv_pmos w=0.3u l=0.5u as=0.087p ad=0.087p ps=1.18u
 XMSD2n sld2 sld1 VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.043p ad=0.043p ps=0.88u pd=0.88u
 XMHBp holdb sld2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u  $ last stage at minimum L: a clean edge into the precharge gate
 XMHBn holdb sld2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMPCpa pch pulse_n VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u  $ pch = 1 precharges; drives the PCHB driver
+XMPCpa pch pulse_n VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ pch = 1 precharges; drives the PCHB driver
 XMPCpb pch holdb VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u
 XMPCna pch pulse_n mpc_x VSS sg13_lv_nmos w=1.2u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u
 XMPCnb mpc_x holdb VSS VSS sg13_lv_nmos w=1.2u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u
@@ -187,10 +187,10 @@ XMQP1 qlp1 WLEN VDD VDD sg13_lv_pmos w=2.4u l=0.13u as=0.696p ad=0.696p ps=5.38u
 XMQP2 qlp1 RDEN VDD VDD sg13_lv_pmos w=2.4u l=0.13u as=0.696p ad=0.696p ps=5.38u pd=5.38u
 XMQP3 qleb QLE qlp1 VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u  $ hold-off path: only at sleep entry, not timing
 XMQP4 qleb SLPB qlp1 VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
-XMQP5 qlp2 CKN qlp1 VDD sg13_lv_pmos w=2.4u l=0.13u as=0.696p ad=0.696p ps=5.38u pd=5.38u  $ closing path at CLK rising
-XMQP6 qleb ckd qlp2 VDD sg13_lv_pmos w=2.4u l=0.13u as=0.696p ad=0.696p ps=5.38u pd=5.38u
+XMQP6 qlp2 ckd qlp1 VDD sg13_lv_pmos w=2.4u l=0.13u as=0.696p ad=0.696p ps=5.38u pd=5.38u  $ closing path at CLK rising: CKN, the late input, next to qleb, whose stack is then charged before it
+XMQP5 qleb CKN qlp2 VDD sg13_lv_pmos w=3.6u l=0.13u as=1.044p ad=1.044p ps=7.78u pd=7.78u
 XMQOp QLE qleb VDD VDD sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u  $ QLE: 16 latch enables (26 fF by gate charge at tt) + 20 fF wire; wide NMOS for a fast close
-XMQOn QLE qleb VSS VSS sg13_lv_nmos w=2.4u l=0.13u as=0.696p ad=0.696p ps=5.38u pd=5.38u
+XMQOn QLE qleb VSS VSS sg13_lv_nmos w=3.6u l=0.13u as=1.044p ad=1.044p ps=7.78u pd=7.78u
 * ---- float window
 XFLT REPL WREN FLT VDD VSS lw_ctrl_float
 * ---- wire loads inside the block

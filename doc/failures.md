@@ -299,3 +299,39 @@ both earlier windows) in 6,825 Newton iterations for 12,214 (TMAX 500 ns: 7,421)
   latch node of the leakage run is tied by a 0 V source to its block's supply or to VSS, so the
   supply also carries what the node's pull-up would (tt: 51 pA a cell, against 11.14 nA for the
   array of 256 in the standby bench).
+
+## The drawn array
+- Seen: the first cell drew M8's channel right against the Activ step from M9's width to its
+  own, and DRC failed Act.c. Fix: the step sits 0.23 um from M9's gate and M8 0.07 um past it,
+  which widens the cell to 3.12 um.
+- Seen: REPL's extracted load was 15.3 fF against 25.1 fF on a WWL: a WWL couples 11.7 fF to the
+  WWL of the row mirrored across its VDD rail, and the replica row has no row beyond it, so the
+  write window (REPL tracking the far WWL) would have closed early. Fix: a Metal1 line on VDD
+  above the replica row in that place; REPL then extracts at 24.5 fF (`make array-loads`, with
+  and without the line).
+- Seen: on the drawn array's RBL (Metal3 between VVDDc and WBLB, 18.9 fF of wire against the
+  lumped 13.1 fF, and M8's drain diffusion twice the schematic's), `read_sense` at ss_cold was
+  3.58 ns (mean + 3 sigma, limit 2.5 ns; nominal 2.56 ns). The waves show why the wire weighs
+  so much: SO rises only once RBL is near 0.3 VDD, where the sense PMOS leaves subthreshold,
+  so RBL must swing about 0.6 V at ss_cold whatever the DC trip (0.64 V) is.
+- Attempts, nominal read_column runs at ss_cold with the extracted loads: (1) RBL moved to
+  Metal4 over the gap between VVDDc and WBLB on Metal3: 13.4 fF of wire, nominal 2.10 ns;
+  (2) the sense: a 2 um sense PMOS 2.07 ns, a keeper of L 3 or 4 um 2.07 and 2.08 ns, a keeper
+  of L 1 um 2.40 ns, a sense NMOS of L 0.45 or 0.6 um or a longer source diode within 0.01 ns;
+  (3) a wider read stack, M8 0.38 um and M7, M9 0.48 um (the stack's Activ 0.08 um lower, its
+  gates ending 0.2 um from those of the mirrored row): nominal 1.64 ns.
+- Fix: (1) and (3). `signoff sim signoff/lazywake.toml read_column --corner ss_cold,ff_hot`
+  gives read_sense 2.128 ns at ss_cold (mean + 3 sigma of 100 samples) and read_margin
+  0.221 V at its lowest corner; the sense stays as it was.
+
+## Latch close against the next precharge
+- Seen: the checkerboard's `qle_pchb_margin_ps` (QLE falling to PCHB falling at the CLK edge after
+  a read) was about 40 ps at tt and ff_hot: QLE closes through CKN, a three-PMOS stack onto qleb
+  and the QLE driver, while PCHB follows CKI through two fast gates, so a slow corner of the
+  latch enables could see the precharge start with the latch still open.
+- Fix: CKN's PMOS moved next to qleb (the stack above it is then charged before the edge) and
+  widened with the QLE driver's NMOS, and the precharge start held back by a narrower pulse NAND
+  NMOS and pch PMOS, with the delay chain lengthened from L 0.42 to 0.53 um to keep the pulse's
+  width. In a bench of lw_ctrl with 16 lw_colread at nominal corners the margin went from 40,
+  136 and 39 ps to 177, 573 and 140 ps (tt, ss_cold, ff_hot), the pulse from 542, 968 and
+  516 ps to 607, 821 and 632 ps, and WLEN rises 175 to 228 ps later.
