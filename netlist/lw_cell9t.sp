@@ -19,8 +19,9 @@ XM6 SB WWL WBLB VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.075p ps=1.28u pd
 * read access: it sets the read current; 0.38 um, since at 0.20 um read_sense missed at ss_cold on
 * the drawn RBL (doc/failures.md)
 XM8 RBL RWL RX VSS sg13_lv_nmos w=0.38u l=0.13u as=0.0685p ad=0.1406p ps=0.78u pd=1.5u
-* read stack: wider than M8, so the series stack costs little read current. A stored 0 leaves three off
-* devices between RBL and VSS; a stored 1, the case that leaks into a high RBL, leaves M8 alone
+* read stack: wider than M8, so the series stack costs little read current. A stored 0 leaves
+* three off devices between RBL and VSS; a stored 1, the case that leaks into a high RBL, leaves
+* M8 alone
 XM9 RX S RY VSS sg13_lv_nmos w=0.48u l=0.13u as=0.0432p ad=0.0685p ps=0.66u pd=0.78u
 XM7 RY S VSS VSS sg13_lv_nmos w=0.48u l=0.13u as=0.16p ad=0.0432p ps=1.37u pd=0.66u
 .ends lw_cell9t

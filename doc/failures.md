@@ -266,6 +266,11 @@ both earlier windows) in 6,825 Newton iterations for 12,214 (TMAX 500 ns: 7,421)
   past 8 ns and still leaves a read to measure: the model reads 9.94 ns at ss_cold (RWL 0.74 ns,
   read current 3.21 uA, sense 4.80 ns) and the transistors 10.84 ns (read right), so the row
   model_read fails and the model stays within 8.3 % of the transistors under the fault.
+- With the drawn cell (M8 0.38 um wide) the fault keeps L = 4 um, in the schematic and the
+  layout script alike: the model reads 9.01 ns at ss_cold (block runs of `signoff sim
+  signoff/lazywake.toml model_access --corner ss_cold` with MODEL_ACCESS_BLOCKS_ONLY set, on a
+  patched copy); at 5 and 7 um it reads 10.74 and 15.13 ns, with RBL and sense terms that leave
+  the transistors' read little of its cycle.
 
 ## Two layout builds at once broke each other
 - Seen: in the clean-clone CI run of commit b3d5370 the fault sleep_header_off stopped in its
