@@ -27,14 +27,18 @@ stimulus:
 # parallel): every run takes the same lock.
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PCELL_LOCK = /tmp/sg13g2_pycell_lib.lock
+# The macro benches simulate the array's extraction with its couplings to the cells' inner nodes
+# split to VSS (netlist/ground_couplings.py, doc/extraction.md).
 layout:
 	for script in layout/lw_*.py; do \
 	  KLAYOUT_PATH=$(KLAYOUT_PATH) flock $(PCELL_LOCK) klayout -zz -t -r $$script || exit 1; done
+	signoff extract signoff/array.toml lw_array
+	$(PYTHON) netlist/ground_couplings.py build/extracted/lw_array.spice \
+	  build/extracted/lw_array_grounded.spice
 
 # the drawn array's wire loads for the benches that stand for a part of it (benches/array_loads.sp,
 # committed; tests/test_array_loads.py holds it to the extraction)
 array-loads: layout
-	signoff extract signoff/array.toml lw_array
 	$(PYTHON) benches/array_loads.py build/extracted/lw_array.spice benches/array_loads.sp
 
 # layout pictures for the documents (after make layout)
@@ -47,9 +51,8 @@ layout-img:
 sim: setup layout
 	signoff sim $(CONFIG) checkerboard --corner tt
 
-# the tests hold benches/array_loads.sp to the drawn array's extraction
+# the tests hold benches/array_loads.sp to the drawn array's extraction (make layout writes it)
 pytest: setup layout
-	signoff extract signoff/array.toml lw_array
 	$(PYTHON) -m pytest -q tests
 
 # every configuration runs, even after one fails; make fails if any did
