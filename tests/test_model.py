@@ -94,28 +94,58 @@ def test_measures_reads_every_name_and_fails_on_a_missing_one():
         model_access.measures(out, ["t_ctrl", "q_read"], "front")
 
 
-def test_front_netlist_keeps_the_read_path_and_the_far_row_only():
-    text = model_access.front_netlist()
-    names = [line.split()[0] for line in text.splitlines() if line and not line.startswith("*")]
+def extraction(tmp_path):
+    """A small extracted lw_array in Magic's form: flat devices X<n>, nets joined by '_'."""
+    ports = ([f"RWL{r}" for r in range(16)] + [f"WWL{r}" for r in range(16)]
+             + [f"{p}{c}" for p in ("RBL", "WBL", "WBLB", "VVDD") for c in range(16)]
+             + ["REPL", "VDD", "VSS"])
+    lines = ["* lw_array, extracted by Magic", ".subckt lw_array " + " ".join(ports),
+             "X0 xc15_0_rx RWL15 RBL0 VSS sg13_lv_nmos w=0.38u l=0.13u",
+             "X1 WBL0 WWL15 xc15_0_s VSS sg13_lv_nmos w=0.3u l=0.13u",
+             "X2 xc3_0_rx RWL3 RBL0 VSS sg13_lv_nmos w=0.38u l=0.13u",
+             "X3 xc3_5_rx RWL3 RBL5 VSS sg13_lv_nmos w=0.38u l=0.13u",
+             "X4 WBL2 REPL net_1_2 VSS sg13_lv_nmos w=0.3u l=0.13u",
+             "C0 RBL0 RWL15 1f", "C1 xc3_0_s RBL0 2f", "C2 xc3_5_s WBL5 3f",
+             "C3 RBL0 VVDD0 4f", "C4 WBL0 WBLB0 5f", "C5 RWL3 RBL0 6f", ".ends"]
+    path = tmp_path / "cells.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_front_netlist_keeps_the_read_path_and_the_far_row_only(tmp_path):
+    text = model_access.front_netlist(extraction(tmp_path))
+    lines = [line for line in text.splitlines() if line and not line.startswith("*")]
+    names = [line.split()[0] for line in lines]
     assert ".subckt" in names and names.count(".ends") == 1
     assert {"XCTRL", "XSLP", "XDEC"} <= set(names)
     assert sum(n.startswith("XCR") for n in names) == 16
     assert not any(n.startswith("XCW") or n == "XARR" for n in names)
-    cells = [n for n in names if n.startswith("XC") and "_" in n]
-    assert sorted(cells) == sorted(f"XC15_{c}" for c in range(16))
-    assert "CRWL15" in names and "XREPL" in names
-    assert not any(line.startswith("C") and line.split()[1] == line.split()[2]
-                   for line in text.splitlines() if line.startswith("C"))
+    # the far row's and the replica's devices, renamed apart from the macro's instances
+    assert {"XA0", "XA1", "XA4"} <= set(names) and not {"XA2", "XA3"} & set(names)
+    caps = {line.split()[0]: line.split()[1:3] for line in lines if line.startswith("CA")}
+    assert caps["CA0"] == ["RBL0", "RWL15"]
+    assert caps["CA1"] == ["VSS", "RBL0"] and caps["CA3"] == ["RBL0", "VDD"]
+    assert "CA4" not in caps      # WBL0 and WBLB0 both parked low
 
 
-def test_column_netlist_is_column_0_with_its_rbl_loads():
-    text = model_access.column_netlist()
-    lines = text.splitlines()
-    cells = [line for line in lines if line.startswith("xc") and "lw_cell9t" in line]
-    assert len(cells) == 16 and all(line.split()[0].endswith("_0") for line in cells)
+def test_column_netlist_is_column_0_with_its_rbl_loads(tmp_path):
+    lines = model_access.column_netlist(extraction(tmp_path)).splitlines()
+    names = [line.split()[0] for line in lines]
+    assert {"xa0", "xa1", "xa2"} <= set(names) and not {"xa3", "xa4"} & set(names)
     # every word line but the read word line of word 15 is held low
-    assert all(line.split()[4] == ("rwl15" if line.startswith("xc15_") else "vss") for line in cells)
-    assert {line.split()[0] for line in lines if line.startswith("c")} >= {"crbl0", "crblv0", "crblw0"}
+    assert lines[names.index("xa2")].split()[1:5] == ["xc3_0_rx", "vss", "rbl0", "vss"]
+    caps = {line.split()[0]: line.split()[1:3] for line in lines if line.startswith("ca")}
+    assert caps["ca0"] == ["rbl0", "rwl15"] and caps["ca5"] == ["vss", "rbl0"]
+    assert caps["ca1"] == ["xc3_0_s", "rbl0"] and caps["ca3"] == ["rbl0", "vdd"]
+    assert "ca2" not in caps and "ca4" not in caps
+    assert "xcr rbl0 pchb qle q vdd vss lw_colread" in lines
+
+
+def test_missing_extracted_array_fails(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt lw_decoder A\n.ends\n")
+    with pytest.raises(model_access.BenchError):
+        model_access.column_netlist(path)
 
 
 def test_vectors_follow_the_transistors_sequence_with_its_preset_words():
