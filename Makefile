@@ -45,7 +45,7 @@ array-loads: layout
 layout-img:
 	$(PYTHON) layout/render.py build/gds/lw_decoder.gds doc/img/lw_decoder.png 200
 	$(PYTHON) layout/render.py build/gds/lw_sleep.gds doc/img/lw_sleep.png 900
-	$(PYTHON) layout/render.py build/gds/lw_array.gds doc/img/lw_array.png 600
+	$(PYTHON) layout/render.py build/gds/lw_array.gds doc/img/lw_array.png 450
 	$(PYTHON) layout/render.py build/gds/lw_array.gds doc/img/lw_cell9t.png 500 lw_array_bit
 
 sim: setup layout

@@ -13,7 +13,8 @@ import klayout.lay as lay
 LAYER_PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
     "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 # drawn layers shown; markers, text and the kit's recognition layers are hidden
-SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (31, 0), (14, 0)}
+SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (31, 0), (14, 0), (49, 0),
+         (50, 0)}
 
 
 def render(gds, png, width=800, cell=None):
