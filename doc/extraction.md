@@ -1,4 +1,7 @@
-# lazywake-regfile: the drawn decoder and its extraction
+# lazywake-regfile: the drawn blocks and their extraction
+
+The decoder, the sleep switches and the array are drawn. This page gives the decoder first and
+the array after it.
 
 ![Layout of lw_decoder](img/lw_decoder.png)
 
@@ -98,3 +101,93 @@ cycle, at a node of the CLK input buffer, whenever the decoder is extracted (wit
 extracted too, or alone); with lw_sleep alone extracted it runs (5.28 ns). Dropping the
 extraction's 258 capacitors under 0.01 fF did not change it. The same deck with the time step
 capped at 0.1 ns runs through.
+
+## The drawn array
+
+![Layout of the bit cell](img/lw_cell9t.png)
+
+*One bit cell of lw_array (3.12 um wide, 3.15 um tall), as `make layout` draws it and `make
+layout-img` renders it. The read stack runs along the bottom edge (VSS contact, M7, M9, M8, the
+RBL contact), the pull-downs and write access devices across the middle, the pull-ups on VVDD at
+the top under the NWell.*
+
+![Layout of lw_array](img/lw_array.png)
+
+*The 16 x 16 array with its replica row on top and the VSS and VDD straps on the right,
+51.3 um by 53.6 um.*
+
+`layout/lw_array.py` draws the cell once from the kit's layers (Activ, GatPoly, Cont, nSD and
+pSD, NWell, Metal1 to Metal4), with no PCell, so that neighbouring devices share diffusion. The
+cell is the decoder's row pitch tall, and its word lines leave the decoder's rows straight
+across: WWL on Metal1, RWL on Metal2. Rows are mirrored in y, so that two rows share a VSS rail
+on Metal1 or a VDD rail on Metal2; columns are mirrored in x, so that two columns share their
+well and substrate taps. The column tracks keep the order WBL, VVDDc, RBL, WBLB (DR-7): WBL,
+VVDDc and WBLB on Metal3, RBL on Metal4 over the gap between VVDDc and WBLB. The cross-coupled
+pair is drawn as two mirror images, with the same gate direction and contact distances. The
+17th row is the replica load of REPL: the same cell, its WWL on REPL and its bit lines tied to
+VSS at the cut between row 15 and itself.
+
+`signoff run signoff/array.toml` judges the block: no DRC error, an LVS match against
+`netlist/lw_array.sp` (272 cells), and one row, the far cell's read on the array alone. The
+planted fault `array_stack_source_on_vvdd` (one cell's read-stack source strapped to VVDDc)
+fails LVS. The tool gives the area as 2,781.5 um2 with the replica row and the straps, 10.9 um2
+a bit; the cell alone is 9.83 um2.
+
+| row | figure | limit | corner | result |
+|---|---|---|---|---|
+| far_read: RWL15 rising to RBL0 at VDD/2, 15 cells leaking | `array_read.t_rbl_ns` | 2.0 ns | ss_cold | 0.883 ns |
+
+From `signoff sim signoff/array.toml array_read --corner ss_cold`.
+
+### Wire loads against the extraction (DR-9, DR-15)
+
+The schematic array carried lumped wire loads until it was drawn. The extraction holds wire
+capacitance only, to every other net, summed; gates and junctions are in the device models, and
+the cell's diffusion areas are now the drawn ones in `netlist/lw_cell9t.sp`.
+
+| net | lumped load | extracted |
+|---|---|---|
+| RBL | 13.1 fF (7.9 to ground, 2.6 to VVDDc, 2.6 to WBLB) | 14.4 fF (1.4 to its VVDDc, 5.0 to the 16 RWLs) |
+| WBL | 10.5 fF | 13.6 fF |
+| WBLB | 10.5 fF | 11.5 fF |
+| VVDDc | 7.9 fF | 13.2 fF |
+| RWL | 8 fF | 13.5 fF |
+| WWL | 8 fF | 25.1 fF (11.7 to the WWL of the row mirrored across its VDD rail) |
+| REPL | 8 fF and 32 write-access gates | 24.5 fF and the replica row's 32 write-access gates |
+
+Heaviest net of each kind, from `make array-loads` (`benches/array_loads.py` on `signoff extract
+signoff/array.toml lw_array`). With RBL on Metal3 between VVDDc and WBLB, as first drawn, the
+RBL carried 18.9 fF and `read_sense` missed (doc/failures.md). The cell and decoder benches take
+these loads from `benches/array_loads.sp`, which `tests/test_array_loads.py` holds to the
+extraction.
+
+### The netlist the macro benches simulate
+
+Magic's extraction holds 10,190 capacitors, 6,566 of them between a cell's inner node (S, SB,
+RX, RY, or a node of the replica row) and another net. Those couplings tie the inner nodes of
+neighbouring cells together in the simulator's matrix, and each Newton iteration of a macro
+bench cost about 1.5 times as much. `netlist/ground_couplings.py` therefore splits each of them
+into the same capacitance from both its nets to VSS, so every net keeps its extracted total,
+while the couplings between the array's own nets (word lines, bit lines, VVDDc, REPL, such as
+RWL into RBL) stay. `make layout` writes it, and `signoff/lazywake.toml` names it as the array's
+extracted netlist.
+
+| array netlist | read_access at ss_cold | iterations | CPU |
+|---|---|---|---|
+| lumped schematic (`netlist/lw_array.sp` of commit 5b327b6) | 5.304 ns | 9,134 | 236.0 s |
+| Magic's extraction | 5.374 ns | 9,149 | 452.9 s |
+| extraction, inner couplings split to VSS | 5.373 ns | 9,179 | 258.4 s |
+
+| array netlist | wake at ss_cold | iterations | CPU |
+|---|---|---|---|
+| lumped schematic | 5.705 ns | 7,140 | 181.5 s |
+| extraction, inner couplings split to VSS | 5.767 ns | 7,216 | 203.9 s |
+
+Runs of `signoff sim signoff/lazywake.toml read_access wake --corner ss_cold`, every other block
+as now (the decoder and switches extracted). The lumped rows come from a copy whose lw_array is
+the schematic of commit 5b327b6, the Magic row from the same deck with Magic's netlist in place
+of the split one. The runs shared the machine with two to five others, and CPU seconds move by
+10 to 25 % with the load; the iterations do not. In four 50 ns cuts of the read_access deck run
+side by side, one Newton iteration took 30.4 ms with no array wire at all, 31.9 ms with the split
+couplings and 47.3 ms with Magic's. The drawn array adds 0.07 ns to the read and 0.06 ns to the
+wake at ss_cold.
