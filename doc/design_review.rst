@@ -43,8 +43,10 @@ of its limit or a check that would pass a broken design; *low* is cost or run ti
      - high
      - SLEEP falls only while CLK is low or within 0.5 ns of the rising edge that issues the
        first access; setup and hold count from the later of the two.
-     - ``wake_edges`` (row ``wake_edges``) at tt, ss_cold and ff_hot, read-back of the eight
-       words a half-captured address can reach; the sequencer's bench checks at the macro's pins
+     - ``wake_edges`` (row ``wake_edges``) at tt, ss_cold and ff_hot: wakes 5 ns before and at
+       the edges that issue two reads, and 0.5 ns after the edge that issues a write of a word
+       unlike every stored one, then a read-back of the words a half-captured address can reach
+       (DR-19); the sequencer's bench checks at the macro's pins
        that SLEEP rises and falls only with CLK low, and its planted fault (SLEEP released at the
        issuing rising edge) must fail it.
    * - DR-4
@@ -137,3 +139,39 @@ of its limit or a check that would pass a broken design; *low* is cost or run ti
      - The sequencer's self-checking bench (``sequencer``, row ``sequencer_bench``) pairs every
        response with one accepted read, across 314 wakes of which 176 issue a read at the wake
        edge.
+   * - DR-15
+     - The benches that stand for part of the array (``model_access``, ``read_column``,
+       ``write_cell``) carried the first cut's lumped wire loads, so ``read_sense`` passed on a
+       lighter RBL than the macro has.
+     - medium
+     - The array is drawn; ``model_access`` builds its column and front runs from the extracted
+       array, and the cell and decoder benches take their loads from ``benches/array_loads.sp``.
+       On the drawn RBL (Metal3, 18.9 fF) ``read_sense`` missed at 3.58 ns; RBL moved to Metal4
+       (14.4 fF) and the read stack widened (M8 0.38 um, M7 and M9 0.48 um).
+     - ``tests/test_array_loads.py`` holds the loads to the extraction; ``read_sense`` 2.128 ns
+       at ss_cold (``signoff sim signoff/lazywake.toml read_column --corner ss_cold,ff_hot``);
+       ``model_access`` on the extraction at every corner.
+   * - DR-16
+     - A PMOS retention switch feeds VDD from VDDR.
+     - high
+     - Not built: it comes with the retention mode.
+     - pending (``signoff/pending``, DR-16).
+   * - DR-17
+     - The retention exit rule broke the sequencer's wake.
+     - high
+     - Not built: it comes with the retention mode.
+     - pending (``signoff/pending``, DR-17).
+   * - DR-18
+     - The retention budgets did not close, and a signed sum of the two supplies' currents hid
+       a current.
+     - medium
+     - Not built: it comes with the retention mode.
+     - pending (``signoff/pending``, DR-18).
+   * - DR-19
+     - The drawn array, its replica row and the retention benches had no run time in a run at
+       its budget.
+     - low
+     - Measured before landing: the extracted array cost 1.5 times a Newton iteration, so the
+       macro benches simulate it with its couplings to the cells' inner nodes split to VSS
+       (doc/extraction.md); ``wake_edges`` reads back two words in place of 24 (310 ns for 760).
+     - The README's run-time table, in CPU seconds and iterations.
