@@ -9,9 +9,10 @@ cycle that releases sleep.
 Everything here is hand-written SPICE on `sg13_lv_nmos` and `sg13_lv_pmos`, simulated with
 ngspice 45 on the kit under `$PDK_ROOT`: 9T bit cells, a zigzag super-cut-off 4-to-16 decoder,
 skewed-inverter sense, floating-VDD write assist and sleep switches, with the control logic the
-macro needs to run. The decoder and the sleep switches are drawn with the kit's KLayout PCells
-(`layout/`), pass DRC and LVS in their own configurations, and every macro bench simulates their
-extraction; the array, the column circuits and the control stay schematic with their wire loads.
+macro needs to run. The decoder and the sleep switches are drawn with the kit's KLayout PCells,
+the bit cell from the kit's layers and tiled into the 16 x 16 array with its replica row
+(`layout/`); each passes DRC and LVS in its own configuration, and every macro bench simulates
+their extraction. The column circuits and the control stay schematic with their wire loads.
 The corners, the cell under mismatch and the crossings of the ranges are run. For the SoC that
 integrates it, the macro has a real-number SystemVerilog model whose terms come from block
 simulations at each corner (`rtl/lw_rf16x16_model.sv`), a sleep-and-wake sequencer taken through
@@ -161,8 +162,9 @@ make sim     # installs the Python packages, runs the checkerboard at tt and pri
 make test    # installs the Python packages, runs the Python tests and the whole sign-off run
 ```
 
-`make test` is what CI runs (`.ci/run`). It draws the layouts, then runs `signoff run` on every
-configuration in `signoff/`: `decoder.toml`, `sleep.toml` and `lazywake.toml`.
+`make test` is what CI runs (`.ci/run`). It draws the layouts and extracts the array, then runs
+`signoff run` on every configuration in `signoff/`: `decoder.toml`, `sleep.toml`, `array.toml`
+and `lazywake.toml`.
 
 ## Sign-off
 
@@ -185,8 +187,15 @@ must return (`benches/stim/`); `benches/post.py` reads the run's waves and print
   converge at ss_cold; the standby bench starts from an operating point at 0.3 VDD, asleep.
   The registers of lw_ctrl come up metastable from 0 V, so the stimulus holds the time step to
   0.1 ns over the first 12 ns (a PWL with a corner every 0.1 ns).
-- `signoff/lazywake.toml` gives lw_decoder and lw_sleep their layouts (`make layout` writes
-  `build/gds/`) with `parasitics = "c"`, so every macro bench simulates their extraction.
+- `signoff/lazywake.toml` gives lw_decoder, lw_sleep and lw_array their layouts (`make layout`
+  writes `build/gds/`) with `parasitics = "c"`, so every macro bench simulates their extraction.
+  The array's netlist is Magic's extraction with the couplings to the cells' inner nodes split
+  to VSS (`netlist/ground_couplings.py`): the same access time, at two thirds of the cost of a
+  Newton iteration (doc/extraction.md). A flat extraction joins the hierarchy with `_`, so the
+  benches' `.ic` lines name a cell's node `xdut.xarr.xc15_0_s`.
+- The cell and decoder benches that stand for part of the array take its wire loads from
+  `benches/array_loads.sp` (`make array-loads`), which `tests/test_array_loads.py` holds to the
+  extraction.
 - The standby bench runs the macro through `benches/lw_rf16x16_blocks.sp`, a copy of
   `lw_rf16x16` written by `benches/blocks.py` in which each block draws from its own 0 V
   ammeter on VDD; the row's figure is still the whole VDD source. At the end of the sleep CLK
@@ -309,13 +318,15 @@ doc/failures.md records the tolerance attempts.
 | path | what |
 |---|---|
 | `netlist/lw_*.sp` | one block a file, hand-written subcircuits with the reason for each size |
-| `netlist/lw_array.py` | writes `netlist/lw_array.sp` (the 256 cells and their wire loads) |
+| `netlist/lw_array.py` | writes `netlist/lw_array.sp` (the 256 cells and the replica row) |
+| `netlist/ground_couplings.py` | the array netlist the macro benches simulate, from Magic's extraction |
+| `benches/array_loads.py` | writes `benches/array_loads.sp`, the drawn array's wire loads for the cell and decoder benches |
 | `benches/*.sp` | ngspice decks, one a bench; `benches/harness.sp` drives the macro |
 | `benches/stimulus.py` | writes `benches/stim/` (input waveforms and expected data) |
 | `benches/post.py`, `benches/snm.py` | read a run's waves and print its figures |
 | `signoff/lazywake.toml` | the sign-off configuration; `signoff/pending` the open items |
-| `layout/lw_decoder.py`, `layout/lw_sleep.py` | the drawn decoder and sleep switches (`make layout` writes `build/gds/`); `layout/render.py` draws their pictures (`make layout-img`) |
-| `signoff/decoder.toml`, `signoff/sleep.toml` | the drawn blocks' own configurations (DRC, LVS, one row each) |
+| `layout/lw_decoder.py`, `layout/lw_sleep.py`, `layout/lw_array.py` | the drawn decoder, sleep switches and array (`make layout` writes `build/gds/`); `layout/render.py` draws their pictures (`make layout-img`) |
+| `signoff/decoder.toml`, `signoff/sleep.toml`, `signoff/array.toml` | the drawn blocks' own configurations (DRC, LVS, one row each) |
 | `tests/` | Python tests, `tests/cases/` their inputs, and `tests/faults/` the planted faults |
 | `rtl/lw_rf16x16_model.sv`, `rtl/lw_seq.sv` | the macro's real-number model and the sleep-and-wake sequencer |
 | `benches/model_access.py`, `benches/model_access_tb.sv` | the model bench (block runs, the model in Icarus, the transistor read) |

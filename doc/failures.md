@@ -340,3 +340,27 @@ both earlier windows) in 6,825 Newton iterations for 12,214 (TMAX 500 ns: 7,421)
   width. In a bench of lw_ctrl with 16 lw_colread at nominal corners the margin went from 40,
   136 and 39 ps to 177, 573 and 140 ps (tt, ss_cold, ff_hot), the pulse from 542, 968 and
   516 ps to 607, 821 and 632 ps, and WLEN rises 175 to 228 ps later.
+
+## The time step collapsed at the end of the precharge pulse
+- Seen: with the drawn array in the macro benches, the checkerboard at tt (damped trapezoid, xmu
+  0.4, reltol 1e-3) stopped with 'timestep too small' at 50.967 ns, and the traffic bench at
+  ss_cold at 140.7 ns, both naming the CLK buffer's inner node. A traffic stimulus had stopped the
+  landed macro the same way, 0.7 ns after a CLK edge.
+- Where: the waves of the tt stop (every node saved) show the last step, 50.855 to 50.967 ns
+  (0.112 ns), accepted across the end of the precharge pulse, where ckdn fell from 0.85 to 0.30 V
+  and ckd and pulse_n rose by 0.39 and 0.66 V within it; no shorter step converged from there. The
+  named node sits static at that time. No node lacks capacitance: every device of the blocks and
+  of the extractions has its diffusions.
+- Attempts, each the stopped deck cut to 120 ns (it stops at the same time) with one change:
+  1 fF on the buffer's inner node, the landed lw_ctrl, the delay chain at L 0.42 um, the pulse
+  NAND and pch at their former widths, the QLE gate's former stack order, Magic's whole
+  extraction of the array, trtol 3, the undamped trapezoid and gear at reltol 1e-3 each ran
+  through; itl4 40 stopped at the same time. A change anywhere near the pulse moves the stop
+  rather than removing it: the damped trapezoid with rshunt 1e12 ran the whole checkerboard at
+  tt (40,205 iterations) but stopped at 422.4 ns at ss_cold and at 210.9 ns at sf_cold. Holding
+  the step to 0.1 ns for 3 ns after each CLK edge (a dummy source's corners) ran through with
+  45 % more iterations.
+- Cause: a step accepted too long through the stretch where a CLK edge runs stage by stage through
+  lw_ctrl's clock tree and pulse, as in "The ss_cold checkerboard stopped at 1080.7 ns" above; the
+  trapezoid's ringing leaves a point from which no shorter step converges. It is the integration,
+  not a fault of the circuit.
