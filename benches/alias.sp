@@ -3,9 +3,8 @@ lazywake-regfile alias: write word 8, write word 0 with the inverse, read both (
 * of word 8 returns every bit wrong (design review DR-6). Word 0 is read first, so that Q changes
 * on every bit of the read of word 8. Prints the wrong bits of the two reads.
 .include benches/stim/alias.sp
-* Function bench: trapezoidal integration damped by xmu 0.4, reltol 1e-3, as the checkerboard
-* (doc/failures.md); at tt it reads 0 wrong bits, and 16 under the planted decoder fault.
-.option method=trap xmu=0.4 reltol=1e-3
+* Function bench: gear at reltol 1e-3, as the checkerboard (doc/failures.md).
+.option method=gear reltol=1e-3
 * The transient starts from its initial conditions (uic), as the other macro benches do.
 .tran 0.1n {tstop} 0 {tmax} uic
 .include benches/macro_tran.sp

@@ -4,11 +4,10 @@ lazywake-regfile checkerboard: march order at 50 MHz, 64 cycles (figures by benc
 * checked unchanged through the writes (design review DR-6). Also prints the word-line and
 * precharge overlaps (DR-1), the lowest high RBL during reads (DR-7) and the sense trip.
 .include benches/stim/checkerboard.sp
-* Function bench: trapezoidal integration damped by xmu 0.4, reltol 1e-3. Gear at reltol 1e-3
-* stopped the ss_cold checkerboard with a time step too small, and undamped trapezoid the sf_cold
-* one; this runs the checkerboard at every corner in 15 to 24 % fewer Newton iterations than gear
-* and keeps its figures (doc/failures.md). The figures are logic levels and averages.
-.option method=trap xmu=0.4 reltol=1e-3
+* Function bench: gear at reltol 1e-3. The damped trapezoid that ran the landed macro stopped
+* with a time step too small at the end of a precharge pulse once the array was drawn
+* (doc/failures.md). The figures are logic levels and averages.
+.option method=gear reltol=1e-3
 * The transient starts from its initial conditions (uic): the cells as the stimulus sets them
 * by .ic, every other node at 0 V with the supplies on, and a first idle cycle that loads the
 * registers. An operating point of the whole macro did not converge in 20 minutes at ss_cold

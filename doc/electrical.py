@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "signoff" / "lazywake.toml"
 
 # what each bench simulates
-MACRO = "transistors; decoder and sleep switches extracted, other blocks schematic"
+MACRO = "transistors; decoder, sleep switches and array extracted, column circuits and control schematic"
 SOURCES = {
     "checkerboard": MACRO, "read_access": MACRO, "wake": MACRO, "wake_edges": MACRO,
     "standby": MACRO, "active_power": MACRO, "alias": MACRO,
@@ -23,7 +23,7 @@ SOURCES = {
     "model_access": "model against transistors",
     "sequencer": "RTL and the model, Icarus", "sequencer_flow": "OpenROAD flow, routed",
 }
-ROW_SOURCES = {"model_read": "model, from block runs (transistors; decoder and sleep switches extracted)"}
+ROW_SOURCES = {"model_read": "model, from block runs (transistors; decoder, sleep switches and array extracted)"}
 SAMPLE = re.compile(r"^(?P<corner>\S+) sample (?P<n>\d+)$")
 
 

@@ -152,9 +152,9 @@ inverse word), and Q checked steady at the end of the cycle.
 The full table of every row of the specification at every corner where it was run is in
 [electrical.md](electrical.md), written by `doc/electrical.py` from the values of the sign-off
 run named in its first line. Its `from` column says what made each figure: transistors with the
-decoder and sleep switches extracted (every macro bench), the schematic of one cell or one column
-(the mismatch benches), the model, or the RTL and the OpenROAD flow. Rows with mismatch give
-mean - 3 sigma and mean + 3 sigma of 100 fixed-seed samples.
+decoder, sleep switches and array extracted (every macro bench), the schematic of one cell or one
+column (the mismatch benches), the model, or the RTL and the OpenROAD flow. Rows with mismatch
+give mean - 3 sigma and mean + 3 sigma of 100 fixed-seed samples.
 
 Corners:
 
@@ -194,6 +194,12 @@ and enable drivers) and the sleep switches (the 224 um header and the 60 um foot
 
 ![decoder layout](img/lw_decoder.png)
 ![sleep switch layout](img/lw_sleep.png)
+
+The drawn array (16 x 16 nine-transistor cells with their word-line and bit-line wires) and one
+bit cell, from the same target:
+
+![array layout](img/lw_array.png)
+![bit cell layout](img/lw_cell9t.png)
 
 ## Model
 
@@ -287,8 +293,9 @@ The macro carries "A 100MHz to 1GHz, 0.35V to 1.5V Supply 256 x 64 SRAM Block us
 - Write energy (the model gives read and idle-cycle energy only) and active power at corners
   other than tt.
 - Noise: ngspice has no periodic noise analysis, and no noise figure is given.
-- The array, the column circuits and the control as drawn layout: they are schematic with
-  estimated wire loads; only the decoder and the sleep switches are drawn and extracted.
+- The column circuits and the control as drawn layout: they are schematic with estimated wire
+  loads. The decoder, the sleep switches and the array (cells, word lines and bit lines) are
+  drawn, and every macro bench simulates their extraction.
 - Retention below 0.9 V, supply ramps other than the 1 us power-up of the standby bench, and
   ageing.
 - The sequencer at 0.9 V (no Liberty there), and its gate-level simulation.

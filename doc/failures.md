@@ -65,8 +65,8 @@ Each was met in the block's own unit bench while it was designed (those benches 
 in the repository); the fix is in the block's netlist, with its reason beside the devices.
 - lw_colread, sense trip: a plain skewed inverter stayed at 0.50 VDD at ss_cold even with a 4 um
   PMOS against a 0.15/2 um NMOS (the lv PMOS near its trip carries nA). Fix: the sense NMOS has
-  its source on a diode-connected NMOS, which lifts the trip above VDD/2 at every corner. The
-  checkerboard's slow-ramp trip at ss_cold is 0.54 VDD, below the plan's 0.6 VDD; the read
+  its source on a diode-connected NMOS, which lifts the trip above VDD/2 at every corner. At
+  ss_cold the trip stays below the plan's 0.6 VDD (the datasheet's sense-trip table); the read
   margin row (the lowest high RBL above the trip, 0.1 V) is what the read needs, and is met.
 - lw_colread, read after a discharging read: at ss_cold SO stayed high after precharge, so a
   following read of 0 returned 1 (the degenerated sense NMOS takes tens of ns). Fix: an SO reset
@@ -337,9 +337,9 @@ both earlier windows) in 6,825 Newton iterations for 12,214 (TMAX 500 ns: 7,421)
 - Fix: CKN's PMOS moved next to qleb (the stack above it is then charged before the edge) and
   widened with the QLE driver's NMOS, and the precharge start held back by a narrower pulse NAND
   NMOS and pch PMOS, with the delay chain lengthened from L 0.42 to 0.53 um to keep the pulse's
-  width. In a bench of lw_ctrl with 16 lw_colread at nominal corners the margin went from 40,
-  136 and 39 ps to 177, 573 and 140 ps (tt, ss_cold, ff_hot), the pulse from 542, 968 and
-  516 ps to 607, 821 and 632 ps, and WLEN rises 175 to 228 ps later.
+  width. The checkerboard prints the margin at every corner: 571, 139, 434 and 344 ps at
+  ss_cold, ff_hot, sf_cold and fs_hot (`signoff sim signoff/lazywake.toml checkerboard --corner
+  ss_cold,ff_hot,sf_cold,fs_hot`, on the drawn array, 2026-12-24), and tt in the README's run.
 
 ## The time step collapsed at the end of the precharge pulse
 - Seen: with the drawn array in the macro benches, the checkerboard at tt (damped trapezoid, xmu
@@ -364,3 +364,11 @@ both earlier windows) in 6,825 Newton iterations for 12,214 (TMAX 500 ns: 7,421)
   lw_ctrl's clock tree and pulse, as in "The ss_cold checkerboard stopped at 1080.7 ns" above; the
   trapezoid's ringing leaves a point from which no shorter step converges. It is the integration,
   not a fault of the circuit.
+- Fix: the function benches (checkerboard, alias and traffic) run on gear at reltol 1e-3, and the
+  timing benches on gear at reltol 1e-4 as before. `signoff sim signoff/lazywake.toml traffic
+  --corner tt,ss_cold,ff_hot,sf_cold,fs_hot` read its 11 reads with no wrong bit at every corner
+  (22,019 to 24,484 iterations, 657 to 738 CPU seconds a corner), the checkerboard ran through
+  at ss_cold, ff_hot, sf_cold and fs_hot with 512 bits right (44,918 to 49,518 iterations, 1,345
+  to 1,487 s) and at tt (47,149 iterations, 1,348 s), and alias at tt reads no wrong bit (4,707
+  iterations, 145 s), all on 2026-12-24. Gear costs the checkerboard more iterations than the
+  damped trapezoid did on the landed macro, which the run-time row in `signoff/pending` carries.
