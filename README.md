@@ -203,13 +203,13 @@ must return (`benches/stim/`); `benches/post.py` reads the run's waves and print
 - Figures are judged at the end of each cycle (0.25 ns before the next CLK rising edge).
 - `checkerboard.bits_ok` counts a bit as right when Q holds it at the end of its read and, where
   a write follows, still holds it at the end of that write (Q must not move in writes: DR-6).
-- Timing benches (read_access, wake) use gear with reltol 1e-4 (read access at ss_cold by
-  `signoff sim signoff/lazywake.toml read_access --corner ss_cold`, 2026-12-23, schematic
-  decoder: 5.31 ns with reltol 1e-4, 5.38 ns with 1e-3). The function benches checkerboard
-  and alias use the trapezoidal formula damped by xmu 0.4 at reltol 1e-3: gear at 1e-3 stopped
-  the ss_cold checkerboard with a time step too small, and this keeps gear's figures in 15 to
-  24 % fewer iterations (doc/failures.md). wake_edges, active_power and standby use gear at
-  reltol 1e-3: the damped trapezoid stopped wake_edges at ss_cold.
+- Simulator settings under which the macro runs legal traffic: gear at reltol 1e-3 for the
+  function benches (checkerboard, alias, traffic, wake_edges, active_power, standby) and gear at
+  reltol 1e-4 for the timing benches (read_access, wake). `make traffic` (640 ns of random reads,
+  writes and idle cycles) reads right at all five corners on these settings. The damped
+  trapezoid that the landed function benches used stops with a time step too small at the end
+  of a precharge pulse once the array is drawn (doc/failures.md); a system bench around the
+  macro should use gear.
 
 ## The model, the sequencer and the datasheet
 
