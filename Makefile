@@ -7,7 +7,7 @@ JOBS ?= 8
 CONFIG = signoff/lazywake.toml
 CONFIGS = signoff/decoder.toml signoff/sleep.toml signoff/array.toml signoff/lazywake.toml
 
-.PHONY: setup sim test pytest signoff netlist stimulus runtimes layout layout-img crossings \
+.PHONY: setup sim test pytest signoff netlist stimulus runtimes gds layout layout-img crossings \
 	model-sweep electrical datasheet-img traffic array-loads
 
 setup:
@@ -27,11 +27,15 @@ stimulus:
 # parallel): every run takes the same lock.
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PCELL_LOCK = /tmp/sg13g2_pycell_lib.lock
-# The macro benches simulate the array's extraction with its couplings to the cells' inner nodes
-# split to VSS (netlist/ground_couplings.py, doc/extraction.md).
-layout:
+gds:
 	for script in layout/lw_*.py; do \
 	  KLAYOUT_PATH=$(KLAYOUT_PATH) flock $(PCELL_LOCK) klayout -zz -t -r $$script || exit 1; done
+
+# signoff extract refuses a layout that does not match its schematic, so the array's planted LVS
+# fault builds with make gds alone and leaves the refusal to the LVS check. The macro benches
+# simulate the array's extraction with its couplings to the cells' inner nodes split to VSS
+# (netlist/ground_couplings.py, doc/extraction.md).
+layout: gds
 	signoff extract signoff/array.toml lw_array
 	$(PYTHON) netlist/ground_couplings.py build/extracted/lw_array.spice \
 	  build/extracted/lw_array_grounded.spice
