@@ -5,8 +5,9 @@
 * Sense: a plain skewed inverter cannot reach 0.6 VDD at ss_cold (the lv PMOS at |Vgs| = 0.36 V
 * carries ~2 nA/um against ~0.7 uA of even a 0.15/2 um NMOS), so the sense NMOS has its source on
 * a diode-connected NMOS: it conducts only above about two NMOS Vgs, which lifts the trip above
-* VDD/2 at every corner (the checkerboard prints it). While QLE = 1, SO's low level is a soft 0 (0.05 to 0.22 V), which the
-* keeper and the latch input read as 0; while QLE = 0 a reset NMOS holds SO at a hard 0.
+* VDD/2 at every corner (the datasheet's sense-trip table). While QLE = 1, SO's low level is a
+* soft 0 (0.05 to 0.22 V), which the keeper and the latch input read as 0. While QLE = 0 a reset
+* NMOS holds SO at a hard 0.
 * Ports: RBL PCHB QLE Q VDD VSS
 .subckt lw_colread RBL PCHB QLE Q VDD VSS
 * precharge: 1 um lifts RBL (about 20 fF) from 0 to VDD well within a 1 ns pulse at ss_cold

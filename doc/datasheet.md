@@ -156,6 +156,18 @@ decoder, sleep switches and array extracted (every macro bench), the schematic o
 column (the mismatch benches), the model, or the RTL and the OpenROAD flow. Rows with mismatch
 give mean - 3 sigma and mean + 3 sigma of 100 fixed-seed samples.
 
+The sense inverter's trip on RBL is read off a slow ramp of one column's RBL (under 1 mV/ns,
+inside the checkerboard's transient, not a DC sweep), in the clean-clone CI run of commit
+7c09a8e:
+
+| corner | trip | of VDD |
+|---|---|---|
+| tt | 0.826 V | 0.69 |
+| ss_cold | 0.483 V | 0.54 |
+| ff_hot | 0.971 V | 0.74 |
+| sf_cold | 0.588 V | 0.65 |
+| fs_hot | 0.585 V | 0.65 |
+
 Corners:
 
 | corner | process | VDD | temperature | resistors, capacitors |
@@ -285,7 +297,7 @@ The macro carries "A 100MHz to 1GHz, 0.35V to 1.5V Supply 256 x 64 SRAM Block us
   length no width met both the 80 % leakage cut and the 2.5 % delay loss.
 - The sense inverter's NMOS sits on a diode-connected NMOS, so the trip stays above VDD/2 at
   every corner (a plain skewed inverter stayed at 0.50 VDD at ss_cold). The trip of each corner
-  is the checkerboard's slow-ramp figure, given once in the README's results.
+  is in the sense-trip table above.
 
 ## What is not characterised
 
