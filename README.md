@@ -56,53 +56,54 @@ timing contract between the blocks are in `doc/interfaces.md`.
 ## Results
 
 Figures of the sign-off run `make test` through `bash .ci/run` on a clean clone with an empty
-HOME, 2026-12-24, commit 3bb1c0a (`signoff run` on `signoff/decoder.toml`, `signoff/sleep.toml`
-and `signoff/lazywake.toml`, 8 jobs). All three end `SIGNOFF PASS`. The decoder and the sleep switches are simulated from
-their extraction in every macro bench; the array, the column circuits and the control from
-their schematics with wire loads. The tool's table labels each row 'met on the schematic'
-because those other blocks are schematic; read access, wake and the rest are taken with the
-extracted decoder and switches. Mismatch: 100 fixed-seed samples a corner.
+HOME, 2026-12-24, commit 7c09a8e (`signoff run` on `signoff/decoder.toml`, `signoff/sleep.toml`,
+`signoff/array.toml` and `signoff/lazywake.toml`, 8 jobs). Every macro bench simulates the
+extraction of the decoder, the sleep switches and the array; the column circuits and the control
+are schematic with wire loads, which is why the tool labels each macro row 'met on the
+schematic'. Mismatch: 100 fixed-seed samples a corner. The verdicts are in the paragraph below
+the tables.
 
 | row | requirement | figure | limit | corner | result |
 |---|---|---|---|---|---|
 | checkerboard | checkerboard and inverse, march order, 50 MHz | `checkerboard.bits_ok` | >= 512 bits | tt, ss_cold, ff_hot, sf_cold, fs_hot | 512 at each: met |
 | checkerboard_tt | the same at typical alone | `checkerboard.bits_ok` | >= 512 bits | tt | 512: met |
-| read_access | CLK to correct Q, farthest word, every bit changing, extracted decoder | `read_access.t_access_ns` | <= 8 ns | ss_cold | 5.406 ns: met |
-| wake_up | SLEEP release with a read at that edge, to correct Q | `wake.t_wake_ns` | <= 15 ns | ss_cold | 5.803 ns: met |
+| read_access | CLK to correct Q, farthest word, every bit changing | `read_access.t_access_ns` | <= 8 ns | ss_cold | 5.373 ns: met |
+| wake_up | SLEEP release with a read at that edge, to correct Q | `wake.t_wake_ns` | <= 15 ns | ss_cold | 5.767 ns: met |
 | hold_snm | hold SNM at 0.9 V, mean - 3 sigma | `hold_snm.snm_mv` | >= 120 mV | ss_cold, sf_cold, fs_hot | worst 278.6 mV (fs_hot): met |
-| standby | standby current, whole macro | `standby.i_standby_na` | <= 250 nA | tt | 24.72 nA: met |
-| active_power | alternating reads and writes, 50 MHz | `active_power.p_active_uw` | <= 200 uW | tt | 84.79 uW (1.70 pJ a cycle): met |
-| model_access | model against transistors, read access | `model_access.error_pct` | <= 15 % | every corner | 2.31 (tt), 3.36 (ss_cold), 0.93 (ff_hot), 3.06 (sf_cold), 2.43 % (fs_hot): met |
-| standby_hot (stretch) | standby current, fast, 1.32 V, 125 C | `standby.i_standby_na` | <= 12 uA | ff_hot | 5.05 uA: met |
+| standby | standby current, whole macro | `standby.i_standby_na` | <= 250 nA | tt | 25.12 nA: met |
+| active_power | alternating reads and writes, 50 MHz | `active_power.p_active_uw` | <= 200 uW | tt | 86.44 uW (1.73 pJ a cycle): met |
+| model_access | model against transistors, read access | `model_access.error_pct` | <= 15 % | every corner | 3.06 (tt), 4.65 (ss_cold), 1.72 (ff_hot), 4.17 (sf_cold), 3.20 % (fs_hot): met |
+| standby_hot (stretch) | standby current, fast, 1.32 V, 125 C | `standby.i_standby_na` | <= 12 uA | ff_hot | 5.11 uA: met |
 | sequencer_bench | failures of the sequencer's self-checking bench around the model | `sequencer.failures` | 0 | tt (no corner) | 0: met |
 | sequencer_reset | outputs unknown after reset | `sequencer.unknown_outputs` | 0 | tt (no corner) | 0: met |
 | sequencer_setup | worst setup slack, slow and fast, 5 % derate | `sequencer_flow.setup_slack_ns` | >= 0 ns | tt (the flow's own corners) | 1.158 ns: met |
 | sequencer_hold | worst hold slack, slow and fast, 5 % derate | `sequencer_flow.hold_slack_ns` | >= 0 ns | tt (the flow's own corners) | 0.182 ns: met |
 | sequencer_routed | violations after detailed routing | `sequencer_flow.violations` | 0 | tt (no corner) | 0: met |
-| model_read (project) | the model's own read access, farthest word | `model_access.t_model_ns` | <= 8 ns | ss_cold | 5.225 ns: met |
+| model_read (project) | the model's own read access, farthest word | `model_access.t_model_ns` | <= 8 ns | ss_cold | 5.122 ns: met |
 | alias (project) | write word 8, write word 0 inverted, read both (DR-6) | `alias.wrong_bits` | 0 bits | tt | 0: met |
 | sleep_cut (project) | decoder leakage asleep against idle and awake | `decoder_sleep.cut_pct` | >= 80 % | tt, ff_hot | 87.40 % (tt), 85.23 % (ff_hot): met |
-| sleep_loss (project) | decoder delay on the switches against ideal rails | `decoder_sleep.loss_pct` | <= 2.5 % | ss_cold | 2.265 %: met |
-| wake_edges (project) | SLEEP falling 5 ns before, at, 0.5 ns after the edge, read-back after each (DR-3) | `wake_edges.errors` | 0 bits | tt, ss_cold, ff_hot | 0 in 27 reads at each: met |
-| write_flip (project) | far WWL at VDD/2 to the cell flipping, mean + 3 sigma (DR-2) | `write_cell.t_flip_ns` | <= 8.9 ns | sf_cold, ss_cold, fs_hot | worst 0.231 ns (ss_cold): met |
+| sleep_loss (project) | decoder delay on the switches against ideal rails | `decoder_sleep.loss_pct` | <= 2.5 % | ss_cold | 2.400 %: met |
+| wake_edges (project) | SLEEP falling 5 ns before and at a read's edge, 0.5 ns after a write's, then the words a half-captured address reaches (DR-3) | `wake_edges.errors` | 0 bits | tt, ss_cold, ff_hot | 0 in 5 reads at each: met |
+| write_flip (project) | far WWL at VDD/2 to the cell flipping, mean + 3 sigma (DR-2) | `write_cell.t_flip_ns` | <= 8.9 ns | sf_cold, ss_cold, fs_hot | worst 0.287 ns (ss_cold): met |
 | write_every_sample (project) | written cell and half-selected cell right in every sample | `write_cell.write_ok` | 1 in every sample | sf_cold, ss_cold, fs_hot | 1: met |
-| read_sense (project) | RWL to SO, mean + 3 sigma | `read_column.t_read_ns` | <= 2.5 ns | ss_cold | 2.391 ns: met |
-| read_margin (project) | lowest high RBL above the sense trip, 15 cells leaking, mean - 3 sigma | `read_column.rbl_margin_v` | >= 0.1 V | ff_hot | 0.314 V: met |
+| read_sense (project) | RWL to SO, mean + 3 sigma | `read_column.t_read_ns` | <= 2.5 ns | ss_cold | 2.128 ns: met |
+| read_margin (project) | lowest high RBL above the sense trip, 15 cells leaking, mean - 3 sigma | `read_column.rbl_margin_v` | >= 0.1 V | ff_hot | 0.313 V: met |
 | read_every_sample (project) | Q right in every sample | `read_column.q_ok` | 1 in every sample | ss_cold, ff_hot | 1: met |
-| decoder (decoder.toml) | WLEN rising to the farthest word line, extracted, ideal rails | `decoder.t_dec_ns` | <= 2 ns | ss_cold | 0.680 ns: met; DRC 0, LVS match |
+| decoder (decoder.toml) | WLEN rising to the farthest word line, extracted, ideal rails | `decoder.t_dec_ns` | <= 2 ns | ss_cold | 0.726 ns: met; DRC 0, LVS match |
 | sleep_rails (sleep.toml) | decoder rails from the worst sleep bound to 0.95 / 0.05 VDD after SLPB rises | `sleep_rails.t_rail_ns` | <= 1.5 ns | ss_cold | 1.161 ns: met; DRC 0, LVS match |
+| far_read (array.toml) | RWL15 rising to RBL0 at VDD/2 on the drawn array alone, 15 cells leaking | `array_read.t_rbl_ns` | <= 2 ns | ss_cold | 0.883 ns: met; DRC 0, LVS match |
 
 Figures printed beside the rows by the same run:
 
 | bench | corner | figures |
 |---|---|---|
-| checkerboard | each | `q_hold_errors` 0 and `pch_rwl_overlap_ns` 0 at each; `wl_overlap_ns` -9.56 (tt), -8.68 (ss_cold), -9.67 (ff_hot), -9.07 (sf_cold), -9.17 (fs_hot) (DR-1: at most -5); `rbl_high_min_v` 1.193, 0.864, 1.311, 0.895, 0.895 V; `wbl_read_max_v` 14, 22, 11, 19, 11 mV; sense trip on a slow ramp 0.826, 0.483, 0.971, 0.588, 0.585 V (0.69, 0.54, 0.74, 0.65, 0.65 VDD), in the same corner order |
+| checkerboard | each | `q_hold_errors` 0 and `pch_rwl_overlap_ns` 0 at each; `wl_overlap_ns` -9.47 (tt), -8.47 (ss_cold), -9.60 (ff_hot), -8.90 (sf_cold), -8.97 (fs_hot) (DR-1: at most -5); `qle_pchb_margin_ps` (the Q latch closed before the precharge starts) 175, 571, 139, 434, 344 ps; `rbl_high_min_v` 1.095, 0.828, 1.202, 0.831, 0.821 V; `wbl_read_max_v` 34, 24, 46, 23, 26 mV, in the same corner order; the sense trip of each corner is in the datasheet |
 | read_access, wake | ss_cold | `read_ok` 1 |
-| standby | tt | 24.72 nA, 24.70 nA in the window before it (settled); by block: array 11.14, decoder with switches 2.44, column circuits 7.14, control 3.99 nA; with CLK running at 50 MHz in sleep 25.65 nA (the clock's share 0.94 nA); power-up with SLEEP = 1: 23.6 nA, lowest RBL 1.20 V; sleep right after a read that discharged every RBL: lowest RBL 1.20 V |
-| standby | ff_hot | 5050.8 nA in both windows; by block: array 2428, decoder with switches 410, column circuits 1405, control 808 nA; CLK running 5061.7 nA (share 10.9 nA); power-up 5008 nA, lowest RBL 1.320 V, after the discharging read 1.320 V |
-| decoder_sleep | tt, ff_hot, ss_cold | decoder current idle 0.685, 2779, 19.16 nA and asleep 0.0878, 410.3, 2.41 nA; at ss_cold RWL15 0.6735 ns against 0.6632 ns on ideal rails, WWL15 0.7451 against 0.7286 ns |
+| standby | tt | 25.12 nA, 25.10 nA in the window before it (settled); by block: array 11.19, decoder with switches 2.44, column circuits 7.40, control 4.08 nA; with CLK running at 50 MHz in sleep 26.05 nA (the clock's share 0.94 nA); power-up with SLEEP = 1: 23.6 nA, lowest RBL 1.20 V; sleep right after a read that discharged every RBL: lowest RBL 1.20 V |
+| standby | ff_hot | 5109.9 nA in both windows; by block: array 2430, decoder with switches 410, column circuits 1458, control 811 nA; CLK running 5120.8 nA (share 10.9 nA); power-up 5028.9 nA, lowest RBL 1.320 V, after the discharging read 1.320 V |
+| decoder_sleep | tt, ff_hot, ss_cold | decoder current idle 19.16, 2779 and 0.685 nA and asleep 2.41, 410.3 and 0.0878 nA, in that corner order; at ss_cold RWL15 0.6953 ns against 0.6844 ns on ideal rails, WWL15 0.7937 against 0.7751 ns |
 | hold_snm | ss_cold, sf_cold, fs_hot | mean and sigma of the 100 samples (benches/snm.py's figures in each sample's post.log): ss_cold 395.4 and 8.0 mV, sf_cold 394.7 and 5.4 mV, fs_hot 305.0 and 8.8 mV |
-| model_access | each | model and transistors 1.739 and 1.780 ns (tt), 5.225 and 5.407 (ss_cold), 1.394 and 1.407 (ff_hot), 3.908 and 4.031 (sf_cold), 3.316 and 3.399 ns (fs_hot); at ss_cold the terms are t_ctrl 2.286, t_dec 0.661, RBL 17.94 fF x (0.9 - 0.638) V / 9.16 uA = 0.513, t_sense 1.302 and t_out 0.463 ns; model wake 5.617 ns (ss_cold), model standby 27.29 nA (tt) and 5305 nA (ff_hot) |
+| model_access | each | model and transistors 1.863 and 1.922 ns (tt), 5.122 and 5.372 (ss_cold), 1.556 and 1.583 (ff_hot), 3.900 and 4.070 (sf_cold), 3.554 and 3.672 ns (fs_hot); at ss_cold the terms are t_ctrl 2.513, t_dec 0.694, RBL 20.65 fF x (0.9 - 0.638) V / 12.58 uA = 0.429, t_sense 1.043 and t_out 0.443 ns; model wake 5.515 ns (ss_cold), model standby 28.65 nA (tt) and 5430 nA (ff_hot) |
 | sequencer | - | 8,000 cycles from seed 1071: 314 wakes (176 with a read at the wake edge), 310 sleep entries, 1,672 reads and 1,404 writes, 3 resets in mid-run |
 
 Plots (`doc/plots.py`, from runs named in each caption):
@@ -111,7 +112,7 @@ Plots (`doc/plots.py`, from runs named in each caption):
 
 *Read of the farthest word at ss_cold, Q preset to its inverse:
 `signoff sim signoff/lazywake.toml read_access --corner ss_cold`, 2026-12-23, schematic decoder
-(5.31 ns; 5.41 ns on the extracted decoder in the run above).*
+(5.31 ns; 5.37 ns with the decoder, the switches and the array extracted in the run above).*
 
 ![Hold butterfly at ss_cold](doc/img/butterfly_ss_cold_sample1.png)
 
@@ -127,13 +128,37 @@ and its standby current over temperature (`make model-sweep`, 2026-12-24; tables
 The rows' figures are those of that run's `spec/table.md` (build/signoff/NAME/spec/), and
 `doc/electrical.md` lists every figure of every corner. Rows and limits are the specification's
 (`signoff/lazywake.limits.toml`, locked; `signoff lock` passes); project rows carry their
-reasons in `signoff/lazywake.toml`. Every row of the three configurations is met and the four
-planted faults of the macro (sleep header off, decoder A[3] stuck high, the cell's read access
-device at L = 4 um, SLEEP released at the issuing edge) and the decoder's layout fault are caught,
-so each run ends `SIGNOFF PASS`. `signoff/pending` still lists the project's own open items: two
-crossings of the ranges where the sleep switches miss a project row, the checkerboard's run
-time against the plan's 15 CPU-minutes a corner, and the whole CI run's CPU time, which stands
-at the 180 CPU-minutes of the budget.
+reasons in `signoff/lazywake.toml`. Every row of the four configurations is met, and the planted
+faults are caught: the macro's four (sleep header off, decoder A[3] stuck high, the cell's read
+access device at L = 4 um in schematic and layout alike, SLEEP released at the issuing edge), the
+decoder's layout fault and the array's (one cell's read-stack source drawn to VVDDc, which LVS
+must refuse). In that run `signoff/decoder.toml`, `signoff/sleep.toml` and
+`signoff/lazywake.toml` ended `SIGNOFF PASS` and `signoff/array.toml` `SIGNOFF FAIL`: its fault
+was built with `make layout`, whose extraction refuses the mismatch before the LVS check can,
+so the tool counted no catch. The fault now builds with `make gds`.
+`signoff/pending` lists the project's own open items: two crossings of the ranges where the
+sleep switches miss a project row, the checkerboard's run time against the plan's 15
+CPU-minutes a corner, the whole CI run's CPU time, which is over the 180 CPU-minutes of the
+budget, and the retention mode, not built yet.
+
+## Drawn blocks
+
+Areas as the sign-off tool prints them (`lw_*.area_um2`, the CI run above); each block passes
+DRC and LVS in its own configuration.
+
+| block | drawn as | area | per bit |
+|---|---|---|---|
+| lw_array | 16 x 16 cells of 3.12 x 3.15 um, a replica row and straps | 2,781.5 um2 | 10.9 um2 |
+| lw_decoder | 16 row cells and the replica row, address gates, predecoders, enable drivers | 3,491.9 um2 | |
+| lw_sleep | the 224 um header and the 60 um footer | 543.4 um2 | |
+
+The column circuits and the control are not drawn yet. For scale, from the kit's LEF sizes: a
+flip-flop file of the kit's cells would need 67.1 um2 a bit for its storage alone (an
+sg13g2_dfrbpq_1 with an sg13g2_mux2_1 for the write enable), and the kit's smallest single-port
+SRAM (RM_IHPSG13_1P_256x8, 2,048 bits) takes 8.6 um2 a bit with its periphery. The nine-transistor
+cell with its separate read stack is larger than the kit's six-transistor one.
+
+![array layout](doc/img/lw_array.png)
 
 ## Changes from the reference architecture
 
@@ -252,66 +277,64 @@ clone after `make test`): runs, simulated time, accepted time steps, Newton iter
 seconds, one thread a run, 8 runs at once on 8 cores; the mismatch samples of a corner share one
 line with their sum. For a deck the CPU is ngspice's analysis time; for a command bench
 (model_access, sequencer, sequencer_flow) it is the CPU time of every program the bench ran
-(its `cpu.txt`), and the simulated time is not given. The four planted faults rerun one bench
-each on a patched copy (the `faults/...` lines). hold_snm is two DC sweeps a sample (300
-samples in all) and prints no analysis time. The standby sleep phases run with CLK low and
-TMAX 1 us.
+(its `cpu.txt`), and the simulated time is not given. The four planted faults of the macro
+rerun one bench each on a patched copy (the `faults/...` lines). hold_snm is two DC sweeps a
+sample (300 samples in all) and prints no analysis time. The standby sleep phases run with CLK
+low and TMAX 1 us.
 
 | bench | corner | runs | simulated (us) | time steps | iterations | CPU (s) |
 |---|---|---|---|---|---|---|
-| faults/cell_read_access_long/run: model_access | ss_cold | 1 | - | - | - | 195.8 |
-| faults/decoder_a3_stuck_high/run: alias | tt | 1 | 0.120 | 1104 | 3912 | 100.4 |
+| faults/cell_read_access_long/run: model_access | ss_cold | 1 | - | - | - | 224.1 |
+| faults/decoder_a3_stuck_high/run: alias | tt | 1 | 0.120 | 1312 | 4667 | 123.4 |
 | faults/sequencer_sleep_at_issue/run: sequencer | tt | 1 | - | - | - | 0.2 |
-| faults/sleep_header_off/run: wake | ss_cold | 1 | 0.120 | 1900 | 6739 | 171.5 |
-| active_power | tt | 1 | 0.240 | 2196 | 8445 | 216.3 |
-| alias | tt | 1 | 0.120 | 1095 | 3889 | 102.2 |
-| checkerboard | ff_hot | 1 | 1.340 | 7590 | 35239 | 892.3 |
-| checkerboard | fs_hot | 1 | 1.340 | 7353 | 36618 | 928.1 |
-| checkerboard | sf_cold | 1 | 1.340 | 7443 | 40370 | 1028.1 |
-| checkerboard | ss_cold | 1 | 1.340 | 7322 | 40397 | 1038.4 |
-| checkerboard | tt | 1 | 1.340 | 7843 | 37133 | 949.5 |
-| decoder_sleep | ff_hot | 1 | - | 1992 | 4707 | 36.7 |
-| decoder_sleep | ss_cold | 1 | - | 1957 | 4666 | 37.9 |
-| decoder_sleep | tt | 1 | - | 2011 | 4832 | 38.0 |
+| faults/sleep_header_off/run: wake | ss_cold | 1 | 0.120 | 1928 | 6889 | 190.1 |
+| active_power | tt | 1 | 0.240 | 2261 | 8833 | 241.1 |
+| alias | tt | 1 | 0.120 | 1320 | 4707 | 131.3 |
+| checkerboard | ff_hot | 1 | 1.340 | 10957 | 48589 | 1329.8 |
+| checkerboard | fs_hot | 1 | 1.340 | 9965 | 44918 | 1231.1 |
+| checkerboard | sf_cold | 1 | 1.340 | 10472 | 48937 | 1342.9 |
+| checkerboard | ss_cold | 1 | 1.340 | 10450 | 49518 | 1361.4 |
+| checkerboard | tt | 1 | 1.340 | 10868 | 47149 | 1292.5 |
+| decoder_sleep | ff_hot | 1 | - | 2002 | 4732 | 41.5 |
+| decoder_sleep | ss_cold | 1 | - | 1958 | 4660 | 38.3 |
+| decoder_sleep | tt | 1 | - | 2021 | 4853 | 38.8 |
 | hold_snm | fs_hot | 100 | - | - | - | - |
 | hold_snm | sf_cold | 100 | - | - | - | - |
 | hold_snm | ss_cold | 100 | - | - | - | - |
-| model_access | ff_hot | 1 | - | - | - | 203.2 |
-| model_access | fs_hot | 1 | - | - | - | 182.8 |
-| model_access | sf_cold | 1 | - | - | - | 196.4 |
-| model_access | ss_cold | 1 | - | - | - | 216.3 |
-| model_access | tt | 1 | - | - | - | 209.4 |
-| read_access | ss_cold | 1 | 0.120 | 2399 | 8900 | 230.3 |
-| read_column | ff_hot | 100 | - | 40949 | 118710 | 136.4 |
-| read_column | ss_cold | 100 | - | 34518 | 103748 | 124.7 |
+| model_access | ff_hot | 1 | - | - | - | 229.4 |
+| model_access | fs_hot | 1 | - | - | - | 207.3 |
+| model_access | sf_cold | 1 | - | - | - | 225.1 |
+| model_access | ss_cold | 1 | - | - | - | 235.7 |
+| model_access | tt | 1 | - | - | - | 232.8 |
+| read_access | ss_cold | 1 | 0.120 | 2439 | 9179 | 260.1 |
+| read_column | ff_hot | 100 | - | 41054 | 119868 | 137.5 |
+| read_column | ss_cold | 100 | - | 34226 | 102444 | 118.5 |
 | sequencer | tt | 1 | - | - | - | 0.2 |
-| sequencer_flow | tt | 1 | - | - | - | 55.9 |
-| standby | ff_hot | 1 | 300.320 | 1853 | 6870 | 187.1 |
-| standby | tt | 1 | 300.320 | 1820 | 6825 | 190.3 |
-| wake | ss_cold | 1 | 0.120 | 1930 | 6931 | 175.6 |
-| wake_edges | ff_hot | 1 | 0.760 | 5177 | 20550 | 500.8 |
-| wake_edges | ss_cold | 1 | 0.760 | 5014 | 23391 | 578.4 |
-| wake_edges | tt | 1 | 0.760 | 5265 | 21708 | 545.0 |
-| write_cell | fs_hot | 100 | - | 35933 | 119053 | 100.7 |
-| write_cell | sf_cold | 100 | - | 37172 | 128959 | 106.3 |
-| write_cell | ss_cold | 100 | - | 34957 | 122109 | 103.1 |
+| sequencer_flow | tt | 1 | - | - | - | 55.8 |
+| standby | ff_hot | 1 | 300.320 | 1844 | 6983 | 215.4 |
+| standby | tt | 1 | 300.320 | 1823 | 6953 | 205.2 |
+| wake | ss_cold | 1 | 0.120 | 1972 | 7216 | 206.5 |
+| wake_edges | ff_hot | 1 | 0.310 | 2378 | 9170 | 250.4 |
+| wake_edges | ss_cold | 1 | 0.310 | 2201 | 9176 | 250.7 |
+| wake_edges | tt | 1 | 0.310 | 2351 | 8889 | 245.6 |
+| write_cell | fs_hot | 100 | - | 35931 | 118817 | 98.9 |
+| write_cell | sf_cold | 100 | - | 37153 | 128427 | 103.5 |
+| write_cell | ss_cold | 100 | - | 35022 | 121832 | 101.8 |
 
-Sum of the CPU times above: 9,778 CPU-s (163.0 CPU-minutes). `signoff/decoder.toml` adds
-15.4 s (its decoder bench at ss_cold) and `signoff/sleep.toml` a transient that prints no
-analysis time. The whole CI run (`bash .ci/run`, measured with `/usr/bin/time -v`) took 27 min
-38 s on 8 cores and 10,332 CPU-s of user time plus 88 s of system time, 173.7 CPU-minutes in
-all: the benches, the model, the sequencer's bench and flow, the four faults, the layouts, the
-extractions, DRC and LVS of the two drawn blocks, the post scripts and the Python tests. That is
-inside the 180 CPU-minutes of the run-time budget in this run. The CPU time of a
-run varies by up to 10 % from one CI run to the next on this machine with the same iterations
-(the checkerboard took 942 to 1,064 CPU-s a corner in the run of commit b3d5370 and 892 to 1,038
-in this one), so the margin is thin: the clean-clone CI run of commit 9dc7087, which changes a
-docstring and the documents only, gave the same figures and SIGNOFF PASS three times in 28 min
-24 s and 10,686 + 93 CPU-s, 179.6 CPU-minutes, inside the budget by 0.4 minutes; the run of
-commit 5fe3e31 (the review's model fix), again with the same figures, took 28 min 58 s and
-10,709 + 92 CPU-s, 180.02 CPU-minutes, over it by 1 CPU-second. The whole run therefore stands
-at the budget, not inside it, and `signoff/pending` lists it (ci_run_time). The checkerboard stays over the plan's 900 CPU-s a corner except at ff_hot;
-doc/failures.md records the tolerance attempts.
+Sum of the CPU times above: 10,967 CPU-s (182.8 CPU-minutes). The whole CI run (`bash .ci/run`,
+measured with `/usr/bin/time -v`, nothing else running) took 28 min 39 s on 8 cores and 11,603
+CPU-s of user time plus 99 s of system time, 195.0 CPU-minutes in all: the benches, the model,
+the sequencer's bench and flow, the six planted faults, the layouts, the extractions, DRC and
+LVS of the three drawn blocks, the post scripts and the Python tests. That is over the 180
+CPU-minutes of the run-time budget, and `signoff/pending` lists it (ci_run_time).
+
+Against the landed run (commit 3bb1c0a, 173.7 CPU-minutes) the drawn array and its replica row
+cost the macro decks about 3 % more iterations (read_access at ss_cold 9,179 against 8,900), the
+array's couplings split to VSS keep that cost small (doc/extraction.md: read_access at ss_cold
+on Magic's whole extraction took 452.9 CPU-s), and wake_edges pays back 11,400 to 14,200
+iterations a corner with its shorter stimulus (310 ns for 760). The checkerboard on gear takes
+44,918 to 49,518 iterations a corner against 35,239 to 40,397 on the damped trapezoid, which
+stops on the drawn array (doc/failures.md), and is the largest share of the excess.
 
 ## Files
 
