@@ -249,8 +249,9 @@ the blocks' leakages asleep) and the read energy. The command bench `model_acces
 and output delays; and each block's leakage asleep. It writes the parameters, runs the model in
 Icarus (`benches/model_access_tb.sv`) and the read_access deck on the transistors in the same
 folder, both on the read_access measurement with the two words that it writes preset instead
-(80 ns for 120; at ss_cold the transistors read 5.4066 ns this way and 5.4063 ns in the
-read_access bench, both in the clean-clone CI run of commit 3bb1c0a), and prints `error_pct`, `t_model_ns` and `t_transistor_ns`.
+(80 ns for 120; at ss_cold the transistors read 5.3719 ns this way and 5.3733 ns in the
+read_access bench, both in the clean-clone CI run of commit 7c09a8e), and prints `error_pct`,
+`t_model_ns` and `t_transistor_ns`.
 No fit constant is taken. The project row `model_read` holds the model's own read to 8 ns at
 ss_cold, and the planted fault `cell_read_access_long` (the cell's M8 at L = 4 um) must fail it.
 `make model-sweep` runs the block terms over VDD and temperature at each process corner outside

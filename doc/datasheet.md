@@ -130,10 +130,10 @@ Q        ===old word==================XXXX=====new word=====
 
 | parameter | symbol | value | condition and source |
 |---|---|---|---|
-| read access, CLK rising to Q valid, farthest word, every bit changing | t_access | 5.41 ns max | ss_cold, transistors with the extracted decoder and switches (read_access, CI run of commit 3bb1c0a) |
-| read access at typical | t_access | 1.78 ns | tt, transistors (model_access in the same run) |
-| wake read, later of CLK rising and SLEEP falling to Q valid | t_wake | 5.80 ns max | ss_cold, transistors, rails starting at the worst sleep bound |
-| Q starts to move after CLK rising (latch opens) | t_ctrl | 0.84 ns min | ff_hot, model_access's block run (CLK to WLEN) in the CI run of commit 3bb1c0a |
+| read access, CLK rising to Q valid, farthest word, every bit changing | t_access | 5.37 ns max | ss_cold, transistors with the decoder, switches and array extracted (read_access, CI run of commit 7c09a8e) |
+| read access at typical | t_access | 1.92 ns | tt, transistors (model_access in the same run) |
+| wake read, later of CLK rising and SLEEP falling to Q valid | t_wake | 5.77 ns max | ss_cold, transistors, rails starting at the worst sleep bound |
+| Q starts to move after CLK rising (latch opens) | t_ctrl | 1.04 ns min | ff_hot, model_access's block run (CLK to WLEN) in the CI run of commit 7c09a8e |
 | Q valid window | | t_access to the next read's CLK rising + t_ctrl | Q holds through writes, idle cycles and sleep |
 | input setup to CLK rising | t_su | 10 ns as characterised | every bench changes A, WE, EN, D at CLK falling |
 | input hold after CLK rising | t_h | 10 ns as characterised | the same |
@@ -238,20 +238,20 @@ breaks the SLEEP contract, for an unknown EN, WE or address at an issuing edge (
 every word unknown), and for a read of a word never written. Write energy is not in the model.
 
 Model against transistors, read access of the farthest word (`model_access` at every corner in
-the clean-clone CI run of commit 3bb1c0a; the transistors read the same measurement as the
+the clean-clone CI run of commit 7c09a8e; the transistors read the same measurement as the
 read_access bench, with the two words that it writes preset):
 
 | corner | model (ns) | transistors (ns) | error | model wake (ns) | model standby (nA) |
 |---|---|---|---|---|---|
-| tt | 1.739 | 1.780 | 2.3 % | 1.876 | 27.29 |
-| ss_cold | 5.225 | 5.407 | 3.4 % | 5.617 | 0.70 |
-| ff_hot | 1.394 | 1.407 | 0.9 % | 1.486 | 5305 |
-| sf_cold | 3.908 | 4.031 | 3.1 % | 4.151 | 2.57 |
-| fs_hot | 3.316 | 3.399 | 2.4 % | 3.603 | 1135 |
+| tt | 1.863 | 1.922 | 3.1 % | 2.000 | 28.65 |
+| ss_cold | 5.122 | 5.372 | 4.7 % | 5.515 | 0.73 |
+| ff_hot | 1.556 | 1.583 | 1.7 % | 1.647 | 5430 |
+| sf_cold | 3.900 | 4.070 | 4.2 % | 4.143 | 2.62 |
+| fs_hot | 3.554 | 3.672 | 3.2 % | 3.843 | 1184 |
 
-The model is 1 to 3.4 % fast at every corner. Its wake at ss_cold is 5.62 ns against the wake
-bench's 5.80 ns on transistors (3.2 % fast), and its standby at tt and ff_hot is 10 % and 5 %
-above the standby bench (24.72 and 5051 nA).
+The model is 1.7 to 4.7 % fast at every corner. Its wake at ss_cold is 5.51 ns against the wake
+bench's 5.77 ns on transistors (4.4 % fast), and its standby at tt and ff_hot is 14 % and 6 %
+above the standby bench (25.12 and 5110 nA).
 
 ## Sequencer
 
@@ -277,7 +277,7 @@ macro; dropping sleep_req alone leaves it asleep.
 
 The sequencer through the kit's OpenROAD flow (`benches/sequencer_flow.sh`, slow 1.08 V 125 C
 and fast 1.32 V -40 C Liberty, 5 % derate, routed): worst setup slack 1.158 ns and worst hold
-slack 0.182 ns, no routing violation (clean-clone CI run of commit 3bb1c0a). The same flow, run
+slack 0.182 ns, no routing violation (clean-clone CI run of commit 7c09a8e). The same flow, run
 alone on the same RTL, placed 313 cells (42 registers) in a core of 97.4 um x 94.5 um. The kit
 has no standard-cell Liberty below 1.08 V, so the sequencer is not timed at 0.9 V. Its bench
 ran 8,000 cycles with 314 wakes (176 of them issuing a read at the wake edge) and 1,672 reads
