@@ -135,7 +135,10 @@ decoder's layout fault and the array's (one cell's read-stack source drawn to VV
 must refuse). In that run `signoff/decoder.toml`, `signoff/sleep.toml` and
 `signoff/lazywake.toml` ended `SIGNOFF PASS` and `signoff/array.toml` `SIGNOFF FAIL`: its fault
 was built with `make layout`, whose extraction refuses the mismatch before the LVS check can,
-so the tool counted no catch. The fault now builds with `make gds`.
+so the tool counted no catch. The fault now builds with `make gds`, and the clean-clone CI run
+of commit ffa2046, which changes that and the documents only, ends `SIGNOFF PASS` on all four
+configurations with the same values of every row and the same iterations of every run (its CPU
+seconds are not a measurement: other jobs loaded the machine).
 `signoff/pending` lists the project's own open items: two crossings of the ranges where the
 sleep switches miss a project row, the checkerboard's run time against the plan's 15
 CPU-minutes a corner, the whole CI run's CPU time, which is over the 180 CPU-minutes of the
