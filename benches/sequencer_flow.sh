@@ -41,6 +41,31 @@ fi
 [[ -f $reports/5_route_drc.rpt ]] || fail "the detailed router wrote no 5_route_drc.rpt"
 violations=$(grep -c 'violation type' "$reports/5_route_drc.rpt" || true)
 
+# Antenna violations of the finished layout
+if ! RESULTS_DIR=$results openroad -no_init -no_splash -threads 1 -exit "$root/flow/lw_seq/antennas.tcl" \
+        > "$out/antennas.log" 2>&1; then
+    tail -n 40 "$out/antennas.log" >&2
+    fail "antennas.tcl stopped; see $out/antennas.log"
+fi
+[[ -f $results/6_antennas.rpt ]] || fail "check_antennas wrote no 6_antennas.rpt"
+antenna_nets=$(sed -n 's/^\[INFO ANT-0002\] Found \([0-9]*\) net violations\.$/\1/p' "$out/antennas.log")
+[[ $antenna_nets =~ ^[0-9]+$ ]] || fail "no single net violation count in $out/antennas.log"
+
+# Unconstrained endpoints at each corner. Any line that is neither OpenSTA's count nor a pin under
+# it makes the report unreadable, and the pins listed must add up to the count.
+unconstrained=0
+for corner in slow fast; do
+    report=$results/unconstrained_$corner.rpt
+    [[ -f $report ]] || fail "slack.tcl wrote no $report"
+    count=$(awk '
+        /^Warning: There are [0-9]+ unconstrained endpoints\.$/ { if (seen++) bad = 1; count = $4; next }
+        /^  [^ ]+$/ { pins++; next }
+        { bad = 1 }
+        END { if (bad || pins != count) exit 1; print count + 0 }' "$report") \
+        || fail "$report does not read as OpenSTA's list of unconstrained endpoints"
+    if (( count > unconstrained )); then unconstrained=$count; fi
+done
+
 number='^-?[0-9]+(\.[0-9]+)?$'
 setup=$(sed -n 's/^setup_slack_ns = //p' "$out/slack.log")
 hold=$(sed -n 's/^hold_slack_ns = //p' "$out/slack.log")
@@ -51,3 +76,5 @@ hold=$(sed -n 's/^hold_slack_ns = //p' "$out/slack.log")
 echo "setup_slack_ns = $setup"
 echo "hold_slack_ns = $hold"
 echo "violations = $violations"
+echo "antenna_nets = $antenna_nets"
+echo "unconstrained_endpoints = $unconstrained"

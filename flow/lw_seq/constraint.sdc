@@ -32,7 +32,10 @@ set_output_delay {*}$outside -min -0.1 $system_outputs
 # ahead of it, as in the macro's own benches, which change them at CLK falling.
 set_output_delay -clock clk -max 8.0 $macro_inputs
 set_output_delay -clock clk -min -8.0 $macro_inputs
-# Q is valid from the access time (8 ns at most after clk rising) until the next read's window
-# opens, 1 ns at least after the next clk rising edge.
+# Q settles within the read access time, 8 ns at most after clk rising at ss_cold, the slowest
+# corner. Q can move again once WLEN opens the Q latch after the next clk rising edge, so the
+# earliest change is the control's CLK to WLEN delay at the fastest point (ff, 1.32 V, -40 C),
+# 0.773 ns as t_ctrl_ns of `MODEL_ACCESS_BLOCKS_ONLY=1 signoff sim signoff/lazywake.toml
+# model_access --corner ff_hot --at temp=-40` at commit ffa2046.
 set_input_delay -clock clk -max 8.0 $macro_outputs
-set_input_delay -clock clk -min 1.0 $macro_outputs
+set_input_delay -clock clk -min 0.77 $macro_outputs

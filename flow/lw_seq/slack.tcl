@@ -51,6 +51,9 @@ set hold [worst_slack -min]
 if {abs($setup) > 1e6 || abs($hold) > 1e6} {
     error "no constrained path at corner $corner"
 }
+
+# Endpoints without a check, one a line under OpenSTA's count (an empty report when there are none)
+check_setup -verbose -unconstrained_endpoints > $results/unconstrained_$corner.rpt
 report_checks -path_delay max -format full_clock_expanded -digits 3
 report_checks -path_delay min -format full_clock_expanded -digits 3
 puts "corner $corner setup $setup hold $hold"
