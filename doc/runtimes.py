@@ -19,7 +19,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 FIELDS = {"cpu_s": r"(?:Total analysis time \(seconds\)|^cpu_s) = ([0-9.eE+-]+)",
           "steps": r"Transient timepoints = ([0-9]+)",
-          "iterations": r"Transient iterations = ([0-9]+)"}
+          "iterations": r"(?:Transient|Total) iterations = ([0-9]+)"}
 SAMPLE = re.compile(r"_sample_[0-9]+$")
 
 

@@ -25,6 +25,11 @@ def test_parse_log_reads_the_three_figures():
     assert runtimes.parse_log("garbled\n") == {}
 
 
+def test_parse_log_reads_a_dc_run():
+    dc = "Total analysis time (seconds) = 0.0477\nTotal iterations = 1332\n"
+    assert runtimes.parse_log(dc) == {"cpu_s": 0.0477, "iterations": 1332}
+
+
 def test_table_has_a_row_per_run_and_the_total(tmp_path):
     put(tmp_path, "spec/read_access/ss_cold")
     put(tmp_path, "spec/wake/ss_cold", LOG.replace("102.884", "50.116"))
