@@ -156,18 +156,40 @@ def head(env):
             f".include {STDCELLS}\n")
 
 
+def energy_windows(meta):
+    """Charge windows of the front run, each two cycles from the CLK falling edge at which the
+    first cycle's inputs change: the read with the cycle after it, which holds the Q latch's
+    closing and the address's return and ends 1 ns before SLEEP rises, and two idle cycles at a
+    fixed address. Each window starts and ends on an idle cycle's falling edge."""
+    read = next(r for r in meta["reads"] if r["tag"] == "awake")
+    idles = [s for s in meta["slots"] if s["tag"] == "idle"]
+    asleep = next(s for s in meta["slots"] if s["tag"] == "asleep")
+    length = 2 * meta["period"]
+    step = 1e-12
+    if len(idles) != 2 or abs(idles[1]["start"] - idles[0]["start"] - meta["period"]) > step:
+        raise BenchError("model_front: the idle cycles are not two in a row")
+    if abs(asleep["start"] - read["start"] - length) > step:
+        raise BenchError("model_front: SLEEP does not rise in the cycle after the read")
+    if idles[0]["start"] + length > read["start"] + step:
+        raise BenchError("model_front: the idle window runs into the read")
+    return {"q_read": (read["start"], read["start"] + length),
+            "q_idle": (idles[0]["start"], idles[0]["start"] + length)}
+
+
 def front(folder, env):
-    """CLK to WLEN and WLEN to the far RWL, awake (read at 30 ns) and at the wake edge (90 ns)."""
+    """CLK to WLEN and WLEN to the far RWL awake and at the wake edge, and the charge of a read
+    and of two idle cycles."""
     v50 = env["vdd"] / 2
+    meta = post.load_meta("model_front")
     names = ["t_ctrl", "t_dec", "t_ctrl_wake", "t_dec_wake", "q_read", "q_idle"]
-    # a cycle's charge from 5 ns before its rising edge to 5 ns before the next, or to SLEEP rising
-    meas = ["meas tran q_read integ i(vdd) from=25n to=45n",
-            "meas tran q_idle integ i(vdd) from=45n to=60.9n"]
-    for tag, after in (("", 25e-9), ("_wake", 85e-9)):
-        meas.append(f"meas tran t_ctrl{tag} trig v(clk) val={v50} rise=1 td={after} "
-                    f"targ v(xdut.wlen) val={v50} rise=1 td={after}")
-        meas.append(f"meas tran t_dec{tag} trig v(xdut.wlen) val={v50} rise=1 td={after} "
-                    f"targ v(xdut.rwl{FAR}) val={v50} rise=1 td={after}")
+    meas = [f"meas tran {name} integ i(vdd) from={start:.4g} to={stop:.4g}"
+            for name, (start, stop) in energy_windows(meta).items()]
+    for tag, suffix in (("awake", ""), ("wake", "_wake")):
+        after = next(r for r in meta["reads"] if r["tag"] == tag)["rise"] - 5e-9
+        meas.append(f"meas tran t_ctrl{suffix} trig v(clk) val={v50} rise=1 td={after:.4g} "
+                    f"targ v(xdut.wlen) val={v50} rise=1 td={after:.4g}")
+        meas.append(f"meas tran t_dec{suffix} trig v(xdut.wlen) val={v50} rise=1 td={after:.4g} "
+                    f"targ v(xdut.rwl{FAR}) val={v50} rise=1 td={after:.4g}")
     ic = " ".join(f"v(xdut.xc{FAR}_{c}_s)=0 v(xdut.xc{FAR}_{c}_sb)={{vdd}}" for c in range(16))
     (folder / "front_netlist.sp").write_text(front_netlist(env["netlist"]))
     text = (f"model_access front-end block run\n{head(env)}"
@@ -180,7 +202,8 @@ def front(folder, env):
             ".option method=gear reltol=1e-4\n"
             f".save v(clk) v(xdut.wlen) v(xdut.rwl{FAR}) v(xdut.vvddd) v(xdut.vgndd) i(vdd)\n"
             ".tran 0.1n {tstop} 0 {tmax} uic\n"
-            ".control\nrun\n" + "\n".join(meas) + "\n" + echo(names) + "\n.endc\n.end\n")
+            ".control\nrun\nrusage time\nrusage traniter\nrusage tranpoints\n"
+            + "\n".join(meas) + "\n" + echo(names) + "\n.endc\n.end\n")
     out = run_spice(folder, "front", text)
     return measures(out, names, "front")
 
@@ -355,6 +378,19 @@ def transistor(folder, env):
     return figures["t_access_ns"], figures["read_ok"]
 
 
+def energy_terms(p):
+    """C_read, a read's charge above two idle cycles, and C_idle, an idle cycle's charge, both
+    over VDD. i(vdd) is negative while the source supplies the macro."""
+    return {"c_read": (p["q_idle"] - p["q_read"]) / p["vdd"], "c_idle": -p["q_idle"] / (2 * p["vdd"])}
+
+
+def rbl_term(p):
+    """The model's RBL term C_rbl (VDD - V_trip) / I_read, and its error against the column
+    read's own RBL time in percent (negative: the model's term is short)."""
+    t_rbl = p["c_rbl"] * (p["vdd"] - p["v_trip"]) / p["i_read"]
+    return t_rbl, (t_rbl - p["t_rbl_sim"]) / p["t_rbl_sim"] * 100
+
+
 def model_params(p):
     keys = [("VDD_V", p["vdd"]), ("T_CTRL_NS", p["t_ctrl"] * 1e9), ("T_DEC_NS", p["t_dec"] * 1e9),
             ("C_RBL_FF", p["c_rbl"] * 1e15), ("V_TRIP_V", p["v_trip"]),
@@ -364,7 +400,7 @@ def model_params(p):
             ("I_COLREAD_NA", (p["i_cr0"] + p["i_cr1"]) / 2 * 1e9),
             ("I_COLWRITE_NA", (p["i_cw0"] + p["i_cw1"]) / 2 * 1e9),
             ("I_CTRL_NA", p["i_ctrl_asleep"] * 1e9), ("I_DECODER_NA", p["i_dec"] * 1e9),
-            ("C_READ_FF", -p["q_read"] / p["vdd"] * 1e15), ("C_IDLE_FF", -p["q_idle"] / p["vdd"] * 1e15)]
+            ("C_READ_FF", p["c_read"] * 1e15), ("C_IDLE_FF", p["c_idle"] * 1e15)]
     body = ", ".join(f".{k}({v:.6g})" for k, v in keys)
     return f"// written by benches/model_access.py at {p['corner']}\n`define LW_MODEL_PARAMS {body}\n"
 
@@ -415,6 +451,7 @@ def main():
     try:
         p = {"corner": env["corner"], "vdd": env["vdd"]}
         p.update(front(folder, env))
+        p.update(energy_terms(p))
         p["t_rail"] = max(0.0, p["t_ctrl_wake"] + p["t_dec_wake"] - p["t_ctrl"] - p["t_dec"])
         p["v_trip"], p["i_read"] = column_dc(folder, env)
         p["c_rbl"], timing = column_tran(folder, env, p["v_trip"])
@@ -428,6 +465,11 @@ def main():
                                   ("t_sense", 1e9, "ns"), ("t_out", 1e9, "ns"),
                                   ("t_rbl_sim", 1e9, "ns")):
             print(f"{name}_{unit} = {p[name] * scale:.6g}")
+        t_rbl, rbl_error = rbl_term(p)
+        print(f"t_rbl_model_ns = {t_rbl * 1e9:.6g}")
+        print(f"rbl_error_pct = {rbl_error:.4g}")
+        for name, scale in (("c_read", 1e15), ("c_idle", 1e15)):
+            print(f"{name}_ff = {p[name] * scale:.6g}")
         for name, value in model.items():
             print(f"{name} = {value:.6g}")
         t_model = model["t_model_ns"]

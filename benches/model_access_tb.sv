@@ -13,8 +13,9 @@ module model_access_tb;
   int slots, presets, kind, addr, data, expect_word, fd, status;
   int errors = 0;
 
+  // retention is not exercised: RET low, VDDR absent
   lw_rf16x16_model #(`LW_MODEL_PARAMS) dut (.CLK(clk), .A(a), .WE(we), .EN(en), .D(d),
-                                          .SLEEP(sleep), .Q(q));
+                                          .SLEEP(sleep), .RET(1'b0), .VDDR(0.0), .Q(q));
 
   // last Q change in the measured read's cycle
   always @(q) if ($realtime >= t_measure && $realtime < t_measure + 2 * HALF_NS) t_last = $realtime;
@@ -53,7 +54,7 @@ module model_access_tb;
     else begin
       $display("t_model_ns = %.6f", t_last - t_measure);
       $display("t_wake_model_ns = %.6f", dut.T_WAKE_NS);
-      $display("i_standby_model_na = %.6f", dut.I_STANDBY_NA);
+      $display("i_standby_model_na = %.6f", dut.I_STANDBY_VDD_NA);
       $display("e_read_model_pj = %.6f", dut.e_read_pj(expect_word[15:0]));
     end
     $finish;

@@ -5,16 +5,18 @@ module sequencer_tb;
 
   localparam int SEED         = 1071;
   localparam int CYCLES       = 8000;
-  localparam int RESETS       = 3;
-  localparam int RESET_CYCLES = 3;
+  localparam int RESETS       = 8;
+  localparam int RESET_CYCLES = 2;
   localparam int DRAIN_CYCLES = 8;
   localparam int REPORTED     = 20;
   localparam int DEPTH        = 16;
+  localparam real HALF_NS     = 10.0;
 
   // Clock and system side
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
   logic        sleep_req = 1'b0;
+  logic        ret_req = 1'b0;
   logic        req_valid = 1'b0;
   logic        req_we = 1'b0;
   logic [3:0]  req_addr = 4'd0;
@@ -25,23 +27,27 @@ module sequencer_tb;
 
   // Macro pins
   wire         SLEEP;
+  wire         RET;
   wire         EN;
   wire         WE;
   wire  [3:0]  A;
   wire  [15:0] D;
   wire  [15:0] Q;
 
-  always #10 clk = ~clk;
+  real         VDDR = 0.6;
+
+  always #(HALF_NS) clk = ~clk;
 
   lw_seq dut (
-    .clk(clk), .rst_n(rst_n), .sleep_req(sleep_req),
+    .clk(clk), .rst_n(rst_n), .sleep_req(sleep_req), .ret_req(ret_req),
     .req_valid(req_valid), .req_we(req_we), .req_addr(req_addr), .req_wdata(req_wdata),
     .req_ready(req_ready), .rsp_valid(rsp_valid), .rsp_rdata(rsp_rdata),
-    .SLEEP(SLEEP), .EN(EN), .WE(WE), .A(A), .D(D), .Q(Q)
+    .SLEEP(SLEEP), .RET(RET), .EN(EN), .WE(WE), .A(A), .D(D), .Q(Q)
   );
 
-  lw_rf16x16_model macro (
-    .CLK(clk), .A(A), .WE(WE), .EN(EN), .D(D), .SLEEP(SLEEP), .Q(Q)
+  // t_ret_exit at the whole low phase: an access issued sooner after RET falls is a break
+  lw_rf16x16_model #(.T_RET_EXIT_NS(HALF_NS)) macro (
+    .CLK(clk), .A(A), .WE(WE), .EN(EN), .D(D), .SLEEP(SLEEP), .RET(RET), .VDDR(VDDR), .Q(Q)
   );
 
   // Counts
@@ -55,7 +61,14 @@ module sequencer_tb;
   integer entry_requests = 0;
   integer held_cycles = 0;
   integer resets = 0;
+  integer resets_asleep = 0;
+  integer resets_retained = 0;
   integer dropped_reads = 0;
+  integer retentions = 0;
+  integer retention_wakes = 0;
+  integer retention_releases = 0;
+  integer retention_reads = 0;
+  integer model_breaks = 0;
 
   task automatic fail(input string message);
     failures = failures + 1;
@@ -88,26 +101,33 @@ module sequencer_tb;
 
   // Unknown outputs after a reset
   task automatic count_unknown_outputs();
-    logic [40:0] outputs;
-    outputs = {req_ready, rsp_valid, rsp_rdata, SLEEP, EN, WE, A, D};
-    for (int i = 0; i < 41; i++)
+    logic [41:0] outputs;
+    outputs = {req_ready, rsp_valid, rsp_rdata, SLEEP, RET, EN, WE, A, D};
+    for (int i = 0; i < 42; i++)
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)
         unknown_outputs = unknown_outputs + 1;
     if (SLEEP !== 1'b1)
       fail("SLEEP is not 1 after reset");
+    if (RET !== 1'b0)
+      fail("RET is not 0 after reset");
   endtask
 
-  // SLEEP contract at the macro's pins
+  // SLEEP and RET contract at the macro's pins
   logic    issued_en;
   realtime wake_time = -1.0e9;
+  realtime sleep_time = -1.0e9;
+  realtime retention_exit_time = -1.0e9;
 
   always @(posedge clk) begin
     issued_en = EN;
-    if (EN === 1'b1 && WE === 1'b0 && $realtime - wake_time <= 10.0)
+    if (EN === 1'b1 && WE === 1'b0 && $realtime - wake_time <= HALF_NS)
       wake_reads = wake_reads + 1;
+    if (EN === 1'b1 && WE === 1'b0 && $realtime - retention_exit_time <= HALF_NS)
+      retention_reads = retention_reads + 1;
   end
 
   always @(posedge SLEEP) begin
+    sleep_time = $realtime;
     if (SLEEP === 1'b1 && rst_n)
       sleeps = sleeps + 1;
     if (clk !== 1'b0)
@@ -116,6 +136,7 @@ module sequencer_tb;
       fail("SLEEP rose in a cycle not issued with EN = 0");
   end
 
+  // RET falls at the same edge at the latest: #0 lets it move first
   always @(negedge SLEEP) begin
     if (SLEEP === 1'b0) begin
       wakes = wakes + 1;
@@ -123,7 +144,72 @@ module sequencer_tb;
     end
     if (clk !== 1'b0)
       fail("SLEEP fell with CLK high");
+    #0;
+    if (RET !== 1'b0)
+      fail("SLEEP fell before RET");
   end
+
+  // SLEEP may rise at the same edge: #0 lets its block take the time first
+  always @(posedge RET) begin
+    if (RET === 1'b1)
+      retentions = retentions + 1;
+    #0;
+    if (clk !== 1'b0)
+      fail("RET rose with CLK high");
+    if (SLEEP !== 1'b1)
+      fail("RET rose with SLEEP not 1");
+    else if ($realtime - sleep_time < 2 * HALF_NS)
+      fail("RET rose less than a cycle after SLEEP");
+  end
+
+  always @(negedge RET) begin
+    if (clk !== 1'b0)
+      fail("RET fell with CLK high");
+    #0;
+    if (SLEEP === 1'b0) begin
+      retention_wakes = retention_wakes + 1;
+      retention_exit_time = $realtime;
+    end else if (rst_n) begin
+      retention_releases = retention_releases + 1;
+    end
+  end
+
+  // Pins against the requests at each falling edge
+  // SLEEP falls only on a request, and rises after an idle cycle issued under sleep_req; RET
+  // rises under ret_req once the macro has slept through an edge, and falls when ret_req falls
+  // or a request wakes the macro. In reset EN falls at the first edge and RET with it.
+  always @(negedge clk) begin : pins
+    logic sampled_reset, was_sleep, was_en, valid, sleep_wanted, ret_wanted;
+    sampled_reset = !rst_n;
+    was_sleep     = SLEEP;
+    was_en        = EN;
+    valid         = req_valid;
+    sleep_wanted  = sleep_req;
+    ret_wanted    = ret_req;
+    #1;
+    if (sampled_reset) begin
+      if (EN !== 1'b0 || RET !== 1'b0)
+        fail("EN or RET not 0 after a falling edge in reset");
+    end else if (was_sleep === 1'b1 || was_sleep === 1'b0) begin
+      if (valid && SLEEP !== 1'b0)
+        fail("SLEEP not 0 at the edge that presents a request");
+      else if (!valid && sleep_wanted && was_en === 1'b0 && SLEEP !== 1'b1)
+        fail("SLEEP did not rise after an idle cycle under sleep_req");
+      else if (!valid && !(sleep_wanted && was_en === 1'b0) && SLEEP !== was_sleep)
+        fail("SLEEP moved with neither a request nor sleep_req");
+      if (RET !== (ret_wanted && was_sleep && !valid))
+        fail($sformatf("RET %b, expected %b", RET, ret_wanted && was_sleep && !valid));
+    end
+  end
+
+  // The model's own reports, after the power-up reset
+  logic powered_up = 1'b0;
+
+  always @(macro.breaks)
+    if (powered_up) begin
+      model_breaks = model_breaks + 1;
+      fail("the macro's model reports a contract break");
+    end
 
   // A request at the falling edge where SLEEP was due to rise
   always @(negedge clk)
@@ -135,6 +221,7 @@ module sequencer_tb;
   integer phase = 0;
   integer phase_left = 0;
   integer sleep_left = 0;
+  integer ret_left = 0;
   integer reset_left = 0;
   integer reset_at [0:RESETS-1];
   integer next_reset = 0;
@@ -208,11 +295,26 @@ module sequencer_tb;
       sleep_left = 1 + pick(40);
     end
     sleep_left = sleep_left - 1;
+    if (ret_left == 0) begin
+      ret_req  = !ret_req;
+      ret_left = 1 + pick(60);
+    end
+    ret_left = ret_left - 1;
   endtask
 
   // Mid-run resets
-  // Each reset follows an edge that accepted an access (a read, then a write, alternately), so
-  // the access is under way when rst_n falls. The read's response is lost with the requester.
+  // They come in turn after an edge that accepted a read, after one that accepted a write (so the
+  // access is under way when rst_n falls), in standby and in retention. The read's response is
+  // lost with the requester.
+  function automatic logic reset_due(input integer kind);
+    case (kind % 4)
+      0:       reset_due = accepted && !last_we;
+      1:       reset_due = accepted && last_we;
+      2:       reset_due = asleep && RET === 1'b0;
+      default: reset_due = RET === 1'b1;
+    endcase
+  endfunction
+
   task automatic control_reset();
     if (reset_left > 0) begin
       reset_left = reset_left - 1;
@@ -220,8 +322,9 @@ module sequencer_tb;
         count_unknown_outputs();
         rst_n = 1'b1;
       end
-    end else if (next_reset < RESETS && cycle >= reset_at[next_reset] && accepted
-                 && last_we == next_reset[0]) begin
+    end else if (next_reset < RESETS && cycle >= reset_at[next_reset] && reset_due(next_reset)) begin
+      if (next_reset % 4 == 2) resets_asleep = resets_asleep + 1;
+      if (next_reset % 4 == 3) resets_retained = resets_retained + 1;
       next_reset    = next_reset + 1;
       resets        = resets + 1;
       dropped_reads = dropped_reads + waiting;
@@ -240,6 +343,7 @@ module sequencer_tb;
     #1;
     count_unknown_outputs();
     rst_n = 1'b1;
+    powered_up = 1'b1;
 
     // Random traffic, sleep and resets
     for (cycle = 0; cycle < CYCLES + DRAIN_CYCLES; cycle++) begin
@@ -252,7 +356,7 @@ module sequencer_tb;
 
       if (!in_reset && asleep && req_ready !== 1'b1)
         fail("req_ready not 1 in sleep");
-      if (!in_reset && (^{req_ready, rsp_valid, rsp_rdata, SLEEP, EN, WE, A, D}) === 1'bx)
+      if (!in_reset && (^{req_ready, rsp_valid, rsp_rdata, SLEEP, RET, EN, WE, A, D}) === 1'bx)
         fail("sequencer output unknown");
 
       check_responses();
@@ -285,11 +389,20 @@ module sequencer_tb;
     if (held_cycles == 0)    fail("no request held while req_ready = 0");
     if (resets != RESETS)    fail("mid-run resets missing");
     if (dropped_reads == 0)  fail("no reset during a read");
+    if (resets_asleep == 0)  fail("no reset in standby");
+    if (resets_retained == 0) fail("no reset in retention");
+    if (retentions == 0)     fail("no retention entry");
+    if (retention_wakes == 0) fail("no wake from retention");
+    if (retention_releases == 0) fail("no retention left for standby");
+    if (retention_reads == 0) fail("no read issued at a wake from retention");
 
     $display("sequencer_tb: %0d cycles, %0d wakes, %0d sleep entries, %0d reads (%0d at a wake edge), %0d writes",
              CYCLES, wakes, sleeps, reads, wake_reads, writes);
-    $display("sequencer_tb: %0d requests during a sleep entry, %0d cycles held while not ready, %0d resets in mid-run, %0d reads dropped by them",
-             entry_requests, held_cycles, resets, dropped_reads);
+    $display("sequencer_tb: %0d retention entries, %0d wakes from retention (%0d issuing a read), %0d returns to standby",
+             retentions, retention_wakes, retention_reads, retention_releases);
+    $display("sequencer_tb: %0d requests during a sleep entry, %0d cycles held while not ready, %0d resets in mid-run (%0d in standby, %0d in retention), %0d reads dropped by them",
+             entry_requests, held_cycles, resets, resets_asleep, resets_retained, dropped_reads);
+    $display("sequencer_tb: %0d contract breaks reported by the model after the power-up reset", model_breaks);
     $display("failures = %0d", failures);
     $display("unknown_outputs = %0d", unknown_outputs);
     $finish;

@@ -118,15 +118,17 @@ def model_read():
 
 
 def model_front():
-    """The model's front-end block run (benches/model_access.py): a read of the farthest word
-    awake, then the wake read of the same word as in the wake bench, rails held at the worst
-    sleep bound until 0.5 ns before the edge at which SLEEP falls."""
+    """The model's front-end block run (benches/model_access.py): two idle cycles at a fixed
+    address, a read of the farthest word awake and the cycle after it, then the wake read of the
+    same word as in the wake bench, rails held at the worst sleep bound until 0.5 ns before the
+    edge at which SLEEP falls."""
     far = WORDS - 1
     first = read(far, ACCESS_WORD, "wake")
     first.sleep = 1
     first.sleep_fall = 0.0
-    slots = [idle("settle"), read(far, ACCESS_WORD, "awake"), idle("before_sleep"),
-             Slot("sleep", clock=False, sleep=1, force_rails=True, tag="asleep"), first]
+    slots = [idle("settle"), idle("idle"), idle("idle"), read(far, ACCESS_WORD, "awake"),
+             idle("before_sleep"), Slot("sleep", clock=False, sleep=1, force_rails=True, tag="asleep"),
+             first]
     return Bench("model_front", slots)
 
 

@@ -3,7 +3,9 @@
 // request waits. The macro's pins are registered on CLK falling: a request present at a falling
 // edge is placed on them there, dropping SLEEP if the macro sleeps, and the next rising edge both
 // accepts and issues it. SLEEP rises at a falling edge only after a cycle issued with EN = 0, and
-// read data is taken from Q at the rising edge after the issuing one.
+// read data is taken from Q at the rising edge after the issuing one. While ret_req is asserted
+// and the macro has slept for a cycle, RET holds the array on VDDR; it falls at the edge that
+// drops SLEEP, or earlier when ret_req falls.
 
 `timescale 1ns/1ps
 
@@ -11,6 +13,7 @@ module lw_seq (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        sleep_req,
+  input  logic        ret_req,
   input  logic        req_valid,
   input  logic        req_we,
   input  logic [3:0]  req_addr,
@@ -19,6 +22,7 @@ module lw_seq (
   output logic        rsp_valid,
   output logic [15:0] rsp_rdata,
   output logic        SLEEP,
+  output logic        RET,
   output logic        EN,
   output logic        WE,
   output logic [3:0]  A,
@@ -31,7 +35,8 @@ module lw_seq (
   // Macro pins, launched on CLK falling
   // rst_n is sampled like the requests, and a reset enters standby the way sleep_req does: EN falls
   // first and SLEEP rises one edge later, so an access under way completes and the array keeps its
-  // data. rst_n must therefore stay low for two cycles.
+  // data. rst_n must therefore stay low for two cycles. A reset leaves retention for standby.
+  // RET follows SLEEP's value before the edge, so it rises a cycle after SLEEP at the earliest.
   always_ff @(negedge clk) begin
     if (!rst_n) begin
       req_ready <= 1'b0;
@@ -39,11 +44,13 @@ module lw_seq (
       WE        <= 1'b0;
       A         <= '0;
       D         <= '0;
+      RET       <= 1'b0;
       if (!EN)
         SLEEP <= 1'b1;
     end else begin
       req_ready <= 1'b1;
       EN        <= req_valid;
+      RET       <= ret_req && SLEEP && !req_valid;
       if (req_valid) begin
         SLEEP <= 1'b0;
         WE    <= req_we;

@@ -39,9 +39,32 @@ def test_wake_read_counts_from_sleep_falling_and_adds_the_rails(contract_lines):
     assert contract_lines["wake"] == ["beef", "3.500"]
 
 
-@pytest.mark.parametrize("case", ["rise_after_access", "rise_clk_high", "late_fall"])
-def test_each_break_of_the_sleep_contract_makes_q_unknown(contract_lines, case):
+def test_retention_entered_and_left_in_order_keeps_the_data(contract_lines):
+    assert contract_lines["retention_read"] == ["1234"]
+    assert contract_lines["breaks_before"] == ["0"]
+
+
+@pytest.mark.parametrize("case", ["rise_after_write", "rise_clk_high", "late_fall", "ret_early",
+                                  "ret_late_exit", "ret_exit_short"])
+def test_each_break_of_the_contract_makes_q_unknown(contract_lines, case):
     assert contract_lines[case] == ["xxxx"]
+
+
+@pytest.mark.parametrize("case", ["written_word", "late_fall_word", "sleep_unknown_word",
+                                  "clk_unknown_word", "write_in_retention", "vddr_low_word"])
+def test_a_break_makes_the_words_it_can_write_unknown(contract_lines, case):
+    assert contract_lines[case] == ["xxxx"]
+
+
+@pytest.mark.parametrize("case, word", [("other_word", "beef"), ("ret_early_word", "beef"),
+                                        ("retention_other_word", "1234")])
+def test_a_break_leaves_the_words_it_cannot_write(contract_lines, case, word):
+    assert contract_lines[case] == [word]
+
+
+def test_every_break_is_counted(contract_lines):
+    # the unknown SLEEP is reported as it changes and again at CLK rising
+    assert contract_lines["breaks_after"] == ["11"]
 
 
 def test_q_is_unknown_from_the_latch_opening_to_the_access_time(contract_lines):
@@ -50,9 +73,19 @@ def test_q_is_unknown_from_the_latch_opening_to_the_access_time(contract_lines):
     assert contract_lines["valid"] == ["1234"]
 
 
-def test_the_data_survive_a_contract_break_and_read_again(contract_lines):
-    assert contract_lines["read_again"] == ["1234"]
-    assert contract_lines["read_after"] == ["beef"]
+def test_each_supply_current_is_given_apart(contract_lines):
+    # periphery 16 (0.2 + 0.3) + 4 + 2 = 14 nA; standby 14 + 256 x 0.05
+    # retention VDD: 14 + 16 x 0.1 + 256 x 0.001; VDDR: 256 x 0.02 - 16 x 0.1
+    assert contract_lines["currents"] == ["26.800", "15.856", "3.520", "21.139"]
+
+
+def test_retention_terms_are_nan_until_a_block_run_gives_them(contract_lines):
+    assert contract_lines["default_retention"] == ["nan", "nan"]
+
+
+def test_a_read_cycle_costs_an_idle_cycle_and_its_own_charge(contract_lines):
+    # (200 + 100 + 2 x (20 + 20)) fF x 1.2^2 V^2
+    assert contract_lines["energy"] == ["0.5472"]
 
 
 # ---------------------------------------------------------------- the bench's measurements
@@ -176,9 +209,44 @@ def test_model_params_scale_to_the_model_units():
     p = {"corner": "tt", "vdd": 1.2, "t_ctrl": 1e-9, "t_dec": 2e-10, "c_rbl": 1.8e-14,
          "v_trip": 0.83, "i_read": 4.3e-5, "t_sense": 2.5e-10, "t_out": 1.5e-10, "t_rail": 1.4e-10,
          "i_cell0": 4e-11, "i_cell1": 6e-11, "i_cr0": 2e-10, "i_cr1": 3e-10, "i_cw0": 1e-10,
-         "i_cw1": 3e-10, "i_ctrl_asleep": 4.6e-9, "i_dec": 2.4e-9, "q_read": -7.2e-13,
-         "q_idle": -6e-13}
+         "i_cw1": 3e-10, "i_ctrl_asleep": 4.6e-9, "i_dec": 2.4e-9, "q_read": -1.56e-12,
+         "q_idle": -1.44e-12}
+    p.update(model_access.energy_terms(p))
     text = model_access.model_params(p)
     for item in (".T_CTRL_NS(1)", ".C_RBL_FF(18)", ".I_READ_UA(43)", ".I_CELL_NA(0.05)",
-                 ".I_COLREAD_NA(0.25)", ".I_COLWRITE_NA(0.2)", ".C_READ_FF(600)", ".C_IDLE_FF(500)"):
+                 ".I_COLREAD_NA(0.25)", ".I_COLWRITE_NA(0.2)", ".C_READ_FF(100)", ".C_IDLE_FF(600)"):
         assert item in text
+
+
+def test_a_read_is_its_two_cycles_less_two_idle_cycles():
+    terms = model_access.energy_terms({"vdd": 1.2, "q_read": -1.56e-12, "q_idle": -1.44e-12})
+    assert terms["c_read"] == pytest.approx(100e-15)
+    assert terms["c_idle"] == pytest.approx(600e-15)
+
+
+def test_energy_windows_hold_the_read_with_its_next_cycle_and_two_idle_cycles():
+    meta = json.loads((ROOT / "benches" / "stim" / "model_front.json").read_text())
+    windows = model_access.energy_windows(meta)
+    read = next(r for r in meta["reads"] if r["tag"] == "awake")
+    asleep = next(s for s in meta["slots"] if s["tag"] == "asleep")
+    assert windows["q_read"] == pytest.approx((read["start"], read["start"] + 40e-9))
+    # SLEEP rises 1 ns into the sleep slot, after the read's window ends
+    assert windows["q_read"][1] == pytest.approx(asleep["start"])
+    idles = [s for s in meta["slots"] if s["tag"] == "idle"]
+    assert windows["q_idle"] == pytest.approx((idles[0]["start"], idles[0]["start"] + 40e-9))
+    assert windows["q_idle"][1] == pytest.approx(read["start"])
+
+
+def test_energy_windows_refuse_an_idle_cycle_missing():
+    meta = json.loads((ROOT / "benches" / "stim" / "model_front.json").read_text())
+    meta["slots"] = [s for s in meta["slots"] if s["tag"] != "idle"][:1] + meta["slots"][2:]
+    with pytest.raises(model_access.BenchError):
+        model_access.energy_windows(meta)
+
+
+def test_rbl_term_error_is_signed_against_the_column_read():
+    # 20 fF x 0.4 V / 10 uA = 0.8 ns against 1.0 ns simulated: 20 % short
+    t_rbl, error = model_access.rbl_term({"c_rbl": 20e-15, "vdd": 1.2, "v_trip": 0.8,
+                                          "i_read": 10e-6, "t_rbl_sim": 1e-9})
+    assert t_rbl == pytest.approx(0.8e-9)
+    assert error == pytest.approx(-20.0)
