@@ -10,7 +10,7 @@ module lw_rf16x16_model #(
   // read path
   parameter real T_CTRL_NS = 1.152,      // CLK rising to WLEN
   parameter real T_DEC_NS = 0.2134,      // WLEN to the far RWL
-  parameter real C_RBL_FF = 21.17,       // RBL: wire, cell drains, precharge, keeper and sense
+  parameter real C_RBL_FF = 21.16,       // RBL: wire, cell drains, precharge, keeper and sense
   parameter real V_TRIP_V = 0.8346,      // sense trip on RBL
   parameter real I_READ_UA = 58.37,      // read stack less keeper, RBL from VDD to the trip
   parameter real T_SENSE_NS = 0.2186,    // RBL at the trip to SO
@@ -18,10 +18,10 @@ module lw_rf16x16_model #(
   // wake
   parameter real T_RAIL_NS = 0.1369,     // CLK to far RWL later when SLEEP falls at the edge
   // standby, from each block's leakage asleep, all drawn from VDD
-  parameter real I_CELL_NA = 0.05129,
+  parameter real I_CELL_NA = 0.05626,
   parameter real I_COLREAD_NA = 0.2022,
   parameter real I_COLWRITE_NA = 0.2381,
-  parameter real I_CTRL_NA = 4.662,
+  parameter real I_CTRL_NA = 4.750,
   parameter real I_DECODER_NA = 2.454,   // decoder on its sleep switches
   // retention
   // No block run gives these yet (they need the retention switch), so they default to NaN: the
@@ -33,8 +33,8 @@ module lw_rf16x16_model #(
   parameter real VDDR_MIN_V = 0.54,
   parameter real VDDR_MAX_V = 0.66,
   // energy, as switched capacitance
-  parameter real C_READ_FF = 680.8,      // a read and the cycle after it, above two idle cycles
-  parameter real C_IDLE_FF = 666.5,      // an idle cycle (EN = 0): clock, pulse and WLEN
+  parameter real C_READ_FF = 934.7,      // a read and the cycle after it, above two idle cycles
+  parameter real C_IDLE_FF = 207.2,      // an idle cycle (EN = 0): clock, pulse and WLEN
   parameter real C_Q_FF = 20.0           // load on each Q
 ) (
   input  wire        CLK,

@@ -77,7 +77,8 @@ only move where it cannot cut a clock pulse short:
 3. Input setup and hold count from the later of CLK rising and SLEEP falling.
 
 An access or a SLEEP edge that breaks the contract can half-capture the input registers, so
-the model drives Q to X for it. The sequencer `lw_seq` keeps the contract by construction: it
+the model drives Q to X for it and makes unknown every word that the break can write (see
+"Model"). The sequencer `lw_seq` keeps the contract by construction: it
 drops SLEEP at the CLK falling edge that presents the held access, and raises it at a falling
 edge after an idle cycle.
 
@@ -261,12 +262,13 @@ registered on CLK falling, which gives the macro half a cycle of setup and of ho
 | side | port | direction | meaning |
 |---|---|---|---|
 | system | clk | input | the macro's CLK |
-| system | rst_n | input | synchronous reset, low for at least two cycles: puts the macro to sleep through an idle cycle |
+| system | rst_n | input | synchronous reset, sampled at CLK falling and low for at least two falling edges: puts the macro to sleep through an idle cycle and ends retention |
 | system | sleep_req | input | the PMIC wants standby |
+| system | ret_req | input | the PMIC wants the array on VDDR while the macro sleeps (retention) |
 | system | req_valid, req_we, req_addr[3:0], req_wdata[15:0] | input | one access a cycle, held while req_ready = 0 |
 | system | req_ready | output | 1 except in reset, also while the macro sleeps |
 | system | rsp_valid, rsp_rdata[15:0] | output | read data, one cycle after the issuing edge; rsp_rdata holds between responses |
-| macro | SLEEP, EN, WE, A[3:0], D[15:0] | output | driven from CLK falling |
+| macro | SLEEP, RET, EN, WE, A[3:0], D[15:0] | output | driven from CLK falling |
 | macro | Q[15:0] | input | captured at the CLK rising edge after the issuing one |
 
 A request while the macro sleeps drops SLEEP at the next CLK falling edge, which also presents
@@ -274,6 +276,13 @@ the access; the next rising edge accepts and issues it, as when awake, so a read
 macro costs no extra cycle. Sleep entry needs sleep_req with no request at a falling edge: one
 idle cycle is issued, and SLEEP rises at the falling edge after it. Only a request wakes the
 macro; dropping sleep_req alone leaves it asleep.
+
+RET rises at a falling edge where ret_req is 1, no request is present and SLEEP was already 1,
+so at least one cycle after SLEEP rose. It falls at the falling edge where ret_req is 0, or at
+the edge that presents a request, together with SLEEP. The array is then back at VDD within
+t_ret_exit, inside the low phase before the rising edge that issues the access, and a read that
+wakes the macro from retention costs no extra cycle either. A reset ends retention at its first
+falling edge and leaves the macro in standby.
 
 The sequencer through the kit's OpenROAD flow (`benches/sequencer_flow.sh`, slow 1.08 V 125 C
 and fast 1.32 V -40 C Liberty, 5 % derate, routed): worst setup slack 1.158 ns and worst hold
