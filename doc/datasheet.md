@@ -216,12 +216,18 @@ bit cell, from the same target:
 
 ## Model
 
-`rtl/lw_rf16x16_model.sv` has the macro's ports and reads like its equations:
+`rtl/lw_rf16x16_model.sv` has the macro's ports, with RET and VDDR (a real-valued input, in
+volts), and reads like its equations:
 
     t_access = t_ctrl + t_dec + C_rbl (VDD - V_trip) / I_read + t_sense + t_out
     t_wake   = t_access + t_rail
-    I_standby = 256 I_cell + 16 (I_colread + I_colwrite) + I_ctrl + I_decoder
-    E_read   = (C_read + ones x C_rbl) VDD^2
+    I_standby, from VDD = 256 I_cell + I_periphery
+    I_periphery = 16 (I_colread + I_colwrite) + I_ctrl + I_decoder
+    I_retention, from VDD  = I_periphery + 16 I_header,ret + 256 I_bulk,ret
+    I_retention, from VDDR = 256 I_cell,ret - 16 I_header,ret
+    P_retention = VDD I_retention,VDD + VDDR I_retention,VDDR
+    E_idle   = C_idle VDD^2
+    E_read   = E_idle + (C_read + ones x (C_rbl + C_Q)) VDD^2
 
 Each term comes from a short block simulation at the same corner (`benches/model_access.py`):
 CLK to WLEN and WLEN to the far RWL from lw_ctrl, lw_sleep and lw_decoder with the word lines,
@@ -231,28 +237,55 @@ from a read of that column; the standby terms from each block's leakage asleep; 
 same front-end run woken from the worst sleep bound: the lateness of CLK to the far RWL at the
 wake edge. At ss_cold that is 0.39 ns, and nearly all of it lies in lw_ctrl (CLK to WLEN 2.68
 against 2.29 ns awake): the rails are back about 1 ns before WLEN rises, and WLEN to the far RWL
-is 0.657 against 0.661 ns. No fit constant is taken. The defaults of
-the model's parameters are the tt figures; the bench passes each corner's own.
+is 0.657 against 0.661 ns. C_idle is half the charge of two idle cycles at a fixed address in
+the front-end run, and C_read the charge of a read and the cycle after it (which holds the Q
+latch's closing and the address's return) less that of the two idle cycles. No fit constant is
+taken. The defaults of the model's parameters are the tt figures; the bench passes each
+corner's own.
 
-The model drives Q to X from the latch opening to t_access in every read, for an access that
-breaks the SLEEP contract, for an unknown EN, WE or address at an issuing edge (which also makes
-every word unknown), and for a read of a word never written. Write energy is not in the model.
+The retention terms (t_ret_exit, one cell's current on VDDR and its bulk's from VDD, a column's
+off header) wait for block runs on the retention switch and have no figures yet. Their defaults
+are NaN, so the retention currents and power come out as nan, and the first access after
+retention is unknown unless T_RET_EXIT_NS is passed.
 
-Model against transistors, read access of the farthest word (`model_access` at every corner in
-the clean-clone CI run of commit 3bb1c0a; the transistors read the same measurement as the
-read_access bench, with the two words that it writes preset):
+The model drives Q to X from the latch opening to t_access in every read, and for a read of a
+word never written. A break of the SLEEP or RET contract drives Q to X and makes unknown the
+words that the break can write:
 
-| corner | model (ns) | transistors (ns) | error | model wake (ns) | model standby (nA) |
-|---|---|---|---|---|---|
-| tt | 1.739 | 1.780 | 2.3 % | 1.876 | 27.29 |
-| ss_cold | 5.225 | 5.407 | 3.4 % | 5.617 | 0.70 |
-| ff_hot | 1.394 | 1.407 | 0.9 % | 1.486 | 5305 |
-| sf_cold | 3.908 | 4.031 | 3.1 % | 4.151 | 2.57 |
-| fs_hot | 3.316 | 3.399 | 2.4 % | 3.603 | 1135 |
+| break | words made unknown |
+|---|---|
+| SLEEP rising with CLK high, or in a cycle issued with EN = 1 | the word of a write under way |
+| SLEEP falling in the high phase after the wake window | every word |
+| SLEEP or CLK unknown | every word |
+| SLEEP falling while RET = 1 | none (an access with RET = 1 then makes its write's word unknown) |
+| RET rising outside sleep, with CLK high, or less than one cycle (T_CLK_NS) after SLEEP rose | the word of a write under way |
+| RET falling with CLK high | the word of a write under way |
+| an access issued sooner than t_ret_exit after RET fell | the word it writes |
+| RET unknown, or VDDR outside 0.54 to 0.66 V while RET = 1 | every word |
 
-The model is 1 to 3.4 % fast at every corner. Its wake at ss_cold is 5.62 ns against the wake
-bench's 5.80 ns on transistors (3.2 % fast), and its standby at tt and ff_hot is 10 % and 5 %
-above the standby bench (24.72 and 5051 nA).
+An unknown EN, WE or address at an issuing edge also makes every word unknown. Write energy is
+not in the model.
+
+Model against transistors, read access of the farthest word (`signoff sim signoff/lazywake.toml
+model_access --corner C` at each corner on this model and bench; the transistors read the same
+measurement as the read_access bench, with the two words that it writes preset). The RBL column
+compares the model's term C_rbl (VDD - V_trip) / I_read with the RBL time of the same run's
+column read (`rbl_error_pct`):
+
+| corner | model (ns) | transistors (ns) | error | RBL term | model wake (ns) | model standby from VDD (nA) |
+|---|---|---|---|---|---|---|
+| tt | 1.863 | 1.922 | 3.1 % | -15.4 % | 2.000 | 28.65 |
+| ss_cold | 5.119 | 5.372 | 4.7 % | -21.3 % | 5.515 | 0.73 |
+| ff_hot | 1.556 | 1.583 | 1.7 % | -7.2 % | 1.647 | 5430 |
+| sf_cold | 3.900 | 4.070 | 4.2 % | -23.0 % | 4.142 | 2.62 |
+| fs_hot | 3.554 | 3.672 | 3.2 % | -14.7 % | 3.843 | 1184 |
+
+The model is optimistic: it reads 1.7 to 4.7 % early at every corner. About half of that lies in
+its RBL term, which is 7 to 23 % short of the column's own read (0.430 against 0.547 ns at
+ss_cold, 0.116 of the 0.253 ns the model is early there). A timing path that uses the model
+should keep that margin. In the clean-clone CI run of commit 3bb1c0a the model's wake at ss_cold
+was 3.2 % fast against the wake bench's 5.80 ns on transistors, and its standby at tt and ff_hot
+10 % and 5 % above the standby bench (24.72 and 5051 nA).
 
 ## Sequencer
 

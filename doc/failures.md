@@ -372,3 +372,35 @@ both earlier windows) in 6,825 Newton iterations for 12,214 (TMAX 500 ns: 7,421)
   to 1,487 s) and at tt (47,149 iterations, 1,348 s), and alias at tt reads no wrong bit (4,707
   iterations, 145 s), all on 2026-12-24. Gear costs the checkerboard more iterations than the
   damped trapezoid did on the landed macro, which the run-time row in `signoff/pending` carries.
+
+## The model's energy windows
+- Seen: the model's defaults, the tt figures of the clean-clone CI run of commit 3bb1c0a, gave an
+  idle cycle 668.0 fF against a read's 666.8 fF. `signoff sim signoff/lazywake.toml model_access
+  --corner tt` and `--corner ff_hot` on commit ffa2046 gave 680.8 and 786.5 fF for the read, 666.5
+  and 766.3 fF for the idle cycle.
+- Cause: the idle window followed the read, so it held the Q latch's closing and the address
+  registers' return from word 15 to word 0, which both belong to the read.
+- Fix: the front run has two idle cycles at a fixed address before the read. C_read is the charge
+  of the read and the cycle after it less that of the two idle cycles, each window two cycles
+  from a CLK falling edge, and C_idle is half the idle pair's. The same runs then gave C_read
+  934.7 and 989.0 fF and C_idle 207.2 and 290.5 fF at tt and ff_hot. The model charges an idle
+  cycle and C_read for each read. The front run grew from 100 to 140 ns, 5,725 to 7,537
+  iterations at tt.
+
+## The sequencer bench missed what the datasheet promises
+- Seen: the bench checked SLEEP's edges against CLK only, so a sequencer that dropped SLEEP
+  without a request or never raised it under sleep_req passed. Its resets lasted three falling
+  edges (the power-up one three and a half cycles) where the datasheet asks for two, none came
+  while the macro slept, and the two contract breaks that the model reported during the power-up
+  reset (SLEEP unknown at CLK rising) went uncounted, as any later one would have.
+- Fix: at each falling edge the bench checks SLEEP and RET against the requests sampled there,
+  resets last two falling edges and come in turn after a read, after a write, in standby and in
+  retention, and any break the model reports after the power-up reset is a failure.
+
+## A RET rising with SLEEP went unreported
+- Seen: a sequencer changed to raise RET at the same edge as SLEEP (a trial copy) passed the RET
+  checks of both the model and the bench. Only the bench's request check caught it.
+- Cause: both blocks that check RET rising read the time of SLEEP's last rise, which SLEEP's own
+  block writes in the same time step, and they ran first.
+- Fix: the RET-rising checks wait with #0, as the SLEEP-falling check already did. The trial copy
+  then failed with "RET rose less than a cycle after SLEEP" from both.
