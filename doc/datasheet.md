@@ -318,12 +318,18 @@ wakes the macro from retention costs no extra cycle either. A reset ends retenti
 falling edge and leaves the macro in standby.
 
 The sequencer through the kit's OpenROAD flow (`benches/sequencer_flow.sh`, slow 1.08 V 125 C
-and fast 1.32 V -40 C Liberty, 5 % derate, routed): worst setup slack 1.158 ns and worst hold
-slack 0.182 ns, no routing violation (clean-clone CI run of commit 3bb1c0a). The same flow, run
-alone on the same RTL, placed 313 cells (42 registers) in a core of 97.4 um x 94.5 um. The kit
-has no standard-cell Liberty below 1.08 V, so the sequencer is not timed at 0.9 V. Its bench
-ran 8,000 cycles with 314 wakes (176 of them issuing a read at the wake edge) and 1,672 reads
-with no failure, and no output was unknown after reset.
+and fast 1.32 V -40 C Liberty, 5 % derate, routed): worst setup slack 1.138 ns and worst hold
+slack 0.181 ns, no routing violation (`signoff sim signoff/lazywake.toml sequencer_flow` on this
+RTL). Synthesis gave 138 cells, 43 of them registers, in a core of 9,765 um2. The flow's
+constraints do not yet name ret_req and RET, so RET is left as the one unconstrained endpoint.
+The kit has no standard-cell Liberty below 1.08 V, so the sequencer is not timed at 0.9 V.
+
+Its bench (`signoff sim signoff/lazywake.toml sequencer`) ran 8,000 cycles with 329 wakes (170
+of them issuing a read at the wake edge), 163 retention entries (125 left by a request, 61 of
+those with a read at the wake edge, and 35 by ret_req falling), 1,646 reads and 8 resets in
+mid-run (after a read, after a write, in standby and in retention, two each), with no failure.
+No output was unknown after reset, and the model reported no contract break after the
+power-up reset.
 
 ## Changes from the reference architecture
 
@@ -353,6 +359,8 @@ The macro carries "A 100MHz to 1GHz, 0.35V to 1.5V Supply 256 x 64 SRAM Block us
 - Retention below 0.9 V, supply ramps other than the 1 us power-up of the standby bench, and
   ageing.
 - The sequencer at 0.9 V (no Liberty there), and its gate-level simulation.
+- The model's retention terms (t_ret_exit and the retention currents): their block runs
+  wait for the retention switch.
 - Two crossings of the ranges where the decoder's sleep-switch rows miss (listed in
   `signoff/pending`): the delay loss on the switches is 2.54 to 2.91 % against 2.5 % at slow,
   0.9 V, 125 C and at fast silicon with 0.9 V, 125 C or 1.32 V, -40 C; the leakage cut is 35 %
