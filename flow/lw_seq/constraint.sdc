@@ -3,9 +3,9 @@ source /opt/signoff/sdc.tcl
 
 create_clock -name clk -period 20 -waveform {0 10} [get_ports clk]
 
-set system_inputs [get_ports {rst_n sleep_req req_valid req_we req_addr[*] req_wdata[*]}]
+set system_inputs [get_ports {rst_n sleep_req ret_req req_valid req_we req_addr[*] req_wdata[*]}]
 set system_outputs [get_ports {req_ready rsp_valid rsp_rdata[*]}]
-set macro_inputs [get_ports {SLEEP EN WE A[*] D[*]}]
+set macro_inputs [get_ports {SLEEP RET EN WE A[*] D[*]}]
 set macro_outputs [get_ports {Q[*]}]
 
 # Drivers and loads
@@ -28,7 +28,7 @@ set_output_delay {*}$outside -min -0.1 $system_outputs
 
 # Macro side
 # The macro's CLK is the port clk itself, ahead of our tree, so these budgets count from the port.
-# A, WE, EN, D and SLEEP must settle within 2 ns after clk falling and must not move before 2 ns
+# A, WE, EN, D, SLEEP and RET must settle within 2 ns after clk falling and must not move before 2 ns
 # ahead of it, as in the macro's own benches, which change them at CLK falling.
 set_output_delay -clock clk -max 8.0 $macro_inputs
 set_output_delay -clock clk -min -8.0 $macro_inputs

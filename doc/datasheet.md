@@ -77,7 +77,8 @@ only move where it cannot cut a clock pulse short:
 3. Input setup and hold count from the later of CLK rising and SLEEP falling.
 
 An access or a SLEEP edge that breaks the contract can half-capture the input registers, so
-the model drives Q to X for it. The sequencer `lw_seq` keeps the contract by construction: it
+the model drives Q to X for it and makes unknown every word that the break can write (see
+"Model"). The sequencer `lw_seq` keeps the contract by construction: it
 drops SLEEP at the CLK falling edge that presents the held access, and raises it at a falling
 edge after an idle cycle.
 
@@ -215,12 +216,18 @@ bit cell, from the same target:
 
 ## Model
 
-`rtl/lw_rf16x16_model.sv` has the macro's ports and reads like its equations:
+`rtl/lw_rf16x16_model.sv` has the macro's ports, with RET and VDDR (a real-valued input, in
+volts), and reads like its equations:
 
     t_access = t_ctrl + t_dec + C_rbl (VDD - V_trip) / I_read + t_sense + t_out
     t_wake   = t_access + t_rail
-    I_standby = 256 I_cell + 16 (I_colread + I_colwrite) + I_ctrl + I_decoder
-    E_read   = (C_read + ones x C_rbl) VDD^2
+    I_standby, from VDD = 256 I_cell + I_periphery
+    I_periphery = 16 (I_colread + I_colwrite) + I_ctrl + I_decoder
+    I_retention, from VDD  = I_periphery + 16 I_header,ret + 256 I_bulk,ret
+    I_retention, from VDDR = 256 I_cell,ret - 16 I_header,ret
+    P_retention = VDD I_retention,VDD + VDDR I_retention,VDDR
+    E_idle   = C_idle VDD^2
+    E_read   = E_idle + (C_read + ones x (C_rbl + C_Q)) VDD^2
 
 Each term comes from a short block simulation at the same corner (`benches/model_access.py`):
 CLK to WLEN and WLEN to the far RWL from lw_ctrl, lw_sleep and lw_decoder with the word lines,
@@ -230,28 +237,55 @@ from a read of that column; the standby terms from each block's leakage asleep; 
 same front-end run woken from the worst sleep bound: the lateness of CLK to the far RWL at the
 wake edge. At ss_cold that is 0.39 ns, and nearly all of it lies in lw_ctrl (CLK to WLEN 2.68
 against 2.29 ns awake): the rails are back about 1 ns before WLEN rises, and WLEN to the far RWL
-is 0.657 against 0.661 ns. No fit constant is taken. The defaults of
-the model's parameters are the tt figures; the bench passes each corner's own.
+is 0.657 against 0.661 ns. C_idle is half the charge of two idle cycles at a fixed address in
+the front-end run, and C_read the charge of a read and the cycle after it (which holds the Q
+latch's closing and the address's return) less that of the two idle cycles. No fit constant is
+taken. The defaults of the model's parameters are the tt figures; the bench passes each
+corner's own.
 
-The model drives Q to X from the latch opening to t_access in every read, for an access that
-breaks the SLEEP contract, for an unknown EN, WE or address at an issuing edge (which also makes
-every word unknown), and for a read of a word never written. Write energy is not in the model.
+The retention terms (t_ret_exit, one cell's current on VDDR and its bulk's from VDD, a column's
+off header) wait for block runs on the retention switch and have no figures yet. Their defaults
+are NaN, so the retention currents and power come out as nan, and the first access after
+retention is unknown unless T_RET_EXIT_NS is passed.
 
-Model against transistors, read access of the farthest word (`model_access` at every corner in
-the clean-clone CI run of commit 7c09a8e; the transistors read the same measurement as the
-read_access bench, with the two words that it writes preset):
+The model drives Q to X from the latch opening to t_access in every read, and for a read of a
+word never written. A break of the SLEEP or RET contract drives Q to X and makes unknown the
+words that the break can write:
 
-| corner | model (ns) | transistors (ns) | error | model wake (ns) | model standby (nA) |
-|---|---|---|---|---|---|
-| tt | 1.863 | 1.922 | 3.1 % | 2.000 | 28.65 |
-| ss_cold | 5.122 | 5.372 | 4.7 % | 5.515 | 0.73 |
-| ff_hot | 1.556 | 1.583 | 1.7 % | 1.647 | 5430 |
-| sf_cold | 3.900 | 4.070 | 4.2 % | 4.143 | 2.62 |
-| fs_hot | 3.554 | 3.672 | 3.2 % | 3.843 | 1184 |
+| break | words made unknown |
+|---|---|
+| SLEEP rising with CLK high, or in a cycle issued with EN = 1 | the word of a write under way |
+| SLEEP falling in the high phase after the wake window | every word |
+| SLEEP or CLK unknown | every word |
+| SLEEP falling while RET = 1 | none (an access with RET = 1 then makes its write's word unknown) |
+| RET rising outside sleep, with CLK high, or less than one cycle (T_CLK_NS) after SLEEP rose | the word of a write under way |
+| RET falling with CLK high | the word of a write under way |
+| an access issued sooner than t_ret_exit after RET fell | the word it writes |
+| RET unknown, or VDDR outside 0.54 to 0.66 V while RET = 1 | every word |
 
-The model is 1.7 to 4.7 % fast at every corner. Its wake at ss_cold is 5.51 ns against the wake
-bench's 5.77 ns on transistors (4.4 % fast), and its standby at tt and ff_hot is 14 % and 6 %
-above the standby bench (25.12 and 5110 nA).
+An unknown EN, WE or address at an issuing edge also makes every word unknown. Write energy is
+not in the model.
+
+Model against transistors, read access of the farthest word (`signoff sim signoff/lazywake.toml
+model_access --corner C` at each corner on this model and bench; the transistors read the same
+measurement as the read_access bench, with the two words that it writes preset). The RBL column
+compares the model's term C_rbl (VDD - V_trip) / I_read with the RBL time of the same run's
+column read (`rbl_error_pct`):
+
+| corner | model (ns) | transistors (ns) | error | RBL term | model wake (ns) | model standby from VDD (nA) |
+|---|---|---|---|---|---|---|
+| tt | 1.863 | 1.922 | 3.1 % | -15.4 % | 2.000 | 28.65 |
+| ss_cold | 5.119 | 5.372 | 4.7 % | -21.3 % | 5.515 | 0.73 |
+| ff_hot | 1.556 | 1.583 | 1.7 % | -7.2 % | 1.647 | 5430 |
+| sf_cold | 3.900 | 4.070 | 4.2 % | -23.0 % | 4.142 | 2.62 |
+| fs_hot | 3.554 | 3.672 | 3.2 % | -14.7 % | 3.843 | 1184 |
+
+The model is optimistic: it reads 1.7 to 4.7 % early at every corner. About half of that lies in
+its RBL term, which is 7 to 23 % short of the column's own read (0.430 against 0.547 ns at
+ss_cold, 0.116 of the 0.253 ns the model is early there). A timing path that uses the model
+should keep that margin. In the clean-clone CI run of commit 7c09a8e the model's wake at ss_cold
+was 4.4 % fast against the wake bench's 5.77 ns on transistors, and its standby at tt and ff_hot
+14 % and 6 % above the standby bench (25.12 and 5110 nA).
 
 ## Sequencer
 
@@ -261,12 +295,13 @@ registered on CLK falling, which gives the macro half a cycle of setup and of ho
 | side | port | direction | meaning |
 |---|---|---|---|
 | system | clk | input | the macro's CLK |
-| system | rst_n | input | synchronous reset, low for at least two cycles: puts the macro to sleep through an idle cycle |
+| system | rst_n | input | synchronous reset, sampled at CLK falling and low for at least two falling edges: puts the macro to sleep through an idle cycle and ends retention |
 | system | sleep_req | input | the PMIC wants standby |
+| system | ret_req | input | the PMIC wants the array on VDDR while the macro sleeps (retention) |
 | system | req_valid, req_we, req_addr[3:0], req_wdata[15:0] | input | one access a cycle, held while req_ready = 0 |
 | system | req_ready | output | 1 except in reset, also while the macro sleeps |
 | system | rsp_valid, rsp_rdata[15:0] | output | read data, one cycle after the issuing edge; rsp_rdata holds between responses |
-| macro | SLEEP, EN, WE, A[3:0], D[15:0] | output | driven from CLK falling |
+| macro | SLEEP, RET, EN, WE, A[3:0], D[15:0] | output | driven from CLK falling |
 | macro | Q[15:0] | input | captured at the CLK rising edge after the issuing one |
 
 A request while the macro sleeps drops SLEEP at the next CLK falling edge, which also presents
@@ -275,13 +310,25 @@ macro costs no extra cycle. Sleep entry needs sleep_req with no request at a fal
 idle cycle is issued, and SLEEP rises at the falling edge after it. Only a request wakes the
 macro; dropping sleep_req alone leaves it asleep.
 
+RET rises at a falling edge where ret_req is 1, no request is present and SLEEP was already 1,
+so at least one cycle after SLEEP rose. It falls at the falling edge where ret_req is 0, or at
+the edge that presents a request, together with SLEEP. The array is then back at VDD within
+t_ret_exit, inside the low phase before the rising edge that issues the access, and a read that
+wakes the macro from retention costs no extra cycle either. A reset ends retention at its first
+falling edge and leaves the macro in standby.
+
 The sequencer through the kit's OpenROAD flow (`benches/sequencer_flow.sh`, slow 1.08 V 125 C
-and fast 1.32 V -40 C Liberty, 5 % derate, routed): worst setup slack 1.158 ns and worst hold
-slack 0.182 ns, no routing violation (clean-clone CI run of commit 7c09a8e). The same flow, run
-alone on the same RTL, placed 313 cells (42 registers) in a core of 97.4 um x 94.5 um. The kit
-has no standard-cell Liberty below 1.08 V, so the sequencer is not timed at 0.9 V. Its bench
-ran 8,000 cycles with 314 wakes (176 of them issuing a read at the wake edge) and 1,672 reads
-with no failure, and no output was unknown after reset.
+and fast 1.32 V -40 C Liberty, 5 % derate, routed): worst setup slack 1.138 ns and worst hold
+slack 0.181 ns, no routing violation (`signoff sim signoff/lazywake.toml sequencer_flow` on this
+RTL). Synthesis gave 138 cells, 43 of them registers, in a core of 9,765 um2. The
+kit has no standard-cell Liberty below 1.08 V, so the sequencer is not timed at 0.9 V.
+
+Its bench (`signoff sim signoff/lazywake.toml sequencer`) ran 8,000 cycles with 329 wakes (170
+of them issuing a read at the wake edge), 163 retention entries (125 left by a request, 61 of
+those with a read at the wake edge, and 35 by ret_req falling), 1,646 reads and 8 resets in
+mid-run (after a read, after a write, in standby and in retention, two each), with no failure.
+No output was unknown after reset, and the model reported no contract break after the
+power-up reset.
 
 ## Changes from the reference architecture
 
@@ -311,6 +358,8 @@ The macro carries "A 100MHz to 1GHz, 0.35V to 1.5V Supply 256 x 64 SRAM Block us
 - Retention below 0.9 V, supply ramps other than the 1 us power-up of the standby bench, and
   ageing.
 - The sequencer at 0.9 V (no Liberty there), and its gate-level simulation.
+- The model's retention terms (t_ret_exit and the retention currents): their block runs
+  wait for the retention switch.
 - Two crossings of the ranges where the decoder's sleep-switch rows miss (listed in
   `signoff/pending`): the delay loss on the switches is 2.54 to 2.91 % against 2.5 % at slow,
   0.9 V, 125 C and at fast silicon with 0.9 V, 125 C or 1.32 V, -40 C; the leakage cut is 35 %
