@@ -244,7 +244,9 @@ must return (`benches/stim/`); `benches/post.py` reads the run's waves and print
 `rtl/lw_rf16x16_model.sv` is a real-number SystemVerilog model with the macro's ports. Its read
 access is the sum of block terms, t_ctrl + t_dec + C_rbl (VDD - V_trip) / I_read + t_sense +
 t_out, and its wake read adds the rails' lateness; it also gives the standby current (the sum of
-the blocks' leakages asleep) and the read energy. The command bench `model_access`
+the blocks' leakages asleep, from VDD), the retention currents of each supply and the read
+energy (a read and the cycle after it, less two idle cycles at a fixed address). A break of the
+SLEEP or RET contract makes Q and every word that the break can write unknown. The command bench `model_access`
 (`benches/model_access.py`) takes every term from block runs at the run's corner, through
 `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`: lw_ctrl, lw_sleep and lw_decoder (extracted) with the
 16 column read blocks on PCHB and QLE and the farthest word's 16 cells on its RWL; one column of
@@ -254,20 +256,24 @@ Icarus (`benches/model_access_tb.sv`) and the read_access deck on the transistor
 folder, both on the read_access measurement with the two words that it writes preset instead
 (80 ns for 120; at ss_cold the transistors read 5.3719 ns this way and 5.3733 ns in the
 read_access bench, both in the clean-clone CI run of commit 7c09a8e), and prints `error_pct`,
-`t_model_ns` and `t_transistor_ns`.
-No fit constant is taken. The project row `model_read` holds the model's own read to 8 ns at
+`t_model_ns` and `t_transistor_ns`, with the error of the model's RBL term against the column's
+own read (`rbl_error_pct`, the model's RBL term is short at every corner, so the model is
+optimistic). No fit constant is taken. The project row `model_read` holds the model's own read to 8 ns at
 ss_cold, and the planted fault `cell_read_access_long` (the cell's M8 at L = 4 um) must fail it.
 `make model-sweep` runs the block terms over VDD and temperature at each process corner outside
 CI and writes `doc/sweeps/access.md`, `doc/sweeps/standby.md` and the datasheet's curves; those
 figures are the model's.
 
 `rtl/lw_seq.sv` is the sleep-and-wake sequencer. `benches/sequencer.sh` runs its self-checking
-bench around the model in Icarus (`benches/sequencer_tb.sv`: 8,000 cycles of random requests
-and sleep requests from seed 1071, a scoreboard, the SLEEP contract checked at the macro's pins,
-and a reset test), and `benches/sequencer_flow.sh` takes it through the kit's stock
-OpenROAD-flow-scripts flow (`flow/lw_seq/`) at the slow and fast Liberty corners with a 5 %
-derate to a routed, finished layout, and prints the worst setup and hold slack and the routing
-violations. The planted fault `sequencer_sleep_at_issue` releases SLEEP at the rising edge that
+bench around the model in Icarus (`benches/sequencer_tb.sv`: 8,000 cycles of random requests,
+sleep requests and retention requests from seed 1071, a scoreboard, SLEEP and RET checked
+against the requests and the contract at the macro's pins, two-edge resets awake, asleep and in
+retention, and any contract break the model reports after the power-up reset counted as a
+failure), and `benches/sequencer_flow.sh` takes it through the kit's stock OpenROAD-flow-scripts
+flow (`flow/lw_seq/`) at the slow and fast Liberty corners with a 5 % derate to a routed,
+finished layout, and prints the worst setup and hold slack, the routing violations, the nets
+that break the antenna rules and the endpoints that no timing check reaches. Q's minimum input
+delay in its SDC is the control's CLK to WLEN delay at the fastest point (ff, 1.32 V, -40 C). The planted fault `sequencer_sleep_at_issue` releases SLEEP at the rising edge that
 issues the held access and must fail the bench.
 
 `doc/datasheet.md` is written for the team that integrates the macro; its electrical table
