@@ -5,6 +5,9 @@ The copy is lw_rf16x16 itself with each block's VDD pin on its own node, fed fro
 VDD through a 0 V source, so that the bench's VDD source still carries the whole macro's current
 and each ammeter carries one block's share. The cells' core supply VVDDc comes from the column
 headers, so each VVDD net gets an ammeter too, and the array's share is its VDD pin plus those.
+A block on the retention supply VDDR draws it through an ammeter of its own as well, and the
+column switches' retention rail VRET gets one, so that its share moves from lw_ctrl's retention
+head to the column circuits.
 """
 import sys
 from pathlib import Path
@@ -51,6 +54,7 @@ def netlist(text=None):
              "* Bench copy of the macro: each block's VDD pin on its own node behind a 0 V ammeter."]
     inside = False
     seen = set()
+    retention = []
     for stmt in statements(text):
         words = stmt.split()
         if not words or stmt.startswith("*"):
@@ -64,10 +68,12 @@ def netlist(text=None):
                 lines.append(f"VM{group.upper()} VDD vdd_{group} 0")
             for c in range(COLUMNS):
                 lines.append(f"VMVV{c} VVDD{c} VVDDA{c} 0")
+            lines.append("VMVRET VRET VRETC 0")
             continue
         if not inside:
             continue
         if words[0].lower() == ".ends":
+            lines.extend(f"VMR{group.upper()} VDDR vddr_{group} 0" for group in retention)
             lines.append(f".ends {NAME}")
             inside = False
             continue
@@ -82,6 +88,12 @@ def netlist(text=None):
         if nodes[-2:] != ["VDD", "VSS"]:
             raise ValueError(f"{words[0]} does not end its nodes with VDD VSS")
         nodes[-2] = f"vdd_{group}"
+        if "VDDR" in nodes:
+            nodes = [f"vddr_{group}" if n == "VDDR" else n for n in nodes]
+            if group not in retention:
+                retention.append(group)
+        if group == "column":
+            nodes = ["VRETC" if n == "VRET" else n for n in nodes]
         if group == "array":
             nodes = [f"VVDDA{n[4:]}" if n.startswith("VVDD") and n[4:].isdigit() else n
                      for n in nodes]

@@ -1,13 +1,15 @@
 * Bench harness of lazywake-regfile: supplies, input drivers and the Q loads of the macro XDUT,
 * which the including deck instantiates (benches/macro_tran.sp; standby its own copy).
 * Every input comes from a unit-amplitude PWL (benches/stim/BENCH.sp) scaled to {vdd}, with
-* 100 ps edges, through a kit sg13g2_buf_2 fed from {vdd} by its own source VBUF. The macro's
-* VDD comes from VDD alone, so its current and power are read from that source only.
+* 100 ps edges, through a kit sg13g2_buf_2 fed from {vdd} by its own source EBUF. The macro's
+* VDD comes through the ammeter VDD alone, so its current and power are read there only; VDDR
+* comes from its own source at vddr_bench (the corner's vddr unless the bench holds it).
 * Each Q carries 20 fF.
-* Both supplies start at vdd_from * vdd and reach vdd at t_ramp (a power-up ramp where the
-* stimulus sets vdd_from = 0).
-VDD vdd 0 pwl(0 {vdd*vdd_from} {t_ramp} {vdd})
-VBUF vbuf 0 pwl(0 {vdd*vdd_from} {t_ramp} {vdd})
+* Both supplies follow U_SUPPLY (1 but in a power-up or power-down ramp).
+ESUPPLY supply 0 U_SUPPLY 0 {vdd}
+VDD vdd supply 0
+EBUF vbuf 0 U_SUPPLY 0 {vdd}
+VDDR vddr 0 {vddr_bench}
 ECLK p_clk 0 U_CLK 0 {vdd}
 EA0 p_a0 0 U_A0 0 {vdd}
 EA1 p_a1 0 U_A1 0 {vdd}
@@ -16,6 +18,7 @@ EA3 p_a3 0 U_A3 0 {vdd}
 EWE p_we 0 U_WE 0 {vdd}
 EEN p_en 0 U_EN 0 {vdd}
 ESLEEP p_sleep 0 U_SLEEP 0 {vdd}
+ERET p_ret 0 U_RET 0 {vdd}
 ED0 p_d0 0 U_D0 0 {vdd}
 ED1 p_d1 0 U_D1 0 {vdd}
 ED2 p_d2 0 U_D2 0 {vdd}
@@ -40,6 +43,7 @@ XBA3 a3 p_a3 vbuf 0 sg13g2_buf_2
 XBWE we p_we vbuf 0 sg13g2_buf_2
 XBEN en p_en vbuf 0 sg13g2_buf_2
 XBSLEEP sleep p_sleep vbuf 0 sg13g2_buf_2
+XBRET ret p_ret vbuf 0 sg13g2_buf_2
 XBD0 d0 p_d0 vbuf 0 sg13g2_buf_2
 XBD1 d1 p_d1 vbuf 0 sg13g2_buf_2
 XBD2 d2 p_d2 vbuf 0 sg13g2_buf_2

@@ -174,8 +174,8 @@ def front(folder, env):
             ".include benches/stim/model_front.sp\n"
             f".include {folder / 'front_netlist.sp'}\n"
             ".include benches/harness.sp\n"
-            "XDUT clk a0 a1 a2 a3 we en d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 sleep\n"
-            "+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd 0 lw_model_front\n"
+            "XDUT clk a0 a1 a2 a3 we en d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 sleep ret\n"
+            "+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vddr vdd 0 lw_model_front\n"
             f".ic {ic}\n"
             ".option method=gear reltol=1e-4\n"
             f".save v(clk) v(xdut.wlen) v(xdut.rwl{FAR}) v(xdut.vvddd) v(xdut.vgndd) i(vdd)\n"
@@ -282,7 +282,7 @@ def leakage(folder, env):
     from the supply into a node held at 1 is the leakage its pull-up would carry."""
     vdd = env["vdd"]
     dc = [f"model_access leakage, operating point\n{head(env)}",
-          f"VSS vss 0 0\nVHI hi 0 {vdd}\nVDEC vdec 0 {vdd}"]
+          f"VSS vss 0 0\nVHI hi 0 {vdd}\nVDEC vdec 0 {vdd}\nVDDR vddr 0 {{vddr}}"]
     states = []
     for bit in (0, 1):
         s, sb = (vdd, 0) if bit else (0, vdd)
@@ -292,8 +292,8 @@ def leakage(folder, env):
         # column read: precharge on, latch closed on Q
         dc.append(f"xr{bit} rbl{bit} vss vss q{bit} vcr{bit} vss lw_colread")
         # column write: clock low, D at the register's bit, bit lines parked
-        dc.append(f"xw{bit} {'hi' if bit else 'vss'} vss vss vss wbl{bit} wblb{bit} vvdd{bit} "
-                  f"vcw{bit} vss lw_colwrite")
+        dc.append(f"xw{bit} {'hi' if bit else 'vss'} vss vss vss vss vcw{bit} wbl{bit} wblb{bit} "
+                  f"vvdd{bit} vddr vcw{bit} vss lw_colwrite")
         for k, (node, supply) in enumerate(((f"xc{bit}.s", "vcell"), (f"xc{bit}.sb", "vcell"),
                                              (f"q{bit}", "vcr"), (f"xw{bit}.s", "vcw"))):
             level = bit if k != 1 else 1 - bit
@@ -323,8 +323,8 @@ def leakage(folder, env):
             f"VUSLEEP usleep 0 pwl(0 0 45n 0 45.1n {vdd})\n"
             "XBCLK clk uclk vbuf 0 sg13g2_buf_2\nXBSLEEP sleep usleep vbuf 0 sg13g2_buf_2\n"
             + "".join(f"XB{n} {n} low vbuf 0 sg13g2_buf_2\n" for n in inputs.split())
-            + f"XCTRL clk {inputs} sleep low aq0 aq1 aq2 aq3 ckw pchb wlen rden wren flt qle slp slpb "
-            "vctrl 0 lw_ctrl\n"
+            + f"XCTRL clk {inputs} sleep low low aq0 aq1 aq2 aq3 ckw pchb wlen rden wren flt qle slp "
+            "slpb reti retn low low vctrl 0 lw_ctrl\n"
             ".option method=gear reltol=1e-4\n"
             ".tran 0.1n 1u 0 10n uic\n"
             ".control\nrun\nmeas tran i_ctrl avg i(vctrl) from=0.8u to=1u\n"

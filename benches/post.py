@@ -344,6 +344,22 @@ def supply_current(waves):
     return -branch_current(waves, "vdd")
 
 
+def retention_current(waves):
+    """Current drawn from the retention supply VDDR; negative where VDDR takes current in."""
+    return -branch_current(waves, "vddr")
+
+
+def supplies(waves, t0, t1):
+    """Each supply's average current and the macro's average power over [t0, t1]. The two
+    currents are never summed: the off VDD headers carry current from VDD into VVDDc and on into
+    VDDR, which a sum would cancel."""
+    t = waves["time"]
+    i_vdd, i_vddr = supply_current(waves), retention_current(waves)
+    power = vec(waves, "v(vdd)") * i_vdd + vec(waves, "v(vddr)") * i_vddr
+    return {"i_vdd": window_mean(t, i_vdd, t0, t1), "i_vddr": window_mean(t, i_vddr, t0, t1),
+            "power": window_mean(t, power, t0, t1)}
+
+
 def slot_named(meta, tag):
     for slot in meta["slots"]:
         if slot["tag"] == tag:
@@ -382,6 +398,31 @@ def block_currents(waves, t0, t1):
     return out
 
 
+def block_powers(waves, t0, t1):
+    """Average power of each block over [t0, t1], for a window where VDDR feeds the array. Each
+    block's power is what flows in at its pins: lw_ctrl draws VDDR through its retention head and
+    passes it on at VRET to the column switches, which pass it on at each VVDDc to the cells, so
+    each of these nets moves its voltage times its current from one block to the next. The blocks
+    must add up to the macro."""
+    t = waves["time"]
+    vdd, vddr = vec(waves, "v(vdd)"), vec(waves, "v(vddr)")
+
+    def current(name):
+        return branch_current(waves, f"v.xdut.{name}")
+
+    core = sum(vec(waves, f"v(xdut.vvdd{c})") * current(f"vmvv{c}") for c in range(BITS))
+    rail = vec(waves, "v(xdut.vret)") * current("vmvret")
+    power = {block: vdd * current(f"vm{block}") for block in BLOCKS}
+    power["array"] = power["array"] + core
+    power["column"] = power["column"] + rail - core
+    power["control"] = power["control"] + vddr * current("vmrcontrol") - rail
+    out = {block: window_mean(t, p, t0, t1) for block, p in power.items()}
+    whole = supplies(waves, t0, t1)["power"]
+    if abs(sum(out.values()) - whole) > 0.01 * abs(whole):
+        raise Missing(f"the blocks add up to {sum(out.values()):.4g} W against {whole:.4g} W")
+    return out
+
+
 def metered_current(waves, t0, t1):
     """Average VDD current over [t0, t1] from the charge meter's difference."""
     t = waves["time"]
@@ -411,8 +452,15 @@ def post_standby(waves, meta):
     late = window_mean(t, cur, s0 + 0.75 * span, s0 + span)
     running = metered_current(waves, *clocked_window(meta))
     blocks = block_currents(waves, s0 + 0.75 * span, s0 + span)
+    asleep = supplies(waves, s0 + 0.75 * span, s0 + span)
+    ret = slot_named(meta, "retention")
+    r0, r1 = ret["start"] + 0.75 * ret["length"], ret["start"] + ret["length"]
+    held = supplies(waves, r0, r1)
+    powers = block_powers(waves, r0, r1)
     return {
         "i_standby_na": late * 1e9,
+        "i_standby_vddr_na": asleep["i_vddr"] * 1e9,
+        "p_standby_nw": asleep["power"] * 1e9,
         "i_clk_running_na": running * 1e9,
         "i_clk_share_na": (running - late) * 1e9,
         **{f"i_{block}_na": blocks[block] * 1e9 for block in BLOCKS},
@@ -420,7 +468,93 @@ def post_standby(waves, meta):
         "entry_rbl_min_v": lowest_rbl(waves, s0 + 50e-9, s0 + span),
         "powerup_i_na": window_mean(t, cur, pu0, pu1) * 1e9,
         "powerup_rbl_min_v": lowest_rbl(waves, pu0, pu1),
+        "i_ret_vdd_na": held["i_vdd"] * 1e9,
+        "i_ret_vddr_na": held["i_vddr"] * 1e9,
+        "p_ret_nw": held["power"] * 1e9,
+        **{f"p_ret_{block}_nw": powers[block] * 1e9 for block in BLOCKS},
+        "ret_vvdd_max_v": max(value_at(t, vec(waves, f"v(xdut.vvdd{c})"), r1) for c in range(BITS)),
     }
+
+
+EXIT_LEVEL = 0.95    # t_ret_exit: every VVDDc and every cell's high node back above this x VDD
+
+
+def high_nodes(meta):
+    """The node at 1 of every cell preset by .ic: S where the cell stores 1, SB where it stores 0."""
+    nodes = []
+    for word, data in meta["ic_words"].items():
+        for b in range(BITS):
+            nodes.append(f"v(xdut.xarr.xc{word}_{b}_{'s' if (data >> b) & 1 else 'sb'})")
+    if not nodes:
+        raise Missing("the stimulus presets no cell")
+    return nodes
+
+
+def back_up(t, y, level, t0, t1):
+    """Time from t0 to the last rise of y through `level` before t1; None if y is below it at t1."""
+    if value_at(t, y, t1) < level:
+        return None
+    rises = [tc for tc, d in crossings(t, y, level, t0, t1) if d > 0]
+    return (rises[-1] - t0) if rises else 0.0
+
+
+def post_retention(waves, meta):
+    t = waves["time"]
+    vdd = supply(waves)
+    entry = next(r for r in meta["reads"] if r["tag"] == "measure")
+    ret_fall = pin_edge(waves, "ret", vdd / 2, entry["rise"] - meta["period"], -1)
+    clk = pin_edge(waves, "clk", vdd / 2, entry["rise"] - 1e-9, 1)
+    slp = pin_edge(waves, "sleep", vdd / 2, entry["rise"] - meta["period"], -1)
+    t_wake, ok = access_time(waves, entry, meta, vdd, max(clk, slp, ret_fall))
+    end = entry["rise"] + meta["period"] - CHECK_BEFORE_EDGE
+    nodes = [f"v(xdut.vvdd{c})" for c in range(BITS)] + high_nodes(meta)
+    exit_time = 0.0
+    for node in nodes:
+        back = back_up(t, vec(waves, node), EXIT_LEVEL * vdd, ret_fall, end)
+        if back is None:
+            print(f"post: {node} is not back above {EXIT_LEVEL} VDD by the end of the wake read",
+                  file=sys.stderr)
+            back = end - ret_fall
+        exit_time = max(exit_time, back)
+    wrong = 0
+    kept = [r for r in meta["reads"] if r["tag"] in ("measure", "kept")]
+    for r, got in read_results(waves, {**meta, "reads": kept}, vdd):
+        wrong += bin(got ^ r["expect"]).count("1")
+    ret = slot_named(meta, "retention")
+    release = ret["start"] + ret["length"]
+    held = supplies(waves, release - 15e-9, release)
+    before = ret_fall - 0.2e-9
+    return {"wrong_bits": wrong, "reads": len(kept),
+            "t_ret_exit_ns": exit_time * 1e9,
+            "t_wake_ns": t_wake * 1e9, "read_ok": int(ok),
+            "ret_vvdd_max_v": max(value_at(t, vec(waves, n), before) for n in nodes[:BITS]),
+            "ret_high_min_v": min(value_at(t, vec(waves, n), before) for n in nodes[BITS:]),
+            "ret_high_max_v": max(value_at(t, vec(waves, n), before) for n in nodes[BITS:]),
+            "i_ret_vdd_na": held["i_vdd"] * 1e9, "i_ret_vddr_na": held["i_vddr"] * 1e9,
+            "p_ret_nw": held["power"] * 1e9}
+
+
+VDD_RANGE_LOW = 0.9    # the lowest VDD of the operating range
+
+
+def post_supply_states(up, down):
+    """VDDR's current over VDD swept up and down (operating points, the sweep's value in "time"):
+    at VDD = 0 at either end, its extremes while VDD lies below its range, and each supply's
+    current and the power at the top."""
+    figures = {}
+    for name, waves, at in (("off", up, 0), ("off_again", down, -1), ("on", up, -1)):
+        i_vdd, i_vddr = supply_current(waves)[at], retention_current(waves)[at]
+        figures[f"i_vdd_{name}_na"] = float(i_vdd) * 1e9
+        figures[f"i_vddr_{name}_na"] = float(i_vddr) * 1e9
+        power = vec(waves, "v(vdd)")[at] * i_vdd + vec(waves, "v(vddr)")[at] * i_vddr
+        figures[f"p_{name}_nw"] = float(power) * 1e9
+    drawn = np.concatenate([retention_current(w)[vec(w, "v(vdd)") < VDD_RANGE_LOW] for w in (up, down)])
+    if drawn.size == 0:
+        raise Missing("VDD never lies below its range")
+    return {"i_vddr_off_na": max(figures["i_vddr_off_na"], figures["i_vddr_off_again_na"]),
+            "i_vddr_low_max_na": float(np.max(drawn)) * 1e9,
+            "i_vddr_low_min_na": float(np.min(drawn)) * 1e9,
+            **figures}
 
 
 def post_active_power(waves, meta):
@@ -437,17 +571,23 @@ def post_active_power(waves, meta):
 
 FIGURES = {"checkerboard": post_checkerboard, "read_access": post_read_access,
            "wake": post_wake, "wake_edges": post_wake_edges, "standby": post_standby,
-           "active_power": post_active_power, "alias": post_alias, "traffic": post_traffic}
+           "active_power": post_active_power, "alias": post_alias, "traffic": post_traffic,
+           "retention": post_retention}
+# Benches of two operating-point sweeps, written as up.txt and down.txt
+SWEEPS = {"supply_states": post_supply_states}
 
 
 def main(argv):
-    if len(argv) < 2 or argv[1] not in FIGURES:
-        print(f"usage: post.py {{{','.join(FIGURES)}}} [RUN_FOLDER]", file=sys.stderr)
+    if len(argv) < 2 or argv[1] not in {**FIGURES, **SWEEPS}:
+        print(f"usage: post.py {{{','.join({**FIGURES, **SWEEPS})}}} [RUN_FOLDER]", file=sys.stderr)
         return 2
     bench = argv[1]
     folder = Path(argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR", "."))
     try:
-        figures = FIGURES[bench](load_waves(folder / "waves.txt"), load_meta(bench))
+        if bench in SWEEPS:
+            figures = SWEEPS[bench](load_waves(folder / "up.txt"), load_waves(folder / "down.txt"))
+        else:
+            figures = FIGURES[bench](load_waves(folder / "waves.txt"), load_meta(bench))
     except Missing as err:
         print(f"post {bench}: {err}", file=sys.stderr)
         return 1

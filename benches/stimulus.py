@@ -38,7 +38,10 @@ class Slot:
     length: float = PERIOD
     sleep: int = 0              # SLEEP level during the slot (from its start)
     sleep_fall: float | None = None  # SLEEP falls at this offset from the slot's CLK rising edge
+    ret: int = 0                # RET level during the slot (from its start)
+    ret_fall: float | None = None    # RET falls at this offset from the slot's CLK rising edge
     force_rails: bool = False   # the bench holds the decoder rails at the worst sleep bound
+    force_retention: bool = False    # the bench holds every VVDDc at VDDR for most of the slot
     tag: str = ""
 
 
@@ -47,7 +50,10 @@ class Bench:
     name: str
     slots: list
     ic_words: dict = field(default_factory=dict)   # word -> data, set by .ic at t = 0
-    ramp: float | None = None                       # supplies ramp from RAMP_FROM x vdd over this time
+    ramp: float | None = None                       # supplies ramp from ramp_from x vdd over this time
+    ramp_from: float = 0.0
+    vddr: str = "{vddr}"                            # the retention supply, the corner's unless held
+    save_cells: bool = False                        # the deck keeps the preset cells' high nodes
     tmax: float = 1e-9                              # largest time step (sleep phases: larger)
 
 
@@ -200,12 +206,14 @@ STANDBY_SLEEP = 200e-6
 # measured. Each cycle costs time steps at its edges, so the window is kept short.
 CLOCKED_SETTLE = 3
 CLOCKED_MEASURE = 6
+RETENTION_SLEEP = 100e-6
 
 
 def standby():
     """Power-up with SLEEP = 1 (supplies ramp from 0.3 x vdd, DR-5), wake with CLK low, write a pattern
     and an all-ones word, read that word (every RBL discharges) and enter sleep right after it
-    (DR-5); then CLK stays low for the standby window, and runs for a few cycles at its end."""
+    (DR-5); then CLK stays low for the standby window, and runs for a few cycles at its end. CLK
+    then stays low again and RET rises for the retention window."""
     words = edge_words()
     slots = [Slot("sleep", clock=False, sleep=1, length=POWERUP_SLEEP, tag="powerup"),
              idle("wake")]
@@ -216,10 +224,46 @@ def standby():
     slots.append(Slot("sleep", clock=False, sleep=1, length=STANDBY_SLEEP, tag="standby"))
     slots += [Slot("sleep", sleep=1, tag="clocked_settle") for _ in range(CLOCKED_SETTLE)]
     slots += [Slot("sleep", sleep=1, tag="clocked") for _ in range(CLOCKED_MEASURE)]
+    slots.append(Slot("sleep", clock=False, sleep=1, ret=1, length=RETENTION_SLEEP, tag="retention"))
     # TMAX 1 us: the edges of the PWL inputs still set the steps of the awake phases, and at tt every
     # figure of the bench came out as at 100 ns to four digits in 6,825 Newton iterations for 12,214
     # (doc/failures.md).
-    return Bench("standby", slots, ramp=POWERUP_RAMP, tmax=1e-6)
+    return Bench("standby", slots, ramp=POWERUP_RAMP, ramp_from=RAMP_FROM, tmax=1e-6)
+
+
+RETENTION_HOLD = 300e-9
+HOLD_RELEASE = 20e-9
+
+
+def retention():
+    """Reads word 0, sleeps with CLK low, and a cycle later enters retention. The bench holds every
+    VVDDc at VDDR and the decoder rails at the worst sleep bound (a retention long enough for
+    leakage to take them there), lets VVDDc go 20 ns before a clocked cycle in retention, and RET
+    and SLEEP fall at that cycle's falling edge. The next rising edge issues the read of the
+    farthest word, the inverse of word 0 (every bit of Q changes), and every other word is read
+    after it. The words start from edge_words(), so every column holds both values."""
+    far = WORDS - 1
+    words = edge_words()
+    first = read(far, words[far], "measure")
+    first.sleep, first.sleep_fall = 1, -HALF
+    first.ret, first.ret_fall = 1, -HALF
+    slots = [idle("settle"), read(0, words[0], "preset"), idle("before_sleep"),
+             Slot("sleep", clock=False, sleep=1, tag="enter"),
+             Slot("sleep", clock=False, sleep=1, ret=1, length=RETENTION_HOLD, force_rails=True,
+                  force_retention=True, tag="retention"),
+             Slot("sleep", sleep=1, ret=1, tag="exit"), first]
+    slots += [read(w, words[w], "kept") for w in range(far)]
+    slots.append(Slot("idle", clock=False, length=HALF, tag="end"))
+    return Bench("retention", slots, ic_words=words, save_cells=True)
+
+
+SUPPLY_VDDR = 0.66
+
+
+def supply_states():
+    """Every input low (RET = 0) and VDDR held at its highest value; the deck sweeps VDD through
+    U_SUPPLY."""
+    return Bench("supply_states", [Slot("idle", clock=False, tag="sweep")], vddr=f"{SUPPLY_VDDR}")
 
 
 ALIAS_WORD = 0x5AA5
@@ -273,7 +317,7 @@ def traffic():
     return Bench("traffic", slots, ic_words=words)
 
 BENCHES = [checkerboard, read_access, wake, wake_edges, standby, active_power, alias,
-           model_read, model_front, traffic]
+           model_read, model_front, traffic, retention, supply_states]
 
 # ---------------------------------------------------------------- writing
 
@@ -284,14 +328,15 @@ class Wave:
     def __init__(self, level):
         self.points = [(0.0, level)]
 
-    def set(self, t, level):
+    def set(self, t, level, edge=EDGE):
         last_t, last = self.points[-1]
         if level == last:
             return
-        if t < last_t + EDGE:
+        if t < last_t + EDGE and not (t == last_t == 0.0):
             raise ValueError(f"edges too close at {t:.4g}")
-        self.points.append((t, last))
-        self.points.append((t + EDGE, level))
+        if t > last_t:
+            self.points.append((t, last))
+        self.points.append((t + edge, level))
 
     def pwl(self):
         body = " ".join(f"{t * 1e9:.4f}n {v}" for t, v in self.points)
@@ -312,11 +357,13 @@ def timeline(bench):
 
 def build(bench):
     rows, tend = timeline(bench)
-    names = ["CLK", "A0", "A1", "A2", "A3", "WE", "EN", "SLEEP"] + [f"D{b}" for b in range(BITS)]
+    names = ["CLK", "A0", "A1", "A2", "A3", "WE", "EN", "SLEEP", "RET"] + [f"D{b}" for b in range(BITS)]
     first = bench.slots[0]
     waves = {n: Wave(0) for n in names}
     waves["SLEEP"] = Wave(first.sleep)
+    waves["RET"] = Wave(first.ret)
     rails = Wave(0)
+    hold = Wave(0)
     reads, writes = [], []
     for i, (slot, (start, rise)) in enumerate(zip(bench.slots, rows)):
         active = slot.kind in ("read", "write")
@@ -329,14 +376,21 @@ def build(bench):
                 waves[f"D{b}"].set(start, (slot.data >> b) & 1)
         if slot.sleep_fall is None:
             waves["SLEEP"].set(start + (0.0 if slot.clock else 1e-9), slot.sleep)
+        if slot.ret_fall is None:
+            waves["RET"].set(start + (0.0 if slot.clock else 1e-9), slot.ret)
         if rise is not None:
             waves["CLK"].set(rise - EDGE / 2, 1)
             waves["CLK"].set(rise + HALF - EDGE / 2, 0)
         if slot.sleep_fall is not None:
-            waves["SLEEP"].set(rise + slot.sleep_fall - EDGE / 2, 0)
             rails.set(rise + slot.sleep_fall - 0.5e-9 - EDGE, 0)
+            waves["SLEEP"].set(rise + slot.sleep_fall - EDGE / 2, 0)
+        if slot.ret_fall is not None:
+            waves["RET"].set(rise + slot.ret_fall - EDGE / 2, 0)
         if slot.force_rails:
             rails.set(start + 2e-9, 1)
+        if slot.force_retention:
+            hold.set(start + 5e-9, 1)
+            hold.set(start + slot.length - HOLD_RELEASE, 0)
         end = start + slot.length
         entry = {"slot": i, "tag": slot.tag, "start": start, "rise": rise, "end": end,
                  "addr": slot.addr, "data": slot.data}
@@ -346,6 +400,11 @@ def build(bench):
         elif slot.kind == "write":
             writes.append(entry)
     waves["RAILS"] = rails
+    waves["HOLD"] = hold
+    supply = Wave(bench.ramp_from if bench.ramp else 1)
+    if bench.ramp:
+        supply.set(0.0, 1, edge=bench.ramp)
+    waves["SUPPLY"] = supply
     return waves, reads, writes, tend
 
 
@@ -389,8 +448,9 @@ def deck_text(bench):
     waves, reads, writes, tend = build(bench)
     lines = [f"* Generated by benches/stimulus.py (make stimulus) for the bench {bench.name}; "
              "do not edit by hand.",
-             "* Unit-amplitude input waveforms; benches/harness.sp scales them to {vdd}. U_RAILS is",
-             "* the bench's own switch that holds the decoder rails at the worst sleep bound."]
+             "* Unit-amplitude input waveforms; benches/harness.sp scales them to {vdd}. U_RAILS and",
+             "* U_HOLD are the bench's own switches that hold the decoder rails at the worst sleep",
+             "* bound and VVDDc at VDDR. U_SUPPLY is VDD over {vdd}."]
     for name, wave in waves.items():
         lines.append(f"VU_{name} U_{name} 0 {wave.pwl()}")
     ic = []
@@ -402,11 +462,14 @@ def deck_text(bench):
                       f"v({cell_node('xdut.xarr', w, b, 'sb')})={sb}")
     for chunk in ic:
         lines.append(f".ic {chunk}")
-    vdd_from, t_ramp = (RAMP_FROM, bench.ramp) if bench.ramp else (1, 1e-9)
+    if bench.save_cells:
+        for w, data in sorted(bench.ic_words.items()):
+            high = [cell_node('xdut.xarr', w, b, 's' if (data >> b) & 1 else 'sb') for b in range(BITS)]
+            lines.append(".save " + " ".join(f"v({node})" for node in high))
     if not bench.ramp:
         lines.append(startup_points())
     lines.append(f".param tstop={tend * 1e9:.3f}n tmax={bench.tmax * 1e9:.3f}n")
-    lines.append(f".param vdd_from={vdd_from} t_ramp={t_ramp * 1e9:.3f}n")
+    lines.append(f".param vddr_bench={bench.vddr}")
     rows, _ = timeline(bench)
     slots = [{"tag": s.tag, "kind": s.kind, "start": start, "length": s.length}
              for s, (start, _rise) in zip(bench.slots, rows)]

@@ -19,6 +19,7 @@ lazywake-regfile write_cell: one cell written at the far end of its word line, f
 * supplies
 VDD vdd 0 {vdd}
 VBUF vbuf 0 {vdd}
+VDDR vddr 0 {vddr}
 
 * bench inputs through kit buffers
 VU_CKI u_cki 0 pwl(0 0 0.1n 0 0.2n 1)
@@ -35,8 +36,8 @@ XBFWREN fwren p_fwren vbuf 0 sg13g2_buf_2
 XBWLEN wlen p_wlen vbuf 0 sg13g2_buf_2
 
 * column write circuit and float window
-XCW d cki wren flt wbl wblb vvddc vdd 0 lw_colwrite
-XFLT repl fwren flt vdd 0 lw_ctrl_float
+XCW d cki wren flt 0 vdd wbl wblb vvddc vddr vdd 0 lw_colwrite
+XFLT repl fwren vdd flt vdd 0 lw_ctrl_float
 
 * write enable line, word line of the written cell, and the replica row
 * The decoder rails VVDDd and VGNDd are tied to VDD and VSS: the sleep switches slow a row by
@@ -90,15 +91,17 @@ CWREN wren 0 30f
 .option method=gear
 .save v(vdd) v(wwl) v(repl) v(flt) v(vvddc) v(wbl) v(wblb)
 .save v(xcell.s) v(xcell.sb) v(xhalf.s) v(xhalf.sb)
+* The runs end at 12.5 ns: the far WWL falls through VDD/2 about 11.3 ns in at ss_cold, and a slow
+* decoder sample (ss_cold sample 35, once the retention devices moved the draws) only after 11.5 ns.
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.1n 11.5n
+tran 0.1n 12.5n
 wrdata write_float.txt all
 
 * Same sample again with FLT held at 0: no reset, so every device keeps its draw
 alter efwren gain=0
-tran 0.1n 11.5n
+tran 0.1n 12.5n
 rusage time
 rusage traniter
 rusage tranpoints

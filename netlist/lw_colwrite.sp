@@ -1,10 +1,10 @@
 * lw_colwrite: write column circuit of lazywake-regfile, one per column (sg13_lv MOS only).
 * D register (static master-slave, transmission gates, clocked-inverter feedback), taking D at
 * CKI rising; WBL = Dq and WRW, WBLB = (not Dq) and WRW as two NOR2 on the register's two nodes
-* and WRWB (both parked low while WRW = 0); VVDDc header PMOS, off while FLT = 1; NMOS diode clamp
-* from VDD that holds the floating VVDDc near VDD - Vtn, above the cells' retention voltage.
-* Ports: D CKI WRW FLT WBL WBLB VVDDc VDD VSS
-.subckt lw_colwrite D CKI WRW FLT WBL WBLB VVDDc VDD VSS
+* and WRWB (both parked low while WRW = 0); VVDDc header PMOS, off while FLT = 1; NMOS clamp
+* from VDD that holds the floating VVDDc near VDD - Vtn, cut in retention; NMOS retention switch
+* from the retention rail VRET to VVDDc, on while RETI = 1.
+.subckt lw_colwrite D CKI WRW FLT RETI RETN WBL WBLB VVDDc VRET VDD VSS
 * CKB: one minimum inverter gives the second clock phase
 XMNK CKB CKI VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u
 XMPK CKB CKI VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
@@ -49,6 +49,12 @@ XMPB2 WBLB SB PWB VDD sg13_lv_pmos w=1.5u l=0.13u as=0.217p ad=0.44p ps=1.79u pd
 XMPH VVDDc FLT VDD VDD sg13_lv_pmos w=1.0u l=0.13u as=0.29p ad=0.29p ps=2.6u pd=2.6u
 * clamp: minimum NMOS diode from VDD; it feeds the floating VVDDc only below VDD - Vtn (about half
 * VDD), so the half-selected cells keep their data while the written cell's pull-ups still give way.
-* VVDDc droops only about 0.1 V/ns in a contested write, so it is a backstop for long floats
-XMNC VDD VDD VVDDc VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.9u pd=0.9u
+* VVDDc droops only about 0.1 V/ns in a contested write, so it is a backstop for long floats.
+* Its gate is RETN, not VDD: in retention it would hold VVDDc at VDD - Vtn, above VDDR, and feed
+* VDDR from VDD.
+XMNC VDD RETN VVDDc VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.9u pd=0.9u
+* retention switch: minimum, at minimum L, which leaks least with VDD absent (the halo raises Vt
+* at short L: 1.6 nA at 0.13 um, 3.7 nA at 0.18 um, ff_hot, Vgs = 0). At ss_cold its gate is
+* below Vt, so it takes VVDDc from VDD down to VRET in tens of microseconds.
+XMNR VRET RETI VVDDc VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.9u pd=0.9u
 .ends lw_colwrite

@@ -1,4 +1,4 @@
-* lw_ctrl: control block of lazywake-regfile (sg13_lv MOS only, all on VDD).
+* lw_ctrl: control block of lazywake-regfile (sg13_lv MOS only, on VDD but the retention head).
 * input register: static transmission-gate master-slave, taking D at CKI rising; Q and its
 * complement QB (the slave storage node). Static through sleep, where CKI = 0.
 .subckt lw_ctrl_ff D CKI CKN Q QB VDD VSS wmp=0.5u wmn=0.3u ws=0.4u wop=1u won=0.5u
@@ -26,9 +26,10 @@ XMGn2 QB CKN SG2 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u p
 XMGn1 SG2 Q VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u
 .ends lw_ctrl_ff
 
-* float window: FLT = REPLb and not REPLb delayed and WREN; a chain of 7 long-L inverters
-* sets the float time (about 1.5 ns at sf_cold). Change L (or the count, kept odd) to move it.
-.subckt lw_ctrl_float REPL WREN FLT VDD VSS
+* float window: FLT = REPLb and not REPLb delayed and WREN, or retention (RETN = 0); a chain of
+* 7 long-L inverters sets the float time (about 1.5 ns at sf_cold). Change L (or the count, kept
+* odd) to move it.
+.subckt lw_ctrl_float REPL WREN RETN FLT VDD VSS
 XMRIp repln REPL VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u  $ REPL input: P/N 1 trips at 0.46 to 0.49 VDD over the corners (VDD/2)
 XMRIn repln REPL VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
 XMRBp replb repln VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u  $ clean REPL for the window gate and chain
@@ -55,8 +56,10 @@ XMFNpc fltn WREN VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.348p ad=0.348p ps=2.98
 XMFNna fltn replb mfn_x1 VSS sg13_lv_nmos w=1.6u l=0.13u as=0.464p ad=0.464p ps=3.78u pd=3.78u
 XMFNnb mfn_x1 repldn mfn_x2 VSS sg13_lv_nmos w=1.6u l=0.13u as=0.464p ad=0.464p ps=3.78u pd=3.78u
 XMFNnc mfn_x2 WREN VSS VSS sg13_lv_nmos w=1.6u l=0.13u as=0.464p ad=0.464p ps=3.78u pd=3.78u
-XMFOp FLT fltn VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ FLT: 16 header gates (22 fF by gate charge at tt) + 20 fF wire
-XMFOn FLT fltn VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMFOpa FLT fltn VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ FLT = NAND(fltn, RETN): 16 header gates (22 fF by gate charge at tt) + 20 fF wire
+XMFOpb FLT RETN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ retention entry only, not timing
+XMFOna FLT fltn mfo_x VSS sg13_lv_nmos w=4u l=0.13u as=1.16p ad=0.58p ps=8.58u pd=4.29u  $ two in series at twice the width: the float ends as fast as before
+XMFOnb mfo_x RETN VSS VSS sg13_lv_nmos w=4u l=0.13u as=0.58p ad=1.16p ps=4.29u pd=8.58u
 .ends lw_ctrl_float
 
 * Clock gate CKI = CLK and not SLEEP; input registers for A[3:0], WE, EN (rising CKI, static,
@@ -64,16 +67,27 @@ XMFOn FLT fltn VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4
 * in sleep from a delayed SLP); WLEN from the pulse's trailing edge as seen after the PCHB driver;
 * QLE (read cycles, WLEN rising to next CLK rising, closed from CKN before PCHB falls);
 * write clock CKW = CKI in write cycles only, for the 16 column D registers;
-* float window FLT from REPL on writes; SLP/SLPB buffers.
+* float window FLT from REPL on writes, forced high in retention; SLP/SLPB and RETI/RETN buffers;
+* the retention head from VDDR to the columns' retention rail VRET.
 * Sizes: L 0.13 um unless a delay needs a long channel; junction areas from a 0.29 um diffusion.
-* Ports: CLK A0 A1 A2 A3 WE EN SLEEP REPL AQ0 AQ1 AQ2 AQ3 CKW PCHB WLEN RDEN WREN FLT QLE SLP SLPB VDD VSS
-.subckt lw_ctrl CLK A0 A1 A2 A3 WE EN SLEEP REPL AQ0 AQ1 AQ2 AQ3 CKW PCHB WLEN RDEN WREN FLT QLE SLP SLPB
-+ VDD VSS
+.subckt lw_ctrl CLK A0 A1 A2 A3 WE EN SLEEP RET REPL AQ0 AQ1 AQ2 AQ3 CKW PCHB WLEN RDEN WREN FLT QLE
++ SLP SLPB RETI RETN VRET VDDR VDD VSS
 * ---- sleep buffers. SLPB first, one stage from SLEEP, so that CKI follows a wake in two stages
 XMSBp SLPB SLEEP VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u  $ SLPB: footer gate (10 fF) and four internal gates
 XMSBn SLPB SLEEP VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMSLp SLP SLPB VDD VDD sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u  $ SLP: decoder gating and header gate (about 35 fF)
 XMSLn SLP SLPB VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.58u pd=3.58u
+* ---- retention buffers, on VDD: with VDD absent both are at 0, so the switches are off
+XMRNp RETN RET VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ RETN: 16 clamp gates, the FLT gate and the RETI driver (about 15 fF)
+XMRNn RETN RET VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMRIp RETI RETN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ RETI: 16 switch gates + 20 fF wire
+XMRIn RETI RETN VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+* ---- retention head: two minimum NMOS in series from VDDR, shared by the 16 column switches. With
+*      VDD absent VRET then settles a few mV up and the column switches carry what the stack lets
+*      through: 0.59 nA from VDDR at ff_hot, against 1.5 nA for one device and 25 nA for 16
+*      column switches on VDDR alone. In retention it carries the 16 off headers (150 nA at ff_hot).
+XMRH1 VDDR RETI mrh_x VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.03p ps=0.9u pd=0.5u
+XMRH2 mrh_x RETI VRET VSS sg13_lv_nmos w=0.15u l=0.13u as=0.03p ad=0.05p ps=0.5u pd=0.9u
 * ---- clock gate: CKN = not (CLK and SLPB), CKI = not CKN
 *      CLK takes the NMOS next to CKN and SLPB the one next to VSS. In sleep with CLK running, the
 *      node between them then sits between two off devices and CLK only couples into it. With CLK
@@ -192,7 +206,7 @@ XMQP5 qleb CKN qlp2 VDD sg13_lv_pmos w=3.6u l=0.13u as=1.044p ad=1.044p ps=7.78u
 XMQOp QLE qleb VDD VDD sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u  $ QLE: 16 latch enables (26 fF by gate charge at tt) + 20 fF wire; wide NMOS for a fast close
 XMQOn QLE qleb VSS VSS sg13_lv_nmos w=3.6u l=0.13u as=1.044p ad=1.044p ps=7.78u pd=7.78u
 * ---- float window
-XFLT REPL WREN FLT VDD VSS lw_ctrl_float
+XFLT REPL WREN RETN FLT VDD VSS lw_ctrl_float
 * ---- wire loads inside the block
 * wire load: CKN to the CKI driver and 6 registers
 Cw_ckn CKN VSS 3f
@@ -205,4 +219,7 @@ Cw_pchb_col PCHB VSS 20f
 Cw_qle_col QLE VSS 20f
 Cw_flt_col FLT VSS 20f
 Cw_wren_col WREN VSS 20f
+Cw_reti_col RETI VSS 20f
+Cw_retn_col RETN VSS 20f
+Cw_vret_col VRET VSS 20f
 .ends lw_ctrl

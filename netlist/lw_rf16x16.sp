@@ -1,15 +1,15 @@
 * lw_rf16x16: the lazywake-regfile macro, 16 words x 16 bits (instantiation only).
-* Ports as the architecture gives them: CLK A[3:0] WE EN D[15:0] SLEEP Q[15:0] VDD VSS.
 * Blocks: lw_ctrl (clock gate, input registers, precharge pulse, WLEN, float window, Q latch
-* enable, sleep buffers), lw_decoder (zigzag super-cut-off 4-to-16 with RWL/WWL drivers and the
+* enable, sleep and retention buffers), lw_decoder (zigzag super-cut-off 4-to-16 with RWL/WWL drivers and the
 * replica write row), lw_sleep (decoder header and footer), lw_array (16 x 16 lw_cell9t),
 * 16 x lw_colread (precharge, keeper, skewed-inverter sense, Q latch), 16 x lw_colwrite
-* (D register, WBL/WBLB driver, VVDD header for the floating-VDD write).
+* (D register, WBL/WBLB driver, VVDD header for the floating-VDD write, retention switch).
+* The retention switches draw from VRET, which lw_ctrl's retention head feeds from VDDR.
 .subckt lw_rf16x16 CLK A0 A1 A2 A3 WE EN
-+ D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 SLEEP
-+ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VSS
-XCTRL CLK A0 A1 A2 A3 WE EN SLEEP REPL AQ0 AQ1 AQ2 AQ3 CKW PCHB WLEN RDEN WREN FLT QLE SLP SLPB
-+ VDD VSS lw_ctrl
++ D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 SLEEP RET
++ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDDR VDD VSS
+XCTRL CLK A0 A1 A2 A3 WE EN SLEEP RET REPL AQ0 AQ1 AQ2 AQ3 CKW PCHB WLEN RDEN WREN FLT QLE SLP SLPB
++ RETI RETN VRET VDDR VDD VSS lw_ctrl
 XSLP SLPB VVDDD VGNDD VDD VSS lw_sleep
 XDEC AQ0 AQ1 AQ2 AQ3 WLEN RDEN WREN SLP VVDDD VGNDD
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
@@ -37,20 +37,20 @@ XCR12 RBL12 PCHB QLE Q12 VDD VSS lw_colread
 XCR13 RBL13 PCHB QLE Q13 VDD VSS lw_colread
 XCR14 RBL14 PCHB QLE Q14 VDD VSS lw_colread
 XCR15 RBL15 PCHB QLE Q15 VDD VSS lw_colread
-XCW0 D0 CKW WREN FLT WBL0 WBLB0 VVDD0 VDD VSS lw_colwrite
-XCW1 D1 CKW WREN FLT WBL1 WBLB1 VVDD1 VDD VSS lw_colwrite
-XCW2 D2 CKW WREN FLT WBL2 WBLB2 VVDD2 VDD VSS lw_colwrite
-XCW3 D3 CKW WREN FLT WBL3 WBLB3 VVDD3 VDD VSS lw_colwrite
-XCW4 D4 CKW WREN FLT WBL4 WBLB4 VVDD4 VDD VSS lw_colwrite
-XCW5 D5 CKW WREN FLT WBL5 WBLB5 VVDD5 VDD VSS lw_colwrite
-XCW6 D6 CKW WREN FLT WBL6 WBLB6 VVDD6 VDD VSS lw_colwrite
-XCW7 D7 CKW WREN FLT WBL7 WBLB7 VVDD7 VDD VSS lw_colwrite
-XCW8 D8 CKW WREN FLT WBL8 WBLB8 VVDD8 VDD VSS lw_colwrite
-XCW9 D9 CKW WREN FLT WBL9 WBLB9 VVDD9 VDD VSS lw_colwrite
-XCW10 D10 CKW WREN FLT WBL10 WBLB10 VVDD10 VDD VSS lw_colwrite
-XCW11 D11 CKW WREN FLT WBL11 WBLB11 VVDD11 VDD VSS lw_colwrite
-XCW12 D12 CKW WREN FLT WBL12 WBLB12 VVDD12 VDD VSS lw_colwrite
-XCW13 D13 CKW WREN FLT WBL13 WBLB13 VVDD13 VDD VSS lw_colwrite
-XCW14 D14 CKW WREN FLT WBL14 WBLB14 VVDD14 VDD VSS lw_colwrite
-XCW15 D15 CKW WREN FLT WBL15 WBLB15 VVDD15 VDD VSS lw_colwrite
+XCW0 D0 CKW WREN FLT RETI RETN WBL0 WBLB0 VVDD0 VRET VDD VSS lw_colwrite
+XCW1 D1 CKW WREN FLT RETI RETN WBL1 WBLB1 VVDD1 VRET VDD VSS lw_colwrite
+XCW2 D2 CKW WREN FLT RETI RETN WBL2 WBLB2 VVDD2 VRET VDD VSS lw_colwrite
+XCW3 D3 CKW WREN FLT RETI RETN WBL3 WBLB3 VVDD3 VRET VDD VSS lw_colwrite
+XCW4 D4 CKW WREN FLT RETI RETN WBL4 WBLB4 VVDD4 VRET VDD VSS lw_colwrite
+XCW5 D5 CKW WREN FLT RETI RETN WBL5 WBLB5 VVDD5 VRET VDD VSS lw_colwrite
+XCW6 D6 CKW WREN FLT RETI RETN WBL6 WBLB6 VVDD6 VRET VDD VSS lw_colwrite
+XCW7 D7 CKW WREN FLT RETI RETN WBL7 WBLB7 VVDD7 VRET VDD VSS lw_colwrite
+XCW8 D8 CKW WREN FLT RETI RETN WBL8 WBLB8 VVDD8 VRET VDD VSS lw_colwrite
+XCW9 D9 CKW WREN FLT RETI RETN WBL9 WBLB9 VVDD9 VRET VDD VSS lw_colwrite
+XCW10 D10 CKW WREN FLT RETI RETN WBL10 WBLB10 VVDD10 VRET VDD VSS lw_colwrite
+XCW11 D11 CKW WREN FLT RETI RETN WBL11 WBLB11 VVDD11 VRET VDD VSS lw_colwrite
+XCW12 D12 CKW WREN FLT RETI RETN WBL12 WBLB12 VVDD12 VRET VDD VSS lw_colwrite
+XCW13 D13 CKW WREN FLT RETI RETN WBL13 WBLB13 VVDD13 VRET VDD VSS lw_colwrite
+XCW14 D14 CKW WREN FLT RETI RETN WBL14 WBLB14 VVDD14 VRET VDD VSS lw_colwrite
+XCW15 D15 CKW WREN FLT RETI RETN WBL15 WBLB15 VVDD15 VRET VDD VSS lw_colwrite
 .ends lw_rf16x16
