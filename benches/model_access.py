@@ -49,10 +49,11 @@ def extracted_array(netlist):
     raise BenchError(f"{netlist} holds no extracted lw_array")
 
 
-def array_part(netlist, keep, park):
+def array_part(netlist, keep, park, free=()):
     """Devices of the extracted lw_array that `keep` keeps, and every wire capacitor, with the
-    nets that `park` names tied to VSS or VDD. Column nets are parked as outside a write (WBL
-    and WBLB low, VVDDc at VDD); names get an A so that they clash with no other instance's."""
+    nets that `park` names tied to VSS or VDD. Column nets but those in `free` are parked as
+    outside a write (WBL and WBLB low, VVDDc at VDD); names get an A so that they clash with no
+    other instance's."""
     out = []
     for stmt in extracted_array(netlist):
         words = stmt.split()
@@ -64,7 +65,9 @@ def array_part(netlist, keep, park):
         ends = 5 if kind == "X" else 3
         nets = []
         for w in words[1:ends]:
-            if re.fullmatch(r"WBLB?\d+", w, re.I):
+            if w.upper() in free:
+                pass
+            elif re.fullmatch(r"WBLB?\d+", w, re.I):
                 w = "VSS"
             elif re.fullmatch(r"VVDD\d+", w, re.I):
                 w = "VDD"
@@ -356,6 +359,139 @@ def leakage(folder, env):
     return found
 
 
+def corner_vddr(header):
+    """VDDR of the run's corner, from the header's vddr parameter."""
+    found = re.search(rf"^\.param\s+vddr\s*=\s*({NUMBER})\s*$", Path(header).read_text(), re.M | re.I)
+    if not found:
+        raise BenchError(f"{header} gives no vddr parameter")
+    return float(found.group(1))
+
+
+def retention_leakage(folder, env):
+    """Supply currents in retention from an operating point, each latch tied as in the standby
+    run. One cell with VVDD on VDDR and its PMOS bulk and precharged RBL on VDD, storing each
+    value; one column write block with RET high and FLT forced, VVDDc and VRET held at VDDR. The
+    current that block pushes into those two nets is its off header's and clamp's from VDD, less
+    the switch's and the diffusions' leakage."""
+    vdd = env["vdd"]
+    dc = [f"model_access retention leakage, operating point\n{head(env)}",
+          f"VSS vss 0 0\nVHI hi 0 {vdd}"]
+    states = []
+    for bit in (0, 1):
+        dc.append(f"VCELL{bit} vcell{bit} 0 {{vddr}}\nVBULK{bit} vbulk{bit} 0 {vdd}\n"
+                  f"VCW{bit} vcw{bit} 0 {vdd}\nVVVDD{bit} vvdd{bit} 0 {{vddr}}\nVRET{bit} vret{bit} 0 {{vddr}}")
+        dc.append(f"xc{bit} vss vss vss vss vbulk{bit} vcell{bit} vbulk{bit} vss lw_cell9t")
+        dc.append(f"xw{bit} {'hi' if bit else 'vss'} vss vss hi hi vss wbl{bit} wblb{bit} "
+                  f"vvdd{bit} vret{bit} vcw{bit} vss lw_colwrite")
+        for k, (node, supply) in enumerate(((f"xc{bit}.s", "vcell"), (f"xc{bit}.sb", "vcell"),
+                                             (f"xw{bit}.s", "vcw"))):
+            level = bit if k != 1 else 1 - bit
+            dc.append(f"VTIE{bit}_{k} {node} {supply + str(bit) if level else 'vss'} 0")
+            states.append((node, level, supply == "vcell"))
+    lets = []
+    for bit in (0, 1):
+        lets += [f"let i_cell_ret{bit} = -i(vcell{bit})", f"let i_bulk_ret{bit} = -i(vbulk{bit})",
+                 f"let i_header_ret{bit} = i(vvvdd{bit}) + i(vret{bit})",
+                 f"let i_switch_ret{bit} = -i(vret{bit})", f"let i_cw_ret{bit} = -i(vcw{bit})"]
+    lets += [f"let r_{k} = v({node})" for k, (node, _level, _low) in enumerate(states)]
+    names = [line.split()[1] for line in lets]
+    dc.append(".control\nop\n" + "\n".join(lets) + "\n" + echo(names) + "\n.endc\n.end\n")
+    found = measures(run_spice(folder, "ret_dc", "\n".join(dc)), names, "ret_dc")
+    for k, (node, level, on_vddr) in enumerate(states):
+        high = (env["vddr"] if on_vddr else vdd) / 2
+        if (found[f"r_{k}"] > high) != bool(level):
+            raise BenchError(f"ret_dc: {node} did not hold {level} in the operating point")
+    return {name: found[name] for name in names if not name.startswith("r_")}
+
+
+def lines_of(netlist, subckt, names):
+    """The statements of `subckt` in the run's netlist whose instance names are in `names`, in
+    that order."""
+    body, inside = {}, False
+    for stmt in statements(Path(netlist).read_text()):
+        words = stmt.split()
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == subckt
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0].lower() in [n.lower() for n in names]:
+            body[words[0].lower()] = stmt
+    missing = [n for n in names if n.lower() not in body]
+    if missing:
+        raise BenchError(f"{subckt} in {netlist} has no {', '.join(missing)}")
+    return [body[n.lower()] for n in names]
+
+
+# lw_ctrl's retention buffers, head and column wires, and lw_colwrite's devices on VVDDc
+CTRL_RETENTION = ["XMRNp", "XMRNn", "XMRIp", "XMRIn", "XMRH1", "XMRH2",
+                  "Cw_flt_col", "Cw_reti_col", "Cw_retn_col", "Cw_vret_col"]
+COLUMN_SUPPLY = ["XMPH", "XMNC", "XMNR"]
+
+
+def retention_column_netlist(netlist):
+    """Column 0 of the extracted lw_array with VVDD0 free and the wires on its nets, every word
+    line low, WBL and WBLB parked low and RBL0 left to a source."""
+    own = re.compile(rf"xc\d+_{COLUMN}_", re.I)
+    supply = f"VVDD{COLUMN}"
+
+    def keep(nets):
+        return any(own.match(n) for n in nets)
+
+    def park(net):
+        low = net.lower()
+        if own.match(net) or low in (f"rbl{COLUMN}", supply.lower(), "vdd", "vss"):
+            return low
+        return "vss"
+
+    body = [stmt.lower() for stmt in array_part(netlist, keep, park, free=(supply,))]
+    return [line for line in body if not line.startswith("c") or any(
+        own.match(n) or n in (f"rbl{COLUMN}", supply.lower()) for n in line.split()[1:3])]
+
+
+def ret_exit(folder, env):
+    """RET falling to VVDDc and every stored 1's high node back within 5 % of VDD: one column
+    (its write block and its 16 extracted cells, each holding 1) on lw_ctrl's retention buffers,
+    float gate and head. The other 15 columns' header, clamp and switch load FLT, RETI, RETN and
+    VRET, on a copy of VVDDc. The run starts from the retention operating point."""
+    vdd = env["vdd"]
+    supply = f"vvdd{COLUMN}"
+    ctrl = [stmt for stmt in lines_of(env["netlist"], "lw_ctrl", CTRL_RETENTION)]
+    others = []
+    for stmt in lines_of(env["netlist"], "lw_colwrite", COLUMN_SUPPLY):
+        words = stmt.split()
+        nets = ["vvx" if w.lower() == "vvddc" else w.lower() for w in words[1:5]]
+        others.append(" ".join([words[0] + "_others"] + nets + words[5:] + ["m=15"]))
+    highs = [f"xc{r}_{COLUMN}_s" for r in range(16)]
+    ic = " ".join(f"v({node})={env['vddr']} v(xc{r}_{COLUMN}_sb)=0" for r, node in enumerate(highs))
+    fall = 2e-9
+    nodes = [supply] + highs
+    names = ["v_start", "t_ret"] + [f"t_up{k}" for k in range(len(nodes))]
+    meas = [f"meas tran v_start find v({supply}) at={fall / 2}",
+            f"meas tran t_ret when v(ret)={vdd / 2} fall=1"]
+    meas += [f"meas tran t_up{k} when v({node})={0.95 * vdd} rise=last"
+             for k, node in enumerate(nodes)]
+    text = (f"model_access retention exit\n{head(env)}"
+            f"VDD vdd 0 {vdd}\nVSS vss 0 0\nVDDR vddr 0 {{vddr}}\nVBUF vbuf 0 {vdd}\n"
+            f"VRBL rbl{COLUMN} 0 {vdd}\n"
+            f"VURET uret 0 pwl(0 {vdd} {fall} {vdd} {fall + 0.1e-9} 0)\n"
+            "XBRET ret uret vbuf 0 sg13g2_buf_2\n"
+            + "\n".join(ctrl) + "\n"
+            "XFLT vss vss retn flt vdd vss lw_ctrl_float\n"
+            f"xw vss vss vss flt reti retn wbl wblb {supply} vret vdd vss lw_colwrite\n"
+            + "\n".join(retention_column_netlist(env["netlist"])) + "\n"
+            f"EVVX vvx 0 {supply} 0 1\n" + "\n".join(others) + "\n"
+            f".ic {ic} v(xw.s)={vdd}\n"
+            ".option method=gear reltol=1e-4\n"
+            f".tran 10p {fall + 15e-9} 0 20p\n"
+            ".control\nrun\nrusage time\nrusage traniter\n" + "\n".join(meas) + "\n"
+            + echo(names) + "\n.endc\n.end\n")
+    found = measures(run_spice(folder, "ret_exit", text), names, "ret_exit")
+    if found["v_start"] > (env["vddr"] + vdd) / 2:
+        raise BenchError(f"ret_exit: VVDDc starts at {found['v_start']:.3f} V, not on VDDR")
+    slowest = max(found[f"t_up{k}"] for k in range(len(nodes)))
+    return {"t_ret_exit": slowest - found["t_ret"]}
+
+
 def transistor(folder, env):
     """The read_access bench's deck and measurement on the same cells, with the words that it
     writes preset: the transistors' access time."""
@@ -400,9 +536,14 @@ def model_params(p):
             ("I_COLREAD_NA", (p["i_cr0"] + p["i_cr1"]) / 2 * 1e9),
             ("I_COLWRITE_NA", (p["i_cw0"] + p["i_cw1"]) / 2 * 1e9),
             ("I_CTRL_NA", p["i_ctrl_asleep"] * 1e9), ("I_DECODER_NA", p["i_dec"] * 1e9),
-            ("C_READ_FF", p["c_read"] * 1e15), ("C_IDLE_FF", p["c_idle"] * 1e15)]
+            ("C_READ_FF", p["c_read"] * 1e15), ("C_IDLE_FF", p["c_idle"] * 1e15),
+            ("T_RET_EXIT_NS", p["t_ret_exit"] * 1e9),
+            ("I_CELL_RET_NA", (p["i_cell_ret0"] + p["i_cell_ret1"]) / 2 * 1e9),
+            ("I_BULK_RET_NA", (p["i_bulk_ret0"] + p["i_bulk_ret1"]) / 2 * 1e9),
+            ("I_HEADER_RET_NA", (p["i_header_ret0"] + p["i_header_ret1"]) / 2 * 1e9)]
     body = ", ".join(f".{k}({v:.6g})" for k, v in keys)
-    return f"// written by benches/model_access.py at {p['corner']}\n`define LW_MODEL_PARAMS {body}\n"
+    return (f"// written by benches/model_access.py at {p['corner']}\n`define LW_MODEL_PARAMS {body}\n"
+            f"`define LW_MODEL_VDDR {p['vddr']:.6g}\n")
 
 
 def vectors():
@@ -424,6 +565,10 @@ def vectors():
             + "".join(f"{line}\n" for line in preset + lines))
 
 
+MODEL_FIGURES = ("t_model_ns", "t_wake_model_ns", "i_standby_model_na", "e_read_model_pj",
+                 "t_ret_exit_model_ns", "i_ret_vdd_model_na", "i_ret_vddr_model_na", "p_ret_model_nw")
+
+
 def run_model(folder):
     (folder / "vectors.txt").write_text(vectors())
     build = subprocess.run(["iverilog", "-g2012", "-o", "model.vvp", "-I", str(folder),
@@ -435,11 +580,11 @@ def run_model(folder):
     sim = subprocess.run(["vvp", "-n", "model.vvp"], cwd=folder, capture_output=True, text=True)
     (folder / "model.log").write_text(sim.stdout + sim.stderr)
     figures = {}
-    for name in ("t_model_ns", "t_wake_model_ns", "i_standby_model_na", "e_read_model_pj"):
+    for name in MODEL_FIGURES:
         found = re.search(rf"^{name} = ({NUMBER})$", sim.stdout, re.M)
         if found:
             figures[name] = float(found.group(1))
-    if sim.returncode != 0 or len(figures) != 4 or "ERROR" in sim.stdout:
+    if sim.returncode != 0 or len(figures) != len(MODEL_FIGURES) or "ERROR" in sim.stdout:
         raise BenchError("model run failed, see model.log")
     return figures
 
@@ -449,7 +594,8 @@ def main():
     env = {"corner": os.environ["SIGNOFF_CORNER"], "vdd": float(os.environ["SIGNOFF_VDD"]),
            "header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"]}
     try:
-        p = {"corner": env["corner"], "vdd": env["vdd"]}
+        env["vddr"] = corner_vddr(env["header"])
+        p = {"corner": env["corner"], "vdd": env["vdd"], "vddr": env["vddr"]}
         p.update(front(folder, env))
         p.update(energy_terms(p))
         p["t_rail"] = max(0.0, p["t_ctrl_wake"] + p["t_dec_wake"] - p["t_ctrl"] - p["t_dec"])
@@ -457,6 +603,8 @@ def main():
         p["c_rbl"], timing = column_tran(folder, env, p["v_trip"])
         p.update(timing)
         p.update(leakage(folder, env))
+        p.update(retention_leakage(folder, env))
+        p.update(ret_exit(folder, env))
         (folder / "model_params.svh").write_text(model_params(p))
         (folder / "model_params.json").write_text(json.dumps(p, indent=1) + "\n")
         model = run_model(folder)
@@ -470,6 +618,9 @@ def main():
         print(f"rbl_error_pct = {rbl_error:.4g}")
         for name, scale in (("c_read", 1e15), ("c_idle", 1e15)):
             print(f"{name}_ff = {p[name] * scale:.6g}")
+        print(f"t_ret_exit_ns = {p['t_ret_exit'] * 1e9:.6g}")
+        for name in ("i_cell_ret", "i_bulk_ret", "i_header_ret", "i_switch_ret"):
+            print(f"{name}_na = {(p[name + '0'] + p[name + '1']) / 2 * 1e9:.6g}")
         for name, value in model.items():
             print(f"{name} = {value:.6g}")
         t_model = model["t_model_ns"]

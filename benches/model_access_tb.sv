@@ -13,9 +13,9 @@ module model_access_tb;
   int slots, presets, kind, addr, data, expect_word, fd, status;
   int errors = 0;
 
-  // retention is not exercised: RET low, VDDR absent
+  // retention is not exercised: RET low, VDDR at the corner's value for the retention power
   lw_rf16x16_model #(`LW_MODEL_PARAMS) dut (.CLK(clk), .A(a), .WE(we), .EN(en), .D(d),
-                                          .SLEEP(sleep), .RET(1'b0), .VDDR(0.0), .Q(q));
+                                          .SLEEP(sleep), .RET(1'b0), .VDDR(`LW_MODEL_VDDR), .Q(q));
 
   // last Q change in the measured read's cycle
   always @(q) if ($realtime >= t_measure && $realtime < t_measure + 2 * HALF_NS) t_last = $realtime;
@@ -56,6 +56,10 @@ module model_access_tb;
       $display("t_wake_model_ns = %.6f", dut.T_WAKE_NS);
       $display("i_standby_model_na = %.6f", dut.I_STANDBY_VDD_NA);
       $display("e_read_model_pj = %.6f", dut.e_read_pj(expect_word[15:0]));
+      $display("t_ret_exit_model_ns = %.6f", dut.T_RET_EXIT_NS);
+      $display("i_ret_vdd_model_na = %.6f", dut.I_RETENTION_VDD_NA);
+      $display("i_ret_vddr_model_na = %.6f", dut.I_RETENTION_VDDR_NA);
+      $display("p_ret_model_nw = %.6f", dut.p_retention_nw());
     end
     $finish;
   end
