@@ -211,11 +211,70 @@ def test_model_params_scale_to_the_model_units():
          "i_cell0": 4e-11, "i_cell1": 6e-11, "i_cr0": 2e-10, "i_cr1": 3e-10, "i_cw0": 1e-10,
          "i_cw1": 3e-10, "i_ctrl_asleep": 4.6e-9, "i_dec": 2.4e-9, "q_read": -1.56e-12,
          "q_idle": -1.44e-12}
+    p.update(RETENTION)
     p.update(model_access.energy_terms(p))
     text = model_access.model_params(p)
     for item in (".T_CTRL_NS(1)", ".C_RBL_FF(18)", ".I_READ_UA(43)", ".I_CELL_NA(0.05)",
-                 ".I_COLREAD_NA(0.25)", ".I_COLWRITE_NA(0.2)", ".C_READ_FF(100)", ".C_IDLE_FF(600)"):
+                 ".I_COLREAD_NA(0.25)", ".I_COLWRITE_NA(0.2)", ".C_READ_FF(100)", ".C_IDLE_FF(600)",
+                 ".T_RET_EXIT_NS(0.8)", ".I_CELL_RET_NA(0.0125)", ".I_BULK_RET_NA(0.005)",
+                 ".I_HEADER_RET_NA(0.025)", "`define LW_MODEL_VDDR 0.6\n"):
         assert item in text
+
+
+# retention terms as the block runs give them, each stored value apart
+RETENTION = {"vddr": 0.6, "t_ret_exit": 0.8e-9, "i_cell_ret0": 12e-12, "i_cell_ret1": 13e-12,
+             "i_bulk_ret0": 2e-12, "i_bulk_ret1": 8e-12, "i_header_ret0": 25e-12,
+             "i_header_ret1": 25e-12}
+
+
+def test_the_model_bench_gives_each_supply_in_retention_and_the_power(tmp_path):
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is not on the path")
+    p = {"corner": "tt", "vdd": 1.2, "t_ctrl": 1e-9, "t_dec": 2e-10, "c_rbl": 1.8e-14,
+         "v_trip": 0.83, "i_read": 4.3e-5, "t_sense": 2.5e-10, "t_out": 1.5e-10, "t_rail": 1.4e-10,
+         "i_cell0": 4e-11, "i_cell1": 6e-11, "i_cr0": 2e-10, "i_cr1": 3e-10, "i_cw0": 1e-10,
+         "i_cw1": 3e-10, "i_ctrl_asleep": 4.6e-9, "i_dec": 2.4e-9, "c_read": 1e-13, "c_idle": 2e-13}
+    p.update(RETENTION)
+    (tmp_path / "model_params.svh").write_text(model_access.model_params(p))
+    figures = model_access.run_model(tmp_path)
+    # periphery 16 (0.25 + 0.2) + 4.6 + 2.4 = 14.2 nA; VDD adds 16 x 0.025 + 256 x 0.005,
+    # VDDR draws 256 x 0.0125 less 16 x 0.025
+    assert figures["t_ret_exit_model_ns"] == pytest.approx(0.8)
+    assert figures["i_ret_vdd_model_na"] == pytest.approx(15.88)
+    assert figures["i_ret_vddr_model_na"] == pytest.approx(2.8)
+    assert figures["p_ret_model_nw"] == pytest.approx(1.2 * 15.88 + 0.6 * 2.8)
+
+
+def test_corner_vddr_comes_from_the_header_and_fails_without_it(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* ff_hot\n.temp 125\n.param vdd=1.32\n.param vddr=0.66\n")
+    assert model_access.corner_vddr(header) == pytest.approx(0.66)
+    header.write_text("* ff_hot\n.param vdd=1.32\n")
+    with pytest.raises(model_access.BenchError):
+        model_access.corner_vddr(header)
+
+
+def test_retention_column_leaves_its_vvdd_free(tmp_path):
+    lines = model_access.retention_column_netlist(extraction(tmp_path))
+    names = [line.split()[0] for line in lines]
+    assert {"xa0", "xa1", "xa2"} <= set(names) and not {"xa3", "xa4"} & set(names)
+    # every word line low, RBL0 kept for its source
+    assert lines[names.index("xa0")].split()[1:5] == ["xc15_0_rx", "vss", "rbl0", "vss"]
+    caps = {line.split()[0]: line.split()[1:3] for line in lines if line.startswith("ca")}
+    assert caps["ca3"] == ["rbl0", "vvdd0"]
+    assert caps["ca1"] == ["xc3_0_s", "rbl0"] and "ca2" not in caps
+
+
+def test_lines_of_takes_named_statements_and_fails_on_a_missing_one(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt lw_colwrite D VVDDc VDD VSS\nXMPH VVDDc FLT VDD VDD sg13_lv_pmos w=1u\n"
+                    "+ l=0.13u\nXMNR VRET RETI VVDDc VSS sg13_lv_nmos w=0.15u l=0.13u\n.ends\n"
+                    ".subckt other A\nXMNC A A A A sg13_lv_nmos\n.ends\n")
+    assert model_access.lines_of(path, "lw_colwrite", ["XMNR", "XMPH"]) == [
+        "XMNR VRET RETI VVDDc VSS sg13_lv_nmos w=0.15u l=0.13u",
+        "XMPH VVDDc FLT VDD VDD sg13_lv_pmos w=1u l=0.13u"]
+    with pytest.raises(model_access.BenchError):
+        model_access.lines_of(path, "lw_colwrite", model_access.COLUMN_SUPPLY)
 
 
 def test_a_read_is_its_two_cycles_less_two_idle_cycles():
