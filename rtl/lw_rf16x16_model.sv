@@ -24,12 +24,10 @@ module lw_rf16x16_model #(
   parameter real I_CTRL_NA = 4.750,
   parameter real I_DECODER_NA = 2.454,   // decoder on its sleep switches
   // retention
-  // No block run gives these yet (they need the retention switch), so they default to NaN: the
-  // retention currents come out as nan, and the first access after retention is unknown.
-  parameter real T_RET_EXIT_NS = 0.0 / 0.0,    // RET falling to VVDDc and the cells within 5 % of VDD
-  parameter real I_CELL_RET_NA = 0.0 / 0.0,    // one cell on VDDR, drawn from VDDR
-  parameter real I_BULK_RET_NA = 0.0 / 0.0,    // that cell's PMOS bulk, drawn from VDD
-  parameter real I_HEADER_RET_NA = 0.0 / 0.0,  // a column's off VDD header, from VDD into VVDDc
+  parameter real T_RET_EXIT_NS = 0.7864,     // RET falling to VVDDc and the cells within 5 % of VDD
+  parameter real I_CELL_RET_NA = 0.01246,    // one cell on VDDR, drawn from VDDR
+  parameter real I_BULK_RET_NA = 0.004624,   // that cell's PMOS bulk and read port (RBL at VDD), from VDD
+  parameter real I_HEADER_RET_NA = 0.02625,  // a column's off header and cut clamp, from VDD into VVDDc
   parameter real VDDR_MIN_V = 0.54,
   parameter real VDDR_MAX_V = 0.66,
   // energy, as switched capacitance

@@ -79,8 +79,9 @@ def test_each_supply_current_is_given_apart(contract_lines):
     assert contract_lines["currents"] == ["26.800", "15.856", "3.520", "21.139"]
 
 
-def test_retention_terms_are_nan_until_a_block_run_gives_them(contract_lines):
-    assert contract_lines["default_retention"] == ["nan", "nan"]
+def test_retention_defaults_are_the_tt_block_runs(contract_lines):
+    # 256 x 0.01246 - 16 x 0.02625 nA from VDDR
+    assert contract_lines["default_retention"] == ["0.786400", "2.769760"]
 
 
 def test_a_read_cycle_costs_an_idle_cycle_and_its_own_charge(contract_lines):
