@@ -463,7 +463,7 @@ def ret_exit(folder, env):
         others.append(" ".join([words[0] + "_others"] + nets + words[5:] + ["m=15"]))
     highs = [f"xc{r}_{COLUMN}_s" for r in range(16)]
     ic = " ".join(f"v({node})={env['vddr']} v(xc{r}_{COLUMN}_sb)=0" for r, node in enumerate(highs))
-    fall = 2e-9
+    fall = 0.5e-9
     nodes = [supply] + highs
     names = ["v_start", "t_ret"] + [f"t_up{k}" for k in range(len(nodes))]
     meas = [f"meas tran v_start find v({supply}) at={fall / 2}",
@@ -482,7 +482,7 @@ def ret_exit(folder, env):
             f"EVVX vvx 0 {supply} 0 1\n" + "\n".join(others) + "\n"
             f".ic {ic} v(xw.s)={vdd}\n"
             ".option method=gear reltol=1e-4\n"
-            f".tran 10p {fall + 15e-9} 0 20p\n"
+            f".tran 10p {fall + 10e-9} 0 20p\n"
             ".control\nrun\nrusage time\nrusage traniter\n" + "\n".join(meas) + "\n"
             + echo(names) + "\n.endc\n.end\n")
     found = measures(run_spice(folder, "ret_exit", text), names, "ret_exit")
