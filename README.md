@@ -249,7 +249,8 @@ the blocks' leakages asleep) and the read energy. The command bench `model_acces
 `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`: lw_ctrl, lw_sleep and lw_decoder (extracted) with the
 16 column read blocks on PCHB and QLE and the farthest word's 16 cells on its RWL; one column of
 16 cells with its lw_colread for the trip, the read current, the RBL capacitance and the sense
-and output delays; and each block's leakage asleep. It writes the parameters, runs the model in
+and output delays; each block's leakage asleep; and, for retention, one cell on VDDR, one column
+write block in retention and one column's exit from it (t_ret_exit). It writes the parameters, runs the model in
 Icarus (`benches/model_access_tb.sv`) and the read_access deck on the transistors in the same
 folder, both on the read_access measurement with the two words that it writes preset instead
 (80 ns for 120; at ss_cold the transistors read 5.3719 ns this way and 5.3733 ns in the

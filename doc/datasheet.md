@@ -243,10 +243,30 @@ latch's closing and the address's return) less that of the two idle cycles. No f
 taken. The defaults of the model's parameters are the tt figures; the bench passes each
 corner's own.
 
-The retention terms (t_ret_exit, one cell's current on VDDR and its bulk's from VDD, a column's
-off header) wait for block runs on the retention switch and have no figures yet. Their defaults
-are NaN, so the retention currents and power come out as nan, and the first access after
-retention is unknown unless T_RET_EXIT_NS is passed.
+The retention terms come from two more block runs at the same corner. An operating point holds
+one cell with its VVDD at VDDR and its PMOS bulks and precharged RBL on VDD, storing each value
+(I_cell,ret from VDDR and I_bulk,ret from VDD, which includes the read port's leakage into RBL),
+and one column write block with RET high and FLT forced, VVDDc and VRET held at VDDR
+(I_header,ret, what its off header and cut clamp feed into them from VDD). t_ret_exit is a
+transient of one column from the retention operating point to VVDDc and every stored 1's high
+node within 5 % of VDD after RET falls. It holds lw_ctrl's RET buffers, float gate and retention
+head, the column's write block with its 16 extracted cells, and the other 15 columns' header,
+clamp and switch as loads on FLT, RETI, RETN and VRET. The periphery keeps its standby leakage.
+
+Retention from the model (`signoff sim signoff/lazywake.toml model_access --corner C`, with
+`MODEL_ACCESS_BLOCKS_ONLY=1` at ff_hot and ss_cold):
+
+| corner | VDD / VDDR (V) | t_ret_exit (ns) | from VDD (nA) | from VDDR (nA) | power (nW) | budget (nW) |
+|---|---|---|---|---|---|---|
+| tt | 1.2 / 0.6 | 0.786 | 16.20 | 2.77 | 21.1 | 20 |
+| ss_cold | 0.9 / 0.54 | 1.779 | 0.515 | 0.0135 | 0.471 | |
+| ff_hot | 1.32 / 0.66 | 0.601 | 3177 | 1174 | 4968 | 4200 |
+
+The model's retention power is above its budget at tt and at ff_hot, and the periphery takes most
+of it. At tt the periphery draws 17.5 nW, the cells 1.9 nW from VDDR, their read ports 1.4 nW
+from the precharged RBLs and the off headers 0.25 nW net. At ff_hot the same shares are 3.48,
+0.88, 0.51 and 0.10 uW, the headers feeding 152 nA from VDD into VDDR. The model's standby reads
+14 % above the standby bench at tt, so the tt miss wants the retention bench's figure to confirm.
 
 The model drives Q to X from the latch opening to t_access in every read, and for a read of a
 word never written. A break of the SLEEP or RET contract drives Q to X and makes unknown the
@@ -358,8 +378,8 @@ The macro carries "A 100MHz to 1GHz, 0.35V to 1.5V Supply 256 x 64 SRAM Block us
 - Retention below 0.9 V, supply ramps other than the 1 us power-up of the standby bench, and
   ageing.
 - The sequencer at 0.9 V (no Liberty there), and its gate-level simulation.
-- The model's retention terms (t_ret_exit and the retention currents): their block runs
-  wait for the retention switch.
+- Retention power above its budget in the model at tt (21.1 against 20 nW) and at ff_hot
+  (4.97 against 4.2 uW), see "Model".
 - Two crossings of the ranges where the decoder's sleep-switch rows miss (listed in
   `signoff/pending`): the delay loss on the switches is 2.54 to 2.91 % against 2.5 % at slow,
   0.9 V, 125 C and at fast silicon with 0.9 V, 125 C or 1.32 V, -40 C; the leakage cut is 35 %
