@@ -393,7 +393,7 @@ def retention_leakage(folder, env):
         lets += [f"let i_cell_ret{bit} = -i(vcell{bit})", f"let i_bulk_ret{bit} = -i(vbulk{bit})",
                  f"let i_header_ret{bit} = i(vvvdd{bit}) + i(vret{bit})",
                  f"let i_switch_ret{bit} = -i(vret{bit})", f"let i_cw_ret{bit} = -i(vcw{bit})"]
-    lets += [f"let r_{k} = v({node})" for k, (node, _level, _low) in enumerate(states)]
+    lets += [f"let r_{k} = v({node})" for k, (node, _level, _on_vddr) in enumerate(states)]
     names = [line.split()[1] for line in lets]
     dc.append(".control\nop\n" + "\n".join(lets) + "\n" + echo(names) + "\n.endc\n.end\n")
     found = measures(run_spice(folder, "ret_dc", "\n".join(dc)), names, "ret_dc")
@@ -455,7 +455,7 @@ def ret_exit(folder, env):
     VRET, on a copy of VVDDc. The run starts from the retention operating point."""
     vdd = env["vdd"]
     supply = f"vvdd{COLUMN}"
-    ctrl = [stmt for stmt in lines_of(env["netlist"], "lw_ctrl", CTRL_RETENTION)]
+    ctrl = lines_of(env["netlist"], "lw_ctrl", CTRL_RETENTION)
     others = []
     for stmt in lines_of(env["netlist"], "lw_colwrite", COLUMN_SUPPLY):
         words = stmt.split()
