@@ -537,12 +537,17 @@ def post_retention(waves, meta):
 VDD_RANGE_LOW = 0.9    # the lowest VDD of the operating range
 
 
-def post_supply_states(up, down):
-    """VDDR's current over VDD swept up and down (operating points, the sweep's value in "time"):
-    at VDD = 0 at either end, its extremes while VDD lies below its range, and each supply's
-    current and the power at the top."""
+def post_supply_states(waves):
+    """VDDR's current over VDD swept up and back down (operating points, the sweep's value in
+    "time"): at VDD = 0 at either end, its extremes while VDD lies below its range, and each
+    supply's current and the power at the top."""
+    top = int(np.argmax(vec(waves, "v(vdd)")))
+    if top in (0, len(waves["time"]) - 1):
+        raise Missing("VDD does not go up and back down in the sweep")
+    up = {name: values[:top + 1] for name, values in waves.items()}
+    down = {name: values[top:] for name, values in waves.items()}
     figures = {}
-    for name, waves, at in (("off", up, 0), ("off_again", down, -1), ("on", up, -1)):
+    for name, waves, at in (("off_before", up, 0), ("off_after", down, -1), ("on", up, -1)):
         i_vdd, i_vddr = supply_current(waves)[at], retention_current(waves)[at]
         figures[f"i_vdd_{name}_na"] = float(i_vdd) * 1e9
         figures[f"i_vddr_{name}_na"] = float(i_vddr) * 1e9
@@ -551,7 +556,7 @@ def post_supply_states(up, down):
     drawn = np.concatenate([retention_current(w)[vec(w, "v(vdd)") < VDD_RANGE_LOW] for w in (up, down)])
     if drawn.size == 0:
         raise Missing("VDD never lies below its range")
-    return {"i_vddr_off_na": max(figures["i_vddr_off_na"], figures["i_vddr_off_again_na"]),
+    return {"i_vddr_off_na": max(figures["i_vddr_off_before_na"], figures["i_vddr_off_after_na"]),
             "i_vddr_low_max_na": float(np.max(drawn)) * 1e9,
             "i_vddr_low_min_na": float(np.min(drawn)) * 1e9,
             **figures}
@@ -573,7 +578,7 @@ FIGURES = {"checkerboard": post_checkerboard, "read_access": post_read_access,
            "wake": post_wake, "wake_edges": post_wake_edges, "standby": post_standby,
            "active_power": post_active_power, "alias": post_alias, "traffic": post_traffic,
            "retention": post_retention}
-# Benches of two operating-point sweeps, written as up.txt and down.txt
+# Benches of operating-point sweeps, written as sweep.txt
 SWEEPS = {"supply_states": post_supply_states}
 
 
@@ -585,7 +590,7 @@ def main(argv):
     folder = Path(argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR", "."))
     try:
         if bench in SWEEPS:
-            figures = SWEEPS[bench](load_waves(folder / "up.txt"), load_waves(folder / "down.txt"))
+            figures = SWEEPS[bench](load_waves(folder / "sweep.txt"))
         else:
             figures = FIGURES[bench](load_waves(folder / "waves.txt"), load_meta(bench))
     except Missing as err:

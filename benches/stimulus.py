@@ -54,6 +54,7 @@ class Bench:
     ramp_from: float = 0.0
     vddr: str = "{vddr}"                            # the retention supply, the corner's unless held
     save_cells: bool = False                        # the deck keeps the preset cells' high nodes
+    sweep: bool = False                             # U_SUPPLY follows U_SWEEP up and back down
     tmax: float = 1e-9                              # largest time step (sleep phases: larger)
 
 
@@ -261,9 +262,10 @@ SUPPLY_VDDR = 0.66
 
 
 def supply_states():
-    """Every input low (RET = 0) and VDDR held at its highest value; the deck sweeps VDD through
-    U_SUPPLY."""
-    return Bench("supply_states", [Slot("idle", clock=False, tag="sweep")], vddr=f"{SUPPLY_VDDR}")
+    """Every input low (RET = 0) and VDDR held at its highest value; the deck sweeps U_SWEEP from 0
+    to 2, which takes VDD up to vdd and back to 0 V in one sweep."""
+    return Bench("supply_states", [Slot("idle", clock=False, tag="sweep")], vddr=f"{SUPPLY_VDDR}",
+                 sweep=True)
 
 
 ALIAS_WORD = 0x5AA5
@@ -452,7 +454,11 @@ def deck_text(bench):
              "* U_HOLD are the bench's own switches that hold the decoder rails at the worst sleep",
              "* bound and VVDDc at VDDR. U_SUPPLY is VDD over {vdd}."]
     for name, wave in waves.items():
-        lines.append(f"VU_{name} U_{name} 0 {wave.pwl()}")
+        if name == "SUPPLY" and bench.sweep:
+            lines.append("VU_SWEEP U_SWEEP 0 0")
+            lines.append("BU_SUPPLY U_SUPPLY 0 V = 1 - abs(v(U_SWEEP) - 1)")
+        else:
+            lines.append(f"VU_{name} U_{name} 0 {wave.pwl()}")
     ic = []
     for w, data in sorted(bench.ic_words.items()):
         for b in range(BITS):

@@ -1,7 +1,9 @@
 lazywake-regfile supply_states: VDDR's current with VDD off, ramping and on (benches/post.py)
-* VDDR held at 0.66 V, every input low (RET = 0), VDD swept from 0 V to vdd and back as operating
-* points: a ramp slow enough for every node to settle, as a PMIC's is. A transient ramp from 0 V
-* stops with a time step too small near 0.23 V in the kit input buffers (doc/failures.md).
+* VDDR held at 0.66 V, every input low (RET = 0), VDD swept from 0 V to vdd and back in one sweep
+* of operating points, each from the one before: a ramp slow enough for every node to settle, as a
+* PMIC's is. A transient ramp from 0 V stops with a time step too small near 0.23 V in the kit
+* input buffers, and a second sweep down starts from an operating point at vdd that does not
+* converge at tt (doc/failures.md).
 .include benches/stim/supply_states.sp
 .include netlist/lw_array.sp
 .include netlist/lw_rf16x16.sp
@@ -12,10 +14,8 @@ XDUT clk a0 a1 a2 a3 we en
 .control
 set wr_singlescale
 set wr_vecnames
-dc VU_SUPPLY 0 1 0.025
-wrdata up.txt v(vdd) i(vdd) v(vddr) i(vddr) v(xdut.vvdd0) v(xdut.vvdd15) v(xdut.vret) v(xdut.reti) v(xdut.flt)
-dc VU_SUPPLY 1 0 -0.025
-wrdata down.txt v(vdd) i(vdd) v(vddr) i(vddr) v(xdut.vvdd0) v(xdut.vvdd15) v(xdut.vret) v(xdut.reti) v(xdut.flt)
+dc VU_SWEEP 0 2 0.025
+wrdata sweep.txt v(vdd) i(vdd) v(vddr) i(vddr) v(xdut.vvdd0) v(xdut.vvdd15) v(xdut.vret) v(xdut.reti) v(xdut.flt)
 rusage time
 rusage totiter
 .endc

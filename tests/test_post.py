@@ -419,3 +419,122 @@ def test_stimulus_json_reads_back():
     meta = json.loads((ROOT / "benches" / "stim" / "wake.json").read_text())
     assert [r["tag"] for r in meta["reads"]] == ["preset", "measure"]
     assert meta["reads"][0]["expect"] == (~meta["reads"][1]["expect"]) & 0xFFFF
+
+
+# ---------------------------------------------------------------- retention mode
+
+def retention_waves(array=2e-9, decoder=3e-9, column=5e-9, control=4e-9, core=1e-9,
+                    vdd=1.2, vddr=0.6):
+    """Ammeters of the standby deck in retention: lw_ctrl draws `core` from VDDR through its
+    head and passes it on at VRET to the column switches, which pass it on to the cells."""
+    waves = {"time": T, "v(vdd)": np.full_like(T, vdd), "v(vddr)": np.full_like(T, vddr),
+             "v(xdut.vret)": np.full_like(T, vddr)}
+    waves["i(v.xdut.vmarray)"] = np.full_like(T, array / vdd)
+    waves["i(v.xdut.vmdecoder)"] = np.full_like(T, decoder / vdd)
+    waves["i(v.xdut.vmcolumn)"] = np.full_like(T, column / vdd)
+    waves["i(v.xdut.vmcontrol)"] = np.full_like(T, control / vdd)
+    waves["i(v.xdut.vmrcontrol)"] = np.full_like(T, core)
+    waves["i(v.xdut.vmvret)"] = np.full_like(T, core)
+    for c in range(16):
+        waves[f"v(xdut.vvdd{c})"] = np.full_like(T, vddr)
+        waves[f"i(v.xdut.vmvv{c})"] = np.full_like(T, core / 16)
+    waves["i(vdd)"] = -np.full_like(T, (array + decoder + column + control) / vdd)
+    waves["i(vddr)"] = -np.full_like(T, core)
+    return waves
+
+
+def test_block_powers_move_the_core_to_the_array():
+    got = post.block_powers(retention_waves(), 20e-9, 80e-9)
+    assert got == pytest.approx({"array": 2e-9 + 0.6e-9, "decoder": 3e-9, "column": 5e-9,
+                                 "control": 4e-9})
+
+
+def test_block_powers_must_add_up_to_the_macro():
+    waves = retention_waves()
+    waves["i(vddr)"] = waves["i(vddr)"] * 3
+    with pytest.raises(post.Missing):
+        post.block_powers(waves, 20e-9, 80e-9)
+
+
+def test_supplies_keep_a_current_into_vddr_apart():
+    # VDD feeds 10 nA, of which 4 nA go on into VDDR: the power counts both, the sum would not
+    waves = {"time": T, "v(vdd)": np.full_like(T, 1.2), "v(vddr)": np.full_like(T, 0.6),
+             "i(vdd)": np.full_like(T, -10e-9), "i(vddr)": np.full_like(T, 4e-9)}
+    got = post.supplies(waves, 20e-9, 80e-9)
+    assert got["i_vdd"] == pytest.approx(10e-9) and got["i_vddr"] == pytest.approx(-4e-9)
+    assert got["power"] == pytest.approx(12e-9 - 2.4e-9)
+
+
+def test_back_up_is_the_last_rise_through_the_level():
+    y = step(40e-9, VDD, 0.5) + step(43e-9, 0, VDD - 0.5)
+    # 0.5 V + 0.7 V x (0.5 + (t - 43 ns) / 0.2 ns) reaches 1.14 V at 43.083 ns
+    assert post.back_up(T, y, 0.95 * VDD, 39e-9, 60e-9) == pytest.approx(4.083e-9, abs=0.01e-9)
+    assert post.back_up(T, np.full_like(T, VDD), 0.95 * VDD, 39e-9, 60e-9) == 0.0
+    assert post.back_up(T, y, 0.95 * VDD, 39e-9, 42e-9) is None
+
+
+def test_high_nodes_name_the_node_at_one():
+    nodes = post.high_nodes({"ic_words": {"3": 0x0001}})
+    assert nodes[0] == "v(xdut.xarr.xc3_0_s)" and nodes[1] == "v(xdut.xarr.xc3_1_sb)"
+    with pytest.raises(post.Missing):
+        post.high_nodes({"ic_words": {}})
+
+
+def sweep(currents, vdd=1.2):
+    """One operating-point sweep of VDD up and back down, VDDR's current at each point."""
+    half = (len(currents) - 1) // 2
+    volts = vdd * np.concatenate([np.linspace(0, 1, half + 1), np.linspace(1, 0, half + 1)[1:]])
+    return {"time": np.linspace(0, 2, len(volts)), "v(vdd)": volts,
+            "v(vddr)": np.full_like(volts, 0.66), "i(vdd)": -np.full_like(volts, 1e-6),
+            "i(vddr)": -np.asarray(currents, float)}
+
+
+def test_supply_states_take_the_worse_off_end():
+    got = post.post_supply_states(sweep([0.5e-9, 3e-9, 0.1e-9, 0.0, 0.0, 0.0, 0.0, 0.0, 0.8e-9]))
+    assert got["i_vddr_off_na"] == pytest.approx(0.8)
+    assert (got["i_vddr_off_before_na"], got["i_vddr_off_after_na"]) == pytest.approx((0.5, 0.8))
+    assert got["i_vddr_low_max_na"] == pytest.approx(3.0)
+    assert got["i_vddr_on_na"] == pytest.approx(0.0)
+
+
+def test_supply_states_need_vdd_up_and_down():
+    waves = sweep([0.0] * 9)
+    waves["v(vdd)"] = np.linspace(0, 1.2, 9)
+    with pytest.raises(post.Missing):
+        post.post_supply_states(waves)
+
+
+def test_retention_enters_and_leaves_by_the_rule():
+    bench = stimulus.retention()
+    waves, reads, _writes, _tend = stimulus.build(bench)
+    sleep = dict(waves["SLEEP"].points)
+    ret = waves["RET"].points
+    clk = waves["CLK"].points
+    rise = next(t for t, v in ret if v == 1)
+    sleep_rise = next(t for t, v in waves["SLEEP"].points if v == 1)
+    assert rise - sleep_rise >= stimulus.PERIOD - 1e-12
+    fall = [t for t, v in ret if v == 0 and t > rise][0]
+    clk_falls = [t for t, v in clk if v == 0 and t > 0]
+    # RET and SLEEP fall with the same edge as CLK, and no later than SLEEP
+    assert any(abs(fall - t) < 1e-12 for t in clk_falls)
+    assert fall == max(t for t in sleep if sleep[t] == 0)
+    measure = next(r for r in reads if r["tag"] == "measure")
+    assert measure["rise"] - fall == pytest.approx(stimulus.HALF, abs=0.1e-9)
+    # CLK is low while RET rises
+    level = [v for t, v in clk if t <= rise][-1]
+    assert level == 0
+
+
+def test_retention_reads_back_every_word_with_both_values_in_every_column():
+    bench = stimulus.retention()
+    kept = {s.addr for s in bench.slots if s.kind == "read" and s.tag in ("measure", "kept")}
+    assert kept == set(range(16))
+    for b in range(16):
+        assert {(d >> b) & 1 for d in bench.ic_words.values()} == {0, 1}
+
+
+def test_only_the_retention_benches_raise_ret():
+    for make in stimulus.BENCHES:
+        bench = make()
+        raised = any(s.ret for s in bench.slots)
+        assert raised == (bench.name in ("retention", "standby")), bench.name
