@@ -372,3 +372,42 @@ both earlier windows) in 6,825 Newton iterations for 12,214 (TMAX 500 ns: 7,421)
   to 1,487 s) and at tt (47,149 iterations, 1,348 s), and alias at tt reads no wrong bit (4,707
   iterations, 145 s), all on 2026-12-24. Gear costs the checkerboard more iterations than the
   damped trapezoid did on the landed macro, which the run-time row in `signoff/pending` carries.
+
+## VDDR leaked into VVDDc and VDD with VDD off
+- Seen: `signoff sim signoff/lazywake.toml supply_states --corner ff_hot` on the first cut of the
+  retention mode, one minimum NMOS a column from VDDR to VVDDc, drew 24.7 nA from VDDR at VDD =
+  0 V against the 1 nA of the row retention_supplies; 6.3 nA of it went on into VDD.
+- Cause: each switch sits at Vgs = 0 with all of VDDR across it, and the header, whose gate is at
+  0 V with VDD, holds VVDDc within 2 mV of VDD, so nothing lifts the switch's source. A minimum
+  NMOS leaks 1.6 nA there at ff_hot. Operating points of single devices at ff_hot gave no way out
+  within one device a column: the halo makes a longer L leak more (3.7 nA at 0.18 um, 12 nA at
+  0.35 um), and two devices in series in each column leak 0.62 nA a column, 10 nA in all.
+- Fix: the column switches draw from a rail VRET that two minimum NMOS in series, shared by the
+  16 columns, feed from VDDR in lw_ctrl. With VDD off VRET settles 1.5 mV up, the column switches
+  carry what the stack lets through, and the same bench draws 0.59 nA from VDDR at ff_hot (0.15 nA
+  of it into VDD) and 0.9 pA at tt. Below its range VDD draws the most from VDDR, 1.05 nA, at 66 mV,
+  where the RET buffers are half on.
+
+## The supply-states bench stopped on a VDD ramp from 0 V
+- Seen: `signoff sim signoff/lazywake.toml supply_states --corner ff_hot` as a transient (VDD off
+  for 2 us, then a 1 us ramp, every input low) stopped with a time step too small at 2.175 us,
+  VDD at 0.23 V, at node xbclk.net1 of the CLK input buffer; the same with rshunt 1e12. Swept as
+  operating points, up and then down in a second sweep, the second sweep's start at VDD = 1.2 V
+  failed gmin and source stepping at tt and was still in the simulator's transient operating
+  point after 10 CPU-minutes.
+- Cause: the ramp's stop is the one of "Power-up from 0 V stopped the simulator" (not found). The
+  macro's operating point from scratch is the one of "Operating point of the whole macro hung at
+  ss_cold", which needs minutes at tt.
+- Fix: one sweep of operating points, VDD from 0 V to vdd and back in steps of 2.5 % of vdd, each
+  from the one before (1,257 iterations at tt, 301 at ff_hot).
+
+## write_cell's run ended before a slow word line fell
+- Seen: `signoff sim signoff/lazywake.toml write_cell --corner ss_cold` after the retention devices
+  were added: sample 35's far WWL was still at 0.46 V when the run ended at 11.5 ns, so its write
+  window had no end and the rows were not measured.
+- Cause: the new devices in lw_colwrite and lw_ctrl_float come before the decoder rows in the
+  deck, so every later mismatch draw moved. The new sample 35 has a slow row, whose word line
+  falls through VDD/2 after 11.5 ns where the others fall at about 11.27 ns.
+- Fix: the runs end at 12.5 ns. write_flip then reads 0.283 ns (mean plus three sigma) against
+  0.287 ns before the change, every sample writes, and a sample costs about 80 more iterations
+  (1,303 against 1,221 for sample 1).
