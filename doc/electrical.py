@@ -16,7 +16,8 @@ CONFIG = ROOT / "signoff" / "lazywake.toml"
 MACRO = "transistors; decoder, sleep switches and array extracted, column circuits and control schematic"
 SOURCES = {
     "checkerboard": MACRO, "read_access": MACRO, "wake": MACRO, "wake_edges": MACRO,
-    "standby": MACRO, "active_power": MACRO, "alias": MACRO,
+    "standby": MACRO, "active_power": MACRO, "alias": MACRO, "retention": MACRO,
+    "supply_states": "transistors, operating points; decoder, sleep switches and array extracted",
     "decoder_sleep": "transistors; decoder and sleep switches extracted",
     "hold_snm": "schematic, one cell", "write_cell": "schematic, one column's cells",
     "read_column": "schematic, one column",
