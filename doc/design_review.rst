@@ -154,8 +154,13 @@ of its limit or a check that would pass a broken design; *low* is cost or run ti
    * - DR-16
      - A PMOS retention switch feeds VDD from VDDR.
      - high
-     - Not built: it comes with the retention mode.
-     - pending (``signoff/pending``, DR-16).
+     - One minimum NMOS a column from the retention rail VRET to VVDDc, gate RETI buffered on VDD
+       in lw_ctrl; VRET comes from VDDR through two minimum NMOS in series shared by the columns,
+       because 16 switches straight on VDDR drew 24.7 nA with VDD off at ff_hot. No p+ diffusion
+       sits at VDDR or VRET.
+     - ``retention_supplies``: 0.59 nA from VDDR at 0.66 V with VDD off at ff_hot, 0.9 pA at tt
+       (``signoff sim signoff/lazywake.toml supply_states --corner tt,ff_hot``, operating points
+       with VDD swept up and back down).
    * - DR-17
      - The retention exit rule broke the sequencer's wake.
      - high
@@ -165,8 +170,11 @@ of its limit or a check that would pass a broken design; *low* is cost or run ti
      - The retention budgets did not close, and a signed sum of the two supplies' currents hid
        a current.
      - medium
-     - Not built: it comes with the retention mode.
-     - pending (``signoff/pending``, DR-18).
+     - The standby deck's retention window prints VDD's current, VDDR's current, the power and
+       each block's power, the power that VRET and each VVDDc carry moved from block to block.
+     - ``retention_power``: 18.6 nW at tt (14.1 nA from VDD, 2.73 nA from VDDR);
+       ``retention_power_hot``: 4,511 nW at ff_hot against 4,200, pending
+       (``signoff sim signoff/lazywake.toml standby --corner tt,ff_hot``).
    * - DR-19
      - The drawn array, its replica row and the retention benches had no run time in a run at
        its budget.
