@@ -411,3 +411,16 @@ both earlier windows) in 6,825 Newton iterations for 12,214 (TMAX 500 ns: 7,421)
 - Fix: the runs end at 12.5 ns. write_flip then reads 0.283 ns (mean plus three sigma) against
   0.287 ns before the change, every sample writes, and a sample costs about 80 more iterations
   (1,303 against 1,221 for sample 1).
+
+## Retention power over its budget at ff_hot
+- Seen: `signoff sim signoff/lazywake.toml standby --corner tt,ff_hot` (commit 23a44bf): the
+  retention window's power is 18.6 nW at tt (row retention_power, at most 20 nW) but 4,511 nW at
+  ff_hot against the 4,200 nW of retention_power_hot. By block: array 834 nW, decoder 542 nW,
+  column circuits 2,030 nW, control 1,105 nW.
+- Cause: the periphery stays on VDD and draws 2,848 nA from it (3,760 nW), which leaves 440 nW to
+  the array, 0.67 uA at 0.66 V. The array draws 1,294 nA at VVDDc 0.632 V, more than the 0.75 uA
+  of the plan's model bound, and the 16 off headers add 155 nA from VDD into VVDDc. Nothing in
+  the retention switches moves these: a wider head raises VVDDc towards VDDR and the array's
+  current with it.
+- Attempts: the one above. The row stands in `signoff/pending` (retention_power_hot); closing it
+  needs the periphery's share cut, which the architecture keeps on VDD.
