@@ -85,7 +85,8 @@ XMRIn RETI RETN VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u
 * ---- retention head: two minimum NMOS in series from VDDR, shared by the 16 column switches. With
 *      VDD absent VRET then settles a few mV up and the column switches carry what the stack lets
 *      through: 0.59 nA from VDDR at ff_hot, against 1.5 nA for one device and 25 nA for 16
-*      column switches on VDDR alone. In retention it carries the 16 off headers (150 nA at ff_hot).
+*      column switches on VDDR alone. In retention it feeds the array, 1.14 uA at ff_hot, with
+*      VVDDc 28 mV below VDDR: a wider head would raise VVDDc and the array's leakage with it.
 XMRH1 VDDR RETI mrh_x VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.03p ps=0.9u pd=0.5u
 XMRH2 mrh_x RETI VRET VSS sg13_lv_nmos w=0.15u l=0.13u as=0.03p ad=0.05p ps=0.5u pd=0.9u
 * ---- clock gate: CKN = not (CLK and SLPB), CKI = not CKN
