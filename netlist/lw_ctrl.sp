@@ -57,7 +57,7 @@ XMFNna fltn replb mfn_x1 VSS sg13_lv_nmos w=1.6u l=0.13u as=0.464p ad=0.464p ps=
 XMFNnb mfn_x1 repldn mfn_x2 VSS sg13_lv_nmos w=1.6u l=0.13u as=0.464p ad=0.464p ps=3.78u pd=3.78u
 XMFNnc mfn_x2 WREN VSS VSS sg13_lv_nmos w=1.6u l=0.13u as=0.464p ad=0.464p ps=3.78u pd=3.78u
 XMFOpa FLT fltn VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ FLT = NAND(fltn, RETN): 16 header gates (22 fF by gate charge at tt) + 20 fF wire
-XMFOpb FLT RETN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ retention entry only, not timing
+XMFOpb FLT RETN VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ retention entry only: minimum, it leaks in standby
 XMFOna FLT fltn mfo_x VSS sg13_lv_nmos w=4u l=0.13u as=1.16p ad=0.58p ps=8.58u pd=4.29u  $ two in series at twice the width: the float ends as fast as before
 XMFOnb mfo_x RETN VSS VSS sg13_lv_nmos w=4u l=0.13u as=0.58p ad=1.16p ps=4.29u pd=8.58u
 .ends lw_ctrl_float
@@ -79,9 +79,9 @@ XMSLp SLP SLPB VDD VDD sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6
 XMSLn SLP SLPB VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.58u pd=3.58u
 * ---- retention buffers, on VDD: with VDD absent both are at 0, so the switches are off
 XMRNp RETN RET VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ RETN: 16 clamp gates, the FLT gate and the RETI driver (about 15 fF)
-XMRNn RETN RET VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XMRIp RETI RETN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ RETI: 16 switch gates + 20 fF wire
-XMRIn RETI RETN VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMRNn RETN RET VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u  $ entry only: minimum, it leaks in standby
+XMRIp RETI RETN VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ entry only: minimum, it leaks in standby
+XMRIn RETI RETN VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ RETI: 16 switch gates + 20 fF wire, off at the exit
 * ---- retention head: two minimum NMOS in series from VDDR, shared by the 16 column switches. With
 *      VDD absent VRET then settles a few mV up and the column switches carry what the stack lets
 *      through: 0.59 nA from VDDR at ff_hot, against 1.5 nA for one device and 25 nA for 16
