@@ -57,7 +57,7 @@ XMFNna fltn replb mfn_x1 VSS sg13_lv_nmos w=1.6u l=0.13u as=0.464p ad=0.464p ps=
 XMFNnb mfn_x1 repldn mfn_x2 VSS sg13_lv_nmos w=1.6u l=0.13u as=0.464p ad=0.464p ps=3.78u pd=3.78u
 XMFNnc mfn_x2 WREN VSS VSS sg13_lv_nmos w=1.6u l=0.13u as=0.464p ad=0.464p ps=3.78u pd=3.78u
 XMFOpa FLT fltn VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ FLT = NAND(fltn, RETN): 16 header gates (22 fF by gate charge at tt) + 20 fF wire
-XMFOpb FLT RETN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ retention entry only, not timing; at 0.3 um write_cell sample 48 at ss_cold lost its operating point
+XMFOpb FLT RETN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ retention entry only, not timing
 XMFOna FLT fltn mfo_x VSS sg13_lv_nmos w=4u l=0.13u as=1.16p ad=0.58p ps=8.58u pd=4.29u  $ two in series at twice the width: the float ends as fast as before
 XMFOnb mfo_x RETN VSS VSS sg13_lv_nmos w=4u l=0.13u as=0.58p ad=1.16p ps=4.29u pd=8.58u
 .ends lw_ctrl_float
