@@ -422,5 +422,20 @@ both earlier windows) in 6,825 Newton iterations for 12,214 (TMAX 500 ns: 7,421)
   of the plan's model bound, and the 16 off headers add 155 nA from VDD into VVDDc. Nothing in
   the retention switches moves these: a wider head raises VVDDc towards VDDR and the array's
   current with it.
-- Attempts: the one above. The row stands in `signoff/pending` (retention_power_hot); closing it
-  needs the periphery's share cut, which the architecture keeps on VDD.
+- Attempts: the one above; then the retention buffers' entry devices and the FLT gate's retention
+  PMOS at minimum width (commit 6597195, same command), which cut lw_ctrl's standby current at
+  ff_hot from 847.6 to 827.1 nA but left the retention power at 4,510.8 nW, since in retention the
+  other device of each buffer is off. The FLT gate's PMOS went back to 1 um (see the next entry).
+  The row stands in `signoff/pending` (retention_power_hot); closing it needs the periphery's
+  share cut, which the architecture keeps on VDD.
+
+## write_cell lost a sample's operating point
+- Seen: `signoff sim signoff/lazywake.toml write_cell --corner ss_cold` with lw_ctrl_float's
+  retention PMOS on FLT at 0.3 um (commit 6597195): in sample 48 the run with the float failed
+  gmin and source stepping in its operating point and started with the written cell already
+  at 1, so t_flip_ns read the whole window and write_ok was 0; the run without the float, on the
+  same sample, flipped in 0.245 ns.
+- Cause: the operating point's convergence, not the write: the device is off throughout the write
+  and the rest of the deck is unchanged.
+- Fix: the PMOS is back at 1 um, where every sample's operating point converges and writes
+  (write_flip 0.283 ns, write_every_sample met, in the run of the same netlist before it).
