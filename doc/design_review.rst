@@ -174,7 +174,7 @@ of its limit or a check that would pass a broken design; *low* is cost or run ti
        each block's power, the power that VRET and each VVDDc carry moved from block to block.
      - ``retention_power``: 18.6 nW at tt (14.1 nA from VDD, 2.73 nA from VDDR);
        ``retention_power_hot``: 4,511 nW at ff_hot against 4,200, pending
-       (``signoff sim signoff/lazywake.toml standby --corner tt,ff_hot``).
+       (``signoff sim signoff/lazywake.toml standby --corner tt,ff_hot``, commit bcaf5cb).
    * - DR-19
      - The drawn array, its replica row and the retention benches had no run time in a run at
        its budget.
