@@ -79,13 +79,14 @@ XMSLp SLP SLPB VDD VDD sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6
 XMSLn SLP SLPB VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.58u pd=3.58u
 * ---- retention buffers, on VDD: with VDD absent both are at 0, so the switches are off
 XMRNp RETN RET VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ RETN: 16 clamp gates, the FLT gate and the RETI driver (about 15 fF)
-XMRNn RETN RET VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XMRIp RETI RETN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ RETI: 16 switch gates + 20 fF wire
-XMRIn RETI RETN VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMRNn RETN RET VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u  $ entry only: minimum, it leaks in standby
+XMRIp RETI RETN VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ entry only: minimum, it leaks in standby
+XMRIn RETI RETN VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ RETI: 16 switch gates + 20 fF wire, off at the exit
 * ---- retention head: two minimum NMOS in series from VDDR, shared by the 16 column switches. With
 *      VDD absent VRET then settles a few mV up and the column switches carry what the stack lets
 *      through: 0.59 nA from VDDR at ff_hot, against 1.5 nA for one device and 25 nA for 16
-*      column switches on VDDR alone. In retention it carries the 16 off headers (150 nA at ff_hot).
+*      column switches on VDDR alone. In retention it feeds the array, 1.14 uA at ff_hot, with
+*      VVDDc 28 mV below VDDR: a wider head would raise VVDDc and the array's leakage with it.
 XMRH1 VDDR RETI mrh_x VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.03p ps=0.9u pd=0.5u
 XMRH2 mrh_x RETI VRET VSS sg13_lv_nmos w=0.15u l=0.13u as=0.03p ad=0.05p ps=0.5u pd=0.9u
 * ---- clock gate: CKN = not (CLK and SLPB), CKI = not CKN

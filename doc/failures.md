@@ -404,3 +404,70 @@ both earlier windows) in 6,825 Newton iterations for 12,214 (TMAX 500 ns: 7,421)
   block writes in the same time step, and they ran first.
 - Fix: the RET-rising checks wait with #0, as the SLEEP-falling check already did. The trial copy
   then failed with "RET rose less than a cycle after SLEEP" from both.
+
+## VDDR leaked into VVDDc and VDD with VDD off
+- Seen: `signoff sim signoff/lazywake.toml supply_states --corner ff_hot` on the first cut of the
+  retention mode, one minimum NMOS a column from VDDR to VVDDc, drew 24.7 nA from VDDR at VDD =
+  0 V against the 1 nA of the row retention_supplies; 6.3 nA of it went on into VDD.
+- Cause: each switch sits at Vgs = 0 with all of VDDR across it, and the header, whose gate is at
+  0 V with VDD, holds VVDDc within 2 mV of VDD, so nothing lifts the switch's source. A minimum
+  NMOS leaks 1.6 nA there at ff_hot. Operating points of single devices at ff_hot gave no way out
+  within one device a column: the halo makes a longer L leak more (3.7 nA at 0.18 um, 12 nA at
+  0.35 um), and two devices in series in each column leak 0.62 nA a column, 10 nA in all.
+- Fix: the column switches draw from a rail VRET that two minimum NMOS in series, shared by the
+  16 columns, feed from VDDR in lw_ctrl. With VDD off VRET settles 1.5 mV up, the column switches
+  carry what the stack lets through, and the same bench draws 0.59 nA from VDDR at ff_hot (0.15 nA
+  of it into VDD) and 0.9 pA at tt. Below its range VDD draws the most from VDDR, 1.05 nA, at 66 mV,
+  where the RET buffers are half on.
+
+## The supply-states bench stopped on a VDD ramp from 0 V
+- Seen: `signoff sim signoff/lazywake.toml supply_states --corner ff_hot` as a transient (VDD off
+  for 2 us, then a 1 us ramp, every input low) stopped with a time step too small at 2.175 us,
+  VDD at 0.23 V, at node xbclk.net1 of the CLK input buffer; the same with rshunt 1e12. Swept as
+  operating points, up and then down in a second sweep, the second sweep's start at VDD = 1.2 V
+  failed gmin and source stepping at tt and was still in the simulator's transient operating
+  point after 10 CPU-minutes.
+- Cause: the ramp's stop is the one of "Power-up from 0 V stopped the simulator" (not found). The
+  macro's operating point from scratch is the one of "Operating point of the whole macro hung at
+  ss_cold", which needs minutes at tt.
+- Fix: one sweep of operating points, VDD from 0 V to vdd and back in steps of 2.5 % of vdd, each
+  from the one before (1,257 iterations at tt, 301 at ff_hot).
+
+## write_cell's run ended before a slow word line fell
+- Seen: `signoff sim signoff/lazywake.toml write_cell --corner ss_cold` after the retention devices
+  were added: sample 35's far WWL was still at 0.46 V when the run ended at 11.5 ns, so its write
+  window had no end and the rows were not measured.
+- Cause: the new devices in lw_colwrite and lw_ctrl_float come before the decoder rows in the
+  deck, so every later mismatch draw moved. The new sample 35 has a slow row, whose word line
+  falls through VDD/2 after 11.5 ns where the others fall at about 11.27 ns.
+- Fix: the runs end at 12.5 ns. write_flip then reads 0.283 ns (mean plus three sigma) against
+  0.287 ns before the change, every sample writes, and a sample costs about 80 more iterations
+  (1,303 against 1,221 for sample 1).
+
+## Retention power over its budget at ff_hot
+- Seen: `signoff sim signoff/lazywake.toml standby --corner tt,ff_hot` (commit 23a44bf): the
+  retention window's power is 18.6 nW at tt (row retention_power, at most 20 nW) but 4,511 nW at
+  ff_hot against the 4,200 nW of retention_power_hot. By block: array 834 nW, decoder 542 nW,
+  column circuits 2,030 nW, control 1,105 nW.
+- Cause: the periphery stays on VDD and draws 2,848 nA from it (3,760 nW), which leaves 440 nW to
+  the array, 0.67 uA at 0.66 V. The array draws 1,294 nA at VVDDc 0.632 V, more than the 0.75 uA
+  of the plan's model bound, and the 16 off headers add 155 nA from VDD into VVDDc. Nothing in
+  the retention switches moves these: a wider head raises VVDDc towards VDDR and the array's
+  current with it.
+- Attempts: the one above; then the retention buffers' entry devices and the FLT gate's retention
+  PMOS at minimum width (commit 6597195, same command), which cut lw_ctrl's standby current at
+  ff_hot from 847.6 to 827.1 nA but left the retention power at 4,510.8 nW, since in retention the
+  other device of each buffer is off. The FLT gate's PMOS went back to 1 um (see the next entry).
+  The row stands in `signoff/pending` (retention_power_hot); closing it needs the periphery's
+  share cut, which the architecture keeps on VDD.
+
+## write_cell lost a sample's operating point
+- Seen: `signoff sim signoff/lazywake.toml write_cell --corner ss_cold` with lw_ctrl_float's
+  retention PMOS on FLT at 0.3 um (commit 6597195): in sample 48 the run with the float failed
+  gmin and source stepping in its operating point and started with the written cell already
+  at 1, so t_flip_ns read the whole window and write_ok was 0; the run without the float, on the
+  same sample, flipped in 0.245 ns.
+- Cause: the operating point's convergence, not the write: the device is off throughout the write
+  and the rest of the deck is unchanged.
+- Fix: the PMOS is back at 1 um, where every sample's operating point converges and writes
+  (write_flip 0.283 ns, write_every_sample met, in the run of the same netlist before it).
