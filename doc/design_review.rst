@@ -164,8 +164,13 @@ of its limit or a check that would pass a broken design; *low* is cost or run ti
    * - DR-17
      - The retention exit rule broke the sequencer's wake.
      - high
-     - Not built: it comes with the retention mode.
-     - pending (``signoff/pending``, DR-17).
+     - RET falls while CLK is low, no later than the falling edge at which SLEEP falls, and the
+       array is back on VDD within t_ret_exit inside the low phase. The sequencer drops RET with
+       SLEEP at the edge that presents a request, and the model reports any other order as a
+       break.
+     - ``retention_exit`` and ``retention_wake`` (``signoff sim signoff/lazywake.toml retention
+       --corner ss_cold``: 1.604 ns and 5.375 ns at ss_cold); the sequencer's bench draws
+       retention requests and checks RET at the macro's pins (``sequencer_bench``).
    * - DR-18
      - The retention budgets did not close, and a signed sum of the two supplies' currents hid
        a current.
