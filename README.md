@@ -50,7 +50,7 @@ applies to it.
                                                    v Q[15:0]
 ```
 
-Ports of `lw_rf16x16`: `CLK A[3:0] WE EN D[15:0] SLEEP Q[15:0] VDD VSS`. Polarities and the
+Ports of `lw_rf16x16`: `CLK A[3:0] WE EN D[15:0] SLEEP RET Q[15:0] VDDR VDD VSS`. Polarities and the
 timing contract between the blocks are in `doc/interfaces.md`.
 
 ## Results
