@@ -3,8 +3,9 @@
 lw_rf16x16 is a 256-bit register file (16 words of 16 bits) for the trim words and state of a
 power-management chip. It keeps its data through sleep at full VDD, cuts its decoder and
 word-line chain off in standby with a zigzag super-cut-off scheme, and reads a word in the same
-cycle that releases sleep. It is built from sg13_lv MOS only, runs from one supply of 0.9 to
-1.32 V at 50 MHz, and draws about 25 nA asleep at 1.2 V and 27 C.
+cycle that releases sleep. It is built from sg13_lv MOS only and runs from a supply of 0.9 to
+1.32 V at 50 MHz. Asleep it draws about 25 nA at 1.2 V and 27 C; in retention, with RET = 1,
+the array sits on a second supply VDDR (0.54 to 0.66 V) while the periphery stays on VDD.
 
 The macro comes with two views for the SoC: a real-number SystemVerilog model
 (`rtl/lw_rf16x16_model.sv`) and a sleep-and-wake sequencer (`rtl/lw_seq.sv`) that keeps the
@@ -21,8 +22,9 @@ says whether it comes from transistors (schematic or extracted layout) or from t
    EN    ---->|     16 x 16          |
    D[15:0] -->|                      |
    SLEEP ---->|                      |
+   RET   ---->|                      |
               +----------+-----------+
-                    VDD  |  VSS
+               VDD  VDDR |  VSS
 ```
 
 | pin | direction | function |
@@ -33,8 +35,10 @@ says whether it comes from transistors (schematic or extracted layout) or from t
 | EN | input | 1 = access in this cycle, 0 = idle cycle |
 | D[15:0] | input | write data, registered at CLK rising |
 | SLEEP | input | 1 = standby: data held, decoder cut off, accesses ignored |
+| RET | input | 1 = retention (only while SLEEP = 1): the array moves from VDD to VDDR |
 | Q[15:0] | output | read data; holds the last word read, through sleep too; never floats |
-| VDD, VSS | supply | one supply, 0.9 to 1.32 V |
+| VDD, VSS | supply | main supply, 0.9 to 1.32 V |
+| VDDR | supply | retention supply, 0.54 to 0.66 V, from an always-on rail; it may be up while VDD is off |
 
 D = 1 stores a 1, and a read of that bit gives Q = 1. Q is undefined from power-up until the
 first read.
