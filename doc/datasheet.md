@@ -48,6 +48,7 @@ first read.
 | parameter | min | typ | max | unit |
 |---|---|---|---|---|
 | VDD | 0.9 | 1.2 | 1.32 | V |
+| VDDR | 0.54 | 0.6 | 0.66 | V |
 | junction temperature | -40 | 27 | 125 | C |
 | CLK frequency (fixed) | | 50 | | MHz |
 | CLK duty cycle | | 50 | | % |
@@ -63,6 +64,7 @@ and loads each Q with 20 fF.
 |---|---|---|---|
 | active | 0 | one read or write a cycle when EN = 1; an idle cycle when EN = 0 | 84.8 uW at tt in alternating reads and writes |
 | standby | 1 | data held at full VDD; decoder and word-line chain cut off; the read bitlines held precharged; Q holds | 24.7 nA at tt |
+| retention | 1, RET = 1 | as standby, with every column's array supply on VDDR through its retention switch; the VDD headers off | see the retention rows in the electrical table |
 | wake | falls | the decoder's virtual rails recover; a read issued at that CLK edge completes in the same cycle | |
 
 CLK may run or stop in standby: the macro gates its own clock with SLEEP. With CLK running at
@@ -85,6 +87,12 @@ the model drives Q to X for it and makes unknown every word that the break can w
 "Model"). The sequencer `lw_seq` keeps the contract by construction: it
 drops SLEEP at the CLK falling edge that presents the held access, and raises it at a falling
 edge after an idle cycle.
+
+RET follows SLEEP. It rises only while SLEEP = 1 and CLK is low, at least one cycle after SLEEP
+rose, and it falls while CLK is low, no later than the CLK falling edge at which SLEEP falls. The
+array is back on VDD within t_ret_exit of RET falling, inside the low phase, so a wake from
+retention issues its access at the next rising edge as from standby. The sequencer drops RET
+with SLEEP at the edge that presents a request.
 
 ## Timing diagrams
 
