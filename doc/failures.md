@@ -471,3 +471,15 @@ both earlier windows) in 6,825 Newton iterations for 12,214 (TMAX 500 ns: 7,421)
   and the rest of the deck is unchanged.
 - Fix: the PMOS is back at 1 um, where every sample's operating point converges and writes
   (write_flip 0.283 ns, write_every_sample met, in the run of the same netlist before it).
+
+## The checkerboard stopped at ff_hot once the retention mode landed
+- Seen: in the clean-clone CI run of commit 8f1f19c the checkerboard at ff_hot stopped with
+  'timestep too small' at 961.1 ns, naming the CLK input buffer's inner node (xbclk.net1), as in
+  "The time step collapsed at the end of the precharge pulse". The other four corners read 512
+  bits, and the run of commit 7c09a8e, without the retention mode, ran ff_hot through (48,589
+  iterations).
+- Cause: not found yet. What the mode changed around the clock is the RET buffer and its wire in
+  lw_ctrl, the FLT gate's retention devices, and the harness's VDD, now a 0 V ammeter behind a
+  source that follows the supply wave.
+- Attempts: none completed. The row stands in `signoff/pending` (lazywake:spec:checkerboard).
+
