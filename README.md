@@ -144,6 +144,31 @@ sleep switches miss a project row, the checkerboard's run time against the plan'
 CPU-minutes a corner, the whole CI run's CPU time, which is over the 180 CPU-minutes of the
 budget, and the retention mode, not built yet.
 
+## Retention mode
+
+With SLEEP = 1, RET = 1 moves every column's array supply VVDDc from VDD to a second supply VDDR
+(0.54 to 0.66 V) through one minimum NMOS a column, fed from VDDR by a two-NMOS head in lw_ctrl
+that the 16 columns share. RET forces the VDD headers off and cuts the clamp from VDD; the
+periphery stays on VDD. Figures of the clean-clone CI run of commit 8f1f19c (the first with the
+mode), each supply's current printed apart:
+
+| row | requirement | figure | limit | corner | result |
+|---|---|---|---|---|---|
+| retention_power (project) | power in retention, both supplies | `standby.p_ret_nw` | <= 20 nW | tt | 18.58 nW (14.12 nA from VDD, 2.73 nA from VDDR): met |
+| retention_power_hot (project) | the same at the leakage corner | `standby.p_ret_nw` | <= 4,200 nW | ff_hot | 4,510.7 nW (2,848 nA from VDD, 1,138 nA from VDDR): unmet, in `signoff/pending` |
+| retention_data (project) | every word read back after retention | `retention.wrong_bits` | 0 bits | ss_cold, fs_hot, ff_hot | 0 in 16 reads at each: met |
+| retention_exit (project) | RET falling to VVDDc and every stored 1 within 5 % of VDD | `retention.t_ret_exit_ns` | <= 5 ns | ss_cold | 1.604 ns: met |
+| retention_wake (project) | RET and SLEEP falling at one CLK falling edge, read at the next rising edge | `retention.t_wake_ns` | <= 15 ns | ss_cold | 5.375 ns: met |
+| retention_supplies (project) | VDDR's current at 0.66 V with VDD off | `supply_states.i_vddr_off_na` | <= 1 nA | tt, ff_hot | 0.0009 nA (tt), 0.592 nA (ff_hot): met |
+| retention_snm (project) | hold SNM with VVDD at VDDR, bulks on VDD, mean - 3 sigma | `hold_snm_retention.snm_mv` | >= 60 mV | fs_hot at 0.9 and 1.32 V | worst 88.5 mV (1.32 V): met |
+
+The planted fault `retention_clamp_uncut` (the clamp left on VDD in retention) must fail
+retention_power. In the same run the sequencer flow's new rows held (`sequencer_antennas` 0
+nets, `sequencer_constrained` 0 endpoints), and every earlier row kept its verdict except the
+checkerboard at ff_hot, which stopped with a time step too small at 961.1 ns and stands in
+`signoff/pending` with the retention power at ff_hot. The retention deck costs 25,022 to 28,532
+iterations a corner (979 to 1,131 CPU-s), far over the few CPU-minutes the plan gave it.
+
 ## Drawn blocks
 
 Areas as the sign-off tool prints them (`lw_*.area_um2`, the CI run above); each block passes
