@@ -167,7 +167,12 @@ retention_power. In the same run the sequencer flow's new rows held (`sequencer_
 nets, `sequencer_constrained` 0 endpoints), and every earlier row kept its verdict except the
 checkerboard at ff_hot, which stopped with a time step too small at 961.1 ns and stands in
 `signoff/pending` with the retention power at ff_hot. The retention deck costs 25,022 to 28,532
-iterations a corner (979 to 1,131 CPU-s), far over the few CPU-minutes the plan gave it.
+iterations a corner (979 to 1,131 CPU-s), far over the few CPU-minutes the plan gave it. That run
+took 319.5 CPU-minutes in all (19,011 s user and 159 s system, 58 min 9 s on 8 cores), against
+195.0 in the run of commit 7c09a8e: the retention benches add about 60 CPU-minutes, and the
+checkerboard's CPU seconds an iteration rose by about a third for reasons not yet found. The
+lazywake configuration ended `SIGNOFF FAIL` on the checkerboard's ff_hot run, now in
+`signoff/pending`; its five planted faults were caught.
 
 ## Drawn blocks
 
