@@ -479,7 +479,9 @@ both earlier windows) in 6,825 Newton iterations for 12,214 (TMAX 500 ns: 7,421)
   bits, and the run of commit 7c09a8e, without the retention mode, ran ff_hot through (48,589
   iterations).
 - Cause: not found yet. What the mode changed around the clock is the RET buffer and its wire in
-  lw_ctrl, the FLT gate's retention devices, and the harness's VDD, now a 0 V ammeter behind a
-  source that follows the supply wave.
+  lw_ctrl, the FLT gate's retention devices, the retention rail VRET (held only by the off head
+  and switches while awake), and the harness's VDD, now a 0 V ammeter behind a source that follows
+  the supply wave. The same run spent about 35 ms a Newton iteration on the checkerboard against
+  27 ms in the run of commit 7c09a8e, which points at the same change.
 - Attempts: none completed. The row stands in `signoff/pending` (lazywake:spec:checkerboard).
 
