@@ -62,9 +62,9 @@ and loads each Q with 20 fF.
 
 | mode | SLEEP | what the macro does | current |
 |---|---|---|---|
-| active | 0 | one read or write a cycle when EN = 1; an idle cycle when EN = 0 | 84.8 uW at tt in alternating reads and writes |
-| standby | 1 | data held at full VDD; decoder and word-line chain cut off; the read bitlines held precharged; Q holds | 24.7 nA at tt |
-| retention | 1, RET = 1 | as standby, with every column's array supply on VDDR through its retention switch; the VDD headers off | see the retention rows in the electrical table |
+| active | 0 | one read or write a cycle when EN = 1; an idle cycle when EN = 0 | 86.7 uW at tt in alternating reads and writes (CI run of commit 8f1f19c) |
+| standby | 1 | data held at full VDD; decoder and word-line chain cut off; the read bitlines held precharged; Q holds | 25.4 nA at tt (the same run) |
+| retention | 1, RET = 1 | as standby, with every column's array supply on VDDR through its retention switch; the VDD headers off | 18.6 nW at tt, both supplies (the same run) |
 | wake | falls | the decoder's virtual rails recover; a read issued at that CLK edge completes in the same cycle | |
 
 CLK may run or stop in standby: the macro gates its own clock with SLEEP. With CLK running at
