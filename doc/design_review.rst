@@ -187,4 +187,9 @@ of its limit or a check that would pass a broken design; *low* is cost or run ti
      - Measured before landing: the extracted array cost 1.5 times a Newton iteration, so the
        macro benches simulate it with its couplings to the cells' inner nodes split to VSS
        (doc/extraction.md); ``wake_edges`` reads back two words in place of 24 (310 ns for 760).
-     - The README's run-time table, in CPU seconds and iterations.
+       Retention is a second window of the standby deck, and its exit, wake read and read-back
+       share one short deck; that deck was not measured before it landed.
+     - The README's run-time table, in CPU seconds and iterations: 195.0 CPU-minutes for the
+       clean-clone CI run of commit 7c09a8e (the drawn array), 319.5 for that of commit 8f1f19c
+       (the retention mode, whose deck takes 25,022 to 28,532 iterations a corner); open in
+       ``signoff/pending`` (ci_run_time).

@@ -91,7 +91,11 @@ edge after an idle cycle.
 RET follows SLEEP. It rises only while SLEEP = 1 and CLK is low, at least one cycle after SLEEP
 rose, and it falls while CLK is low, no later than the CLK falling edge at which SLEEP falls. The
 array is back on VDD within t_ret_exit of RET falling, inside the low phase, so a wake from
-retention issues its access at the next rising edge as from standby. The sequencer drops RET
+retention issues its access at the next rising edge as from standby. Entry is slow where the
+retention switches are weak: at ss_cold their gate is at VDD = 0.9 V with VDDR at 0.54 V, and
+the array's supply drifts from VDD down to VDDR over tens of microseconds (the retention bench
+holds it at VDDR to judge the data and the exit, and the standby deck's retention window runs at
+tt and ff_hot only). Retention saves power only once that drift is over. The sequencer drops RET
 with SLEEP at the edge that presents a request.
 
 ## Timing diagrams
