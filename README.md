@@ -313,69 +313,79 @@ issues the held access and must fail the bench.
 
 ## Bench run times (design review DR-8)
 
-From the logs of the sign-off run above (`python3 doc/runtimes.py build/signoff/lazywake` in the
-clone after `make test`): runs, simulated time, accepted time steps, Newton iterations and CPU
-seconds, one thread a run, 8 runs at once on 8 cores; the mismatch samples of a corner share one
-line with their sum. For a deck the CPU is ngspice's analysis time; for a command bench
+From the logs of the clean-clone CI run of commit 8f1f19c, the first with the retention mode
+(`python3 doc/runtimes.py build/signoff/lazywake` in the clone after `make test`, nothing else
+running until its last minutes): runs, simulated time, accepted time steps, Newton iterations
+and CPU seconds, one thread a run, 8 runs at once on 8 cores; the mismatch samples of a corner
+share one line with their sum. For a deck the CPU is ngspice's analysis time; for a command bench
 (model_access, sequencer, sequencer_flow) it is the CPU time of every program the bench ran
-(its `cpu.txt`), and the simulated time is not given. The four planted faults of the macro
-rerun one bench each on a patched copy (the `faults/...` lines). hold_snm is two DC sweeps a
-sample (300 samples in all) and prints no analysis time. The standby sleep phases run with CLK
-low and TMAX 1 us.
+(its `cpu.txt`), and the simulated time is not given. The five planted faults of the macro rerun
+one bench each on a patched copy (the `faults/...` lines). hold_snm is two DC sweeps a sample
+(300 samples in all) and prints no analysis time. The checkerboard at ff_hot stopped at 961.1 ns
+(its line counts the run up to the stop).
 
 | bench | corner | runs | simulated (us) | time steps | iterations | CPU (s) |
 |---|---|---|---|---|---|---|
-| faults/cell_read_access_long/run: model_access | ss_cold | 1 | - | - | - | 224.1 |
-| faults/decoder_a3_stuck_high/run: alias | tt | 1 | 0.120 | 1312 | 4667 | 123.4 |
+| faults/cell_read_access_long/run: model_access | ss_cold | 1 | - | - | - | 353.0 |
+| faults/decoder_a3_stuck_high/run: alias | tt | 1 | 0.120 | 1321 | 4688 | 177.8 |
+| faults/retention_clamp_uncut/run: standby | tt | 1 | 400.320 | 1978 | 7346 | 309.8 |
 | faults/sequencer_sleep_at_issue/run: sequencer | tt | 1 | - | - | - | 0.2 |
-| faults/sleep_header_off/run: wake | ss_cold | 1 | 0.120 | 1928 | 6889 | 190.1 |
-| active_power | tt | 1 | 0.240 | 2261 | 8833 | 241.1 |
-| alias | tt | 1 | 0.120 | 1320 | 4707 | 131.3 |
-| checkerboard | ff_hot | 1 | 1.340 | 10957 | 48589 | 1329.8 |
-| checkerboard | fs_hot | 1 | 1.340 | 9965 | 44918 | 1231.1 |
-| checkerboard | sf_cold | 1 | 1.340 | 10472 | 48937 | 1342.9 |
-| checkerboard | ss_cold | 1 | 1.340 | 10450 | 49518 | 1361.4 |
-| checkerboard | tt | 1 | 1.340 | 10868 | 47149 | 1292.5 |
-| decoder_sleep | ff_hot | 1 | - | 2002 | 4732 | 41.5 |
-| decoder_sleep | ss_cold | 1 | - | 1958 | 4660 | 38.3 |
-| decoder_sleep | tt | 1 | - | 2021 | 4853 | 38.8 |
+| faults/sleep_header_off/run: wake | ss_cold | 1 | 0.120 | 1925 | 6887 | 260.7 |
+| active_power | tt | 1 | 0.240 | 2261 | 8827 | 391.3 |
+| alias | tt | 1 | 0.120 | 1328 | 4721 | 161.9 |
+| checkerboard | ff_hot | 1 | 1.340 | 8140 | 74000 | 1379.7 |
+| checkerboard | fs_hot | 1 | 1.340 | 9927 | 44746 | 1647.4 |
+| checkerboard | sf_cold | 1 | 1.340 | 10477 | 48836 | 1735.1 |
+| checkerboard | ss_cold | 1 | 1.340 | 10507 | 49825 | 1785.8 |
+| checkerboard | tt | 1 | 1.340 | 10916 | 47291 | 1733.8 |
+| decoder_sleep | ff_hot | 1 | - | 2002 | 4732 | 46.9 |
+| decoder_sleep | ss_cold | 1 | - | 1958 | 4660 | 44.5 |
+| decoder_sleep | tt | 1 | - | 2021 | 4853 | 52.3 |
 | hold_snm | fs_hot | 100 | - | - | - | - |
 | hold_snm | sf_cold | 100 | - | - | - | - |
 | hold_snm | ss_cold | 100 | - | - | - | - |
-| model_access | ff_hot | 1 | - | - | - | 229.4 |
-| model_access | fs_hot | 1 | - | - | - | 207.3 |
-| model_access | sf_cold | 1 | - | - | - | 225.1 |
-| model_access | ss_cold | 1 | - | - | - | 235.7 |
-| model_access | tt | 1 | - | - | - | 232.8 |
-| read_access | ss_cold | 1 | 0.120 | 2439 | 9179 | 260.1 |
-| read_column | ff_hot | 100 | - | 41054 | 119868 | 137.5 |
-| read_column | ss_cold | 100 | - | 34226 | 102444 | 118.5 |
-| sequencer | tt | 1 | - | - | - | 0.2 |
-| sequencer_flow | tt | 1 | - | - | - | 55.8 |
-| standby | ff_hot | 1 | 300.320 | 1844 | 6983 | 215.4 |
-| standby | tt | 1 | 300.320 | 1823 | 6953 | 205.2 |
-| wake | ss_cold | 1 | 0.120 | 1972 | 7216 | 206.5 |
-| wake_edges | ff_hot | 1 | 0.310 | 2378 | 9170 | 250.4 |
-| wake_edges | ss_cold | 1 | 0.310 | 2201 | 9176 | 250.7 |
-| wake_edges | tt | 1 | 0.310 | 2351 | 8889 | 245.6 |
-| write_cell | fs_hot | 100 | - | 35931 | 118817 | 98.9 |
-| write_cell | sf_cold | 100 | - | 37153 | 128427 | 103.5 |
-| write_cell | ss_cold | 100 | - | 35022 | 121832 | 101.8 |
+| hold_snm_retention | fs_hot_vdd_0.9 | 100 | - | - | 135036 | 7.4 |
+| hold_snm_retention | fs_hot_vdd_1.32 | 100 | - | - | 134139 | 9.3 |
+| model_access | ff_hot | 1 | - | - | - | 356.7 |
+| model_access | fs_hot | 1 | - | - | - | 298.7 |
+| model_access | sf_cold | 1 | - | - | - | 354.6 |
+| model_access | ss_cold | 1 | - | - | - | 412.5 |
+| model_access | tt | 1 | - | - | - | 372.2 |
+| read_access | ss_cold | 1 | 0.120 | 2440 | 9195 | 343.4 |
+| read_column | ff_hot | 100 | - | 41054 | 119868 | 193.4 |
+| read_column | ss_cold | 100 | - | 34226 | 102444 | 143.7 |
+| retention | ff_hot | 1 | 0.730 | 7462 | 26690 | 1057.6 |
+| retention | fs_hot | 1 | 0.730 | 6769 | 25022 | 978.6 |
+| retention | ss_cold | 1 | 0.730 | 7310 | 28532 | 1130.5 |
+| sequencer | tt | 1 | - | - | - | 0.3 |
+| sequencer_flow | tt | 1 | - | - | - | 72.3 |
+| standby | ff_hot | 1 | 400.320 | 2002 | 7404 | 298.4 |
+| standby | tt | 1 | 400.320 | 1984 | 7361 | 315.6 |
+| supply_states | ff_hot | 1 | 0.020 | - | 301 | 10.1 |
+| supply_states | tt | 1 | 0.020 | - | 1438 | 55.7 |
+| wake | ss_cold | 1 | 0.120 | 1969 | 7203 | 248.6 |
+| wake_edges | ff_hot | 1 | 0.310 | 2373 | 9169 | 297.3 |
+| wake_edges | ss_cold | 1 | 0.310 | 2198 | 9164 | 295.4 |
+| wake_edges | tt | 1 | 0.310 | 2343 | 8854 | 284.0 |
+| write_cell | fs_hot | 100 | - | 37994 | 127116 | 127.3 |
+| write_cell | sf_cold | 100 | - | 39134 | 137107 | 135.8 |
+| write_cell | ss_cold | 100 | - | 36820 | 129690 | 128.7 |
 
-Sum of the CPU times above: 10,967 CPU-s (182.8 CPU-minutes). The whole CI run (`bash .ci/run`,
-measured with `/usr/bin/time -v`, nothing else running) took 28 min 39 s on 8 cores and 11,603
-CPU-s of user time plus 99 s of system time, 195.0 CPU-minutes in all: the benches, the model,
-the sequencer's bench and flow, the six planted faults, the layouts, the extractions, DRC and
-LVS of the three drawn blocks, the post scripts and the Python tests. That is over the 180
-CPU-minutes of the run-time budget, and `signoff/pending` lists it (ci_run_time).
+Sum of the CPU times above: at least 18,008 CPU-s (300.1 CPU-minutes). The whole CI run
+(`bash .ci/run`, measured with `/usr/bin/time -v`) took 58 min 9 s on 8 cores and 19,011 CPU-s
+of user time plus 159 s of system time, 319.5 CPU-minutes in all, far over the 180 CPU-minutes of
+the run-time budget; `signoff/pending` lists it (ci_run_time). The run of commit 7c09a8e, with
+the array drawn and extracted but without the retention mode, took 195.0 CPU-minutes (28 min
+39 s): there the checkerboard took 44,918 to 49,518 iterations and 1,231 to 1,361 CPU-s a corner,
+about 27 ms an iteration, against about 35 ms here for the same iterations, which is not
+explained yet. The retention deck (25,022 to 28,532 iterations a corner) and the longer standby
+deck add about 60 CPU-minutes.
 
 Against the landed run (commit 3bb1c0a, 173.7 CPU-minutes) the drawn array and its replica row
 cost the macro decks about 3 % more iterations (read_access at ss_cold 9,179 against 8,900), the
 array's couplings split to VSS keep that cost small (doc/extraction.md: read_access at ss_cold
 on Magic's whole extraction took 452.9 CPU-s), and wake_edges pays back 11,400 to 14,200
-iterations a corner with its shorter stimulus (310 ns for 760). The checkerboard on gear takes
-44,918 to 49,518 iterations a corner against 35,239 to 40,397 on the damped trapezoid, which
-stops on the drawn array (doc/failures.md), and is the largest share of the excess.
+iterations a corner with its shorter stimulus (310 ns for 760).
 
 ## Files
 
