@@ -1,9 +1,10 @@
 lazywake-regfile retention: exit from retention, the wake read after it, and every word read back (benches/post.py)
 * Reads word 0 (Q preset to the inverse of word 15), sleeps with CLK low and enters retention a
 * cycle later (DR-17). While U_HOLD is 1 the bench's switches hold every VVDDc at VDDR, which the
-* retention switches reach by themselves only after tens of microseconds at ss_cold; they let go
-* 20 ns before a clocked cycle in retention, at whose falling edge RET and SLEEP fall. The next
-* rising edge reads word 15, then every other word is read (benches/stim/retention.sp).
+* retention switches, gated at VDD, do not reach by themselves at VDD = 0.9 V (they stop near
+* VDD - Vtn); they let go 20 ns before a clocked cycle in retention, at whose falling edge RET and
+* SLEEP fall. The next rising edge reads word 15, then every other word is read
+* (benches/stim/retention.sp).
 .include benches/stim/retention.sp
 * Timing bench: tight tolerances (gear, reltol 1e-4): t_ret_exit and the wake read are crossing times.
 .option method=gear reltol=1e-4

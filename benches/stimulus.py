@@ -240,9 +240,10 @@ HOLD_RELEASE = 20e-9
 
 def retention():
     """Reads word 0, sleeps with CLK low, and a cycle later enters retention. The bench holds every
-    VVDDc at VDDR and the decoder rails at the worst sleep bound (a retention long enough for
-    leakage to take them there), lets VVDDc go 20 ns before a clocked cycle in retention, and RET
-    and SLEEP fall at that cycle's falling edge. The next rising edge issues the read of the
+    VVDDc at VDDR (which the retention switches do not reach by themselves at VDD = 0.9 V, where
+    they stop near VDD - Vtn) and the decoder rails at the worst sleep bound (a retention long
+    enough for leakage to take them there), lets VVDDc go 20 ns before a clocked cycle in
+    retention, and RET and SLEEP fall at that cycle's falling edge. The next rising edge issues the read of the
     farthest word, the inverse of word 0 (every bit of Q changes), and every other word is read
     after it. The words start from edge_words(), so every column holds both values."""
     far = WORDS - 1

@@ -193,3 +193,9 @@ of its limit or a check that would pass a broken design; *low* is cost or run ti
        clean-clone CI run of commit 7c09a8e (the drawn array), 319.5 for that of commit 8f1f19c
        (the retention mode, whose deck takes 25,022 to 28,532 iterations a corner); open in
        ``signoff/pending`` (ci_run_time).
+   * - DR-20
+     - The documents named no stored data for standby and retention, and put the array on VDDR at
+       VDD 0.9 V, where its NMOS switches leave it near VDD - Vtn.
+     - low
+     - The documents state both.
+     - None: documents only.

@@ -4,8 +4,8 @@
 // edge is placed on them there, dropping SLEEP if the macro sleeps, and the next rising edge both
 // accepts and issues it. SLEEP rises at a falling edge only after a cycle issued with EN = 0, and
 // read data is taken from Q at the rising edge after the issuing one. While ret_req is asserted
-// and the macro has slept for a cycle, RET holds the array on VDDR; it falls at the edge that
-// drops SLEEP, or earlier when ret_req falls.
+// and the macro has slept for a cycle, RET puts the array on its retention supply; it falls at
+// the edge that drops SLEEP, or earlier when ret_req falls.
 
 `timescale 1ns/1ps
 

@@ -60,7 +60,9 @@ HOME, 2026-12-24, commit 7c09a8e (`signoff run` on `signoff/decoder.toml`, `sign
 `signoff/array.toml` and `signoff/lazywake.toml`, 8 jobs). Every macro bench simulates the
 extraction of the decoder, the sleep switches and the array; the column circuits and the control
 are schematic with wire loads, which is why the tool labels each macro row 'met on the
-schematic'. Mismatch: 100 fixed-seed samples a corner. The verdicts are in the paragraph below
+schematic'. Mismatch: 100 fixed-seed samples a corner. The standby and retention figures are
+taken with the standby bench's data, 48 of the 256 cells storing 1: every stored 1 adds leakage
+from its precharged RBL, so an array of ones draws more. The verdicts are in the paragraph below
 the tables.
 
 | row | requirement | figure | limit | corner | result |
@@ -70,10 +72,10 @@ the tables.
 | read_access | CLK to correct Q, farthest word, every bit changing | `read_access.t_access_ns` | <= 8 ns | ss_cold | 5.373 ns: met |
 | wake_up | SLEEP release with a read at that edge, to correct Q | `wake.t_wake_ns` | <= 15 ns | ss_cold | 5.767 ns: met |
 | hold_snm | hold SNM at 0.9 V, mean - 3 sigma | `hold_snm.snm_mv` | >= 120 mV | ss_cold, sf_cold, fs_hot | worst 278.6 mV (fs_hot): met |
-| standby | standby current, whole macro | `standby.i_standby_na` | <= 250 nA | tt | 25.12 nA: met |
+| standby | standby current, whole macro | `standby.i_standby_na` | <= 250 nA | tt | 25.12 nA with 48 cells at 1: met |
 | active_power | alternating reads and writes, 50 MHz | `active_power.p_active_uw` | <= 200 uW | tt | 86.44 uW (1.73 pJ a cycle): met |
 | model_access | model against transistors, read access | `model_access.error_pct` | <= 15 % | every corner | 3.06 (tt), 4.65 (ss_cold), 1.72 (ff_hot), 4.17 (sf_cold), 3.20 % (fs_hot): met |
-| standby_hot (stretch) | standby current, fast, 1.32 V, 125 C | `standby.i_standby_na` | <= 12 uA | ff_hot | 5.11 uA: met |
+| standby_hot (stretch) | standby current, fast, 1.32 V, 125 C | `standby.i_standby_na` | <= 12 uA | ff_hot | 5.11 uA with 48 cells at 1: met |
 | sequencer_bench | failures of the sequencer's self-checking bench around the model | `sequencer.failures` | 0 | tt (no corner) | 0: met |
 | sequencer_reset | outputs unknown after reset | `sequencer.unknown_outputs` | 0 | tt (no corner) | 0: met |
 | sequencer_setup | worst setup slack, slow and fast, 5 % derate | `sequencer_flow.setup_slack_ns` | >= 0 ns | tt (the flow's own corners) | 1.158 ns: met |
@@ -146,21 +148,22 @@ budget, and the retention mode, not built yet.
 
 ## Retention mode
 
-With SLEEP = 1, RET = 1 moves every column's array supply VVDDc from VDD to a second supply VDDR
-(0.54 to 0.66 V) through one minimum NMOS a column, fed from VDDR by a two-NMOS head in lw_ctrl
-that the 16 columns share. RET forces the VDD headers off and cuts the clamp from VDD; the
-periphery stays on VDD. Figures of the clean-clone CI run of commit 8f1f19c (the first with the
-mode), each supply's current printed apart:
+With SLEEP = 1, RET = 1 feeds every column's array supply VVDDc from a second supply VDDR
+(0.54 to 0.66 V) through one minimum NMOS a column and a two-NMOS head in lw_ctrl that the 16
+columns share. RET forces the VDD headers off and cuts the clamp from VDD; the periphery stays on
+VDD. The switches' and the head's gates sit at VDD, so VVDDc reaches VDDR only where VDD - Vtn is
+above VDDR: at VDD = 0.9 V it settles below VDDR, near VDD - Vtn. Figures of the clean-clone CI
+run of commit 8f1f19c (the first with the mode), each supply's current printed apart:
 
 | row | requirement | figure | limit | corner | result |
 |---|---|---|---|---|---|
-| retention_power (project) | power in retention, both supplies | `standby.p_ret_nw` | <= 20 nW | tt | 18.58 nW (14.12 nA from VDD, 2.73 nA from VDDR): met |
-| retention_power_hot (project) | the same at the leakage corner | `standby.p_ret_nw` | <= 4,200 nW | ff_hot | 4,510.7 nW (2,848 nA from VDD, 1,138 nA from VDDR): unmet, in `signoff/pending` |
+| retention_power (project) | power in retention, both supplies | `standby.p_ret_nw` | <= 20 nW | tt | 18.58 nW (14.12 nA from VDD, 2.73 nA from VDDR) with 48 cells at 1: met |
+| retention_power_hot (project) | the same at the leakage corner | `standby.p_ret_nw` | <= 4,200 nW | ff_hot | 4,510.7 nW (2,848 nA from VDD, 1,138 nA from VDDR) with 48 cells at 1: unmet, in `signoff/pending` |
 | retention_data (project) | every word read back after retention | `retention.wrong_bits` | 0 bits | ss_cold, fs_hot, ff_hot | 0 in 16 reads at each: met |
 | retention_exit (project) | RET falling to VVDDc and every stored 1 within 5 % of VDD | `retention.t_ret_exit_ns` | <= 5 ns | ss_cold | 1.604 ns: met |
 | retention_wake (project) | RET and SLEEP falling at one CLK falling edge, read at the next rising edge | `retention.t_wake_ns` | <= 15 ns | ss_cold | 5.375 ns: met |
 | retention_supplies (project) | VDDR's current at 0.66 V with VDD off | `supply_states.i_vddr_off_na` | <= 1 nA | tt, ff_hot | 0.0009 nA (tt), 0.592 nA (ff_hot): met |
-| retention_snm (project) | hold SNM with VVDD at VDDR, bulks on VDD, mean - 3 sigma | `hold_snm_retention.snm_mv` | >= 60 mV | fs_hot at 0.9 and 1.32 V | worst 88.5 mV (1.32 V): met |
+| retention_snm (project) | hold SNM with VVDD at VDDR, bulks on VDD, mean - 3 sigma | `hold_snm_retention.snm_mv` | >= 60 mV | fs_hot at 0.9 and 1.32 V | worst 88.5 mV (1.32 V): met; the 0.9 V case is a margin at VVDD = VDDR, which the array does not reach at that supply |
 
 The planted fault `retention_clamp_uncut` (the clamp left on VDD in retention) must fail
 retention_power. In the same run the sequencer flow's new rows held (`sequencer_antennas` 0

@@ -4,8 +4,12 @@ lw_rf16x16 is a 256-bit register file (16 words of 16 bits) for the trim words a
 power-management chip. It keeps its data through sleep at full VDD, cuts its decoder and
 word-line chain off in standby with a zigzag super-cut-off scheme, and reads a word in the same
 cycle that releases sleep. It is built from sg13_lv MOS only and runs from a supply of 0.9 to
-1.32 V at 50 MHz. Asleep it draws about 25 nA at 1.2 V and 27 C; in retention, with RET = 1,
-the array sits on a second supply VDDR (0.54 to 0.66 V) while the periphery stays on VDD.
+1.32 V at 50 MHz. Asleep it draws about 25 nA at 1.2 V and 27 C with 48 of its 256 cells
+storing 1 (the standby bench's data); every stored 1 adds leakage from its precharged read
+bitline, so an array of ones draws more. In retention, with RET = 1, the array is fed from a
+second supply VDDR (0.54 to 0.66 V) through NMOS switches whose gates are at VDD, while the
+periphery stays on VDD: the array sits on VDDR only where VDD - Vtn of those switches is above
+VDDR, and at VDD = 0.9 V it settles below VDDR, near VDD - Vtn.
 
 The macro comes with two views for the SoC: a real-number SystemVerilog model
 (`rtl/lw_rf16x16_model.sv`) and a sleep-and-wake sequencer (`rtl/lw_seq.sv`) that keeps the
@@ -35,7 +39,7 @@ says whether it comes from transistors (schematic or extracted layout) or from t
 | EN | input | 1 = access in this cycle, 0 = idle cycle |
 | D[15:0] | input | write data, registered at CLK rising |
 | SLEEP | input | 1 = standby: data held, decoder cut off, accesses ignored |
-| RET | input | 1 = retention (only while SLEEP = 1): the array moves from VDD to VDDR |
+| RET | input | 1 = retention (only while SLEEP = 1): the array leaves VDD for VDDR, or for about VDD - Vtn where that is lower (VDD = 0.9 V) |
 | Q[15:0] | output | read data; holds the last word read, through sleep too; never floats |
 | VDD, VSS | supply | main supply, 0.9 to 1.32 V |
 | VDDR | supply | retention supply, 0.54 to 0.66 V, from an always-on rail; it may be up while VDD is off |
@@ -63,8 +67,8 @@ and loads each Q with 20 fF.
 | mode | SLEEP | what the macro does | current |
 |---|---|---|---|
 | active | 0 | one read or write a cycle when EN = 1; an idle cycle when EN = 0 | 86.7 uW at tt in alternating reads and writes (CI run of commit 8f1f19c) |
-| standby | 1 | data held at full VDD; decoder and word-line chain cut off; the read bitlines held precharged; Q holds | 25.4 nA at tt (the same run) |
-| retention | 1, RET = 1 | as standby, with every column's array supply on VDDR through its retention switch; the VDD headers off | 18.6 nW at tt, both supplies (the same run) |
+| standby | 1 | data held at full VDD; decoder and word-line chain cut off; the read bitlines held precharged; Q holds | 25.4 nA at tt with 48 of the 256 cells storing 1 (the same run); each stored 1 adds leakage from its precharged RBL |
+| retention | 1, RET = 1 | as standby, with every column's array supply fed from VDDR through its retention switch (below VDDR at VDD = 0.9 V); the VDD headers off | 18.6 nW at tt, both supplies, with the same data (the same run); more with more stored ones |
 | wake | falls | the decoder's virtual rails recover; a read issued at that CLK edge completes in the same cycle | |
 
 CLK may run or stop in standby: the macro gates its own clock with SLEEP. With CLK running at
@@ -91,12 +95,14 @@ edge after an idle cycle.
 RET follows SLEEP. It rises only while SLEEP = 1 and CLK is low, at least one cycle after SLEEP
 rose, and it falls while CLK is low, no later than the CLK falling edge at which SLEEP falls. The
 array is back on VDD within t_ret_exit of RET falling, inside the low phase, so a wake from
-retention issues its access at the next rising edge as from standby. Entry is slow where the
-retention switches are weak: at ss_cold their gate is at VDD = 0.9 V with VDDR at 0.54 V, and
-the array's supply drifts from VDD down to VDDR over tens of microseconds (the retention bench
-holds it at VDDR to judge the data and the exit, and the standby deck's retention window runs at
-tt and ff_hot only). Retention saves power only once that drift is over. The sequencer drops RET
-with SLEEP at the edge that presents a request.
+retention issues its access at the next rising edge as from standby. The retention switches
+and the head that feeds them are NMOS with their gates at VDD, so the array's supply rises no
+higher than about VDD - Vtn of those switches: it sits on VDDR only where VDD - Vtn is above
+VDDR. At VDD = 0.9 V it settles below VDDR, near VDD - Vtn, and at ss_cold it drifts there from
+VDD slowly. The retention bench holds the array's supply at VDDR to judge the data and the exit,
+a level that the array does not reach at VDD = 0.9 V, and the standby deck's retention window
+runs at tt and ff_hot only. Retention saves power only once that drift is over. The sequencer
+drops RET with SLEEP at the edge that presents a request.
 
 ## Timing diagrams
 
@@ -270,7 +276,8 @@ head, the column's write block with its 16 extracted cells, and the other 15 col
 clamp and switch as loads on FLT, RETI, RETN and VRET. The periphery keeps its standby leakage.
 
 Retention from the model (`signoff sim signoff/lazywake.toml model_access --corner C`, with
-`MODEL_ACCESS_BLOCKS_ONLY=1` at ff_hot and ss_cold):
+`MODEL_ACCESS_BLOCKS_ONLY=1` at ff_hot and ss_cold). The model's cell sits at VDDR at every
+corner, so at ss_cold it stands for a level that the array does not reach at VDD = 0.9 V:
 
 | corner | VDD / VDDR (V) | t_ret_exit (ns) | from VDD (nA) | from VDDR (nA) | power (nW) | budget (nW) |
 |---|---|---|---|---|---|---|
@@ -333,7 +340,7 @@ registered on CLK falling, which gives the macro half a cycle of setup and of ho
 | system | clk | input | the macro's CLK |
 | system | rst_n | input | synchronous reset, sampled at CLK falling and low for at least two falling edges: puts the macro to sleep through an idle cycle and ends retention |
 | system | sleep_req | input | the PMIC wants standby |
-| system | ret_req | input | the PMIC wants the array on VDDR while the macro sleeps (retention) |
+| system | ret_req | input | the PMIC wants retention (the array fed from VDDR) while the macro sleeps |
 | system | req_valid, req_we, req_addr[3:0], req_wdata[15:0] | input | one access a cycle, held while req_ready = 0 |
 | system | req_ready | output | 1 except in reset, also while the macro sleeps |
 | system | rsp_valid, rsp_rdata[15:0] | output | read data, one cycle after the issuing edge; rsp_rdata holds between responses |

@@ -40,7 +40,7 @@ signals are full-swing CMOS on VDD unless named a rail; a name ending in B is ac
 | VVDDd, VGNDd | lw_sleep | lw_decoder | decoder virtual rails, both cut while SLPB = 0: header VDD to VVDDd for the stages whose sleep output is 0, footer VGNDd to VSS for the NAND stacks (sleep output 1) |
 | RWL[i], WWL[i] | lw_decoder | lw_array | RWL[i] = WLEN and RDEN and (AQ = i); WWL[i] = WLEN and WREN and (AQ = i); every one held at 0 by a device on true VSS in sleep |
 | WBL, WBLB | lw_colwrite | lw_array | WBL = Dq and WRW, WBLB = (not Dq) and WRW: both parked low outside writes and in sleep |
-| VVDDc | lw_colwrite | lw_array | column virtual supply of the 16 cells of a column: at VDD except in a write's float window, where a clamp holds it above the half-selected cells' retention voltage, and in retention, where it sits near VDDR |
+| VVDDc | lw_colwrite | lw_array | column virtual supply of the 16 cells of a column: at VDD except in a write's float window, where a clamp holds it above the half-selected cells' retention voltage, and in retention, where it sits near VDDR, or near VDD - Vtn of the retention switch where that is lower (VDD = 0.9 V), since RETI at VDD gates the switch and the head |
 | RBL | lw_array | lw_colread | read bitline: precharged high, discharged by a selected cell that stores 1 |
 
 ## Port orders
