@@ -194,8 +194,8 @@ of its limit or a check that would pass a broken design; *low* is cost or run ti
        (the retention mode, whose deck takes 25,022 to 28,532 iterations a corner); open in
        ``signoff/pending`` (ci_run_time).
    * - DR-20
-     - The documents named no stored data for standby and retention, and put the array on VDDR at
-       VDD 0.9 V, where its NMOS switches leave it near VDD - Vtn.
+     - Documents named no stored data for standby and retention, and put the array on VDDR at
+       VDD 0.9 V, where NMOS switches leave it near VDD - Vtn.
      - low
      - The documents state both.
-     - None: documents only.
+     - Clean-clone CI run of commit 401b2b1.

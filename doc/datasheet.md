@@ -98,11 +98,11 @@ array is back on VDD within t_ret_exit of RET falling, inside the low phase, so 
 retention issues its access at the next rising edge as from standby. The retention switches
 and the head that feeds them are NMOS with their gates at VDD, so the array's supply rises no
 higher than about VDD - Vtn of those switches: it sits on VDDR only where VDD - Vtn is above
-VDDR. At VDD = 0.9 V it settles below VDDR, near VDD - Vtn, and at ss_cold it drifts there from
-VDD slowly. The retention bench holds the array's supply at VDDR to judge the data and the exit,
-a level that the array does not reach at VDD = 0.9 V, and the standby deck's retention window
-runs at tt and ff_hot only. Retention saves power only once that drift is over. The sequencer
-drops RET with SLEEP at the edge that presents a request.
+VDDR. At VDD = 0.9 V it settles below VDDR, near VDD - Vtn. The retention bench holds the
+array's supply at VDDR to judge the data and the exit, a level that the array does not reach at
+VDD = 0.9 V, and the standby deck's retention window runs at tt and ff_hot only, so how long the
+array takes to settle at 0.9 V is not characterised. Retention saves power only once it has
+settled. The sequencer drops RET with SLEEP at the edge that presents a request.
 
 ## Timing diagrams
 
